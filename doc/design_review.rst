@@ -1,0 +1,89 @@
+Design review
+=============
+
+This table lists the design's review findings and how each one is covered. R1 to R11 are the findings on the first plan, and C1 to C4 are cases found by reading the plan again, none of which was simulated. Where a cell names a test or run that is not built yet, it says planned and gives the row of the pending list that tracks it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1. Internal complements break the latch form
+     - With CLK high, A = 0 and B = 1, ant_xor2_2 discharges node A and drives X high. The logic check then raises A, and an inverter inside the cell drops A_N, but node A cannot recharge before CLK falls, so X stays at 1 where 0 is expected (ant_gp_2 fails in the same way with A = B = 0).
+     - high
+     - No cell complements an input. ant_gp_2 and ant_xor2_2 take A, A_N, B and B_N as pins with ``legal = "(A ^ A_N) & (B ^ B_N)"``, so every move has one falling rail, which signoff keeps out of evaluate. This is in place for ant_gp_2 in signoff/ocpla.toml. ant_xor2_2 is not built yet.
+     - Planned. ``signoff run signoff/ocpla.toml --only logic`` on ant_gp_2 once the characteriser writes its Liberty, before any other ANT cell is characterised (pending row ``plan:cell:ant_gp_2_liberty``), and on ant_xor2_2 when it is built (pending row ``plan:cell:ant_xor2_2``).
+   * - R2. The macro model has one storage stage too few
+     - After 0 + 0 with CI = 0, the pair 0 + 255 with CI = 1 gives CO = 1 at the transistors from the third falling edge. A model of a high-open latch and a low-open latch shows it after the second falling edge, and one of two rising-edge registers after the third rising edge, so neither matches the transistors.
+     - high
+     - The macro's Liberty and Verilog use two rising-edge registers followed by a latch open while CLK is low, and the macro's signoff configuration gives its own vectors, in which operands move only while CLK is low. Not built yet.
+     - Planned. signoff's logic check on ocpla__cla8 (pending row ``plan:macro:cla8``) and the cla8_vectors bench (pending row ``plan:bench:cla8_vectors``).
+   * - R3. The carry-in never reaches the sum of bit 0
+     - 0 + 0 with CI = 1 must give S = 00000001, but the first plan delayed only P_N through stages 2 and 3, so S0 saw no carry-in or the carry-in of the next pair. The paper's two vectors have CI = 0 and LVS compares one term list with itself, so neither shows the fault.
+     - medium
+     - !C0 passes through one ant_or1_2 in stage 2 and one in stage 3, and is inverted into the ant_xor2_2 of bit 0. Not built yet.
+     - Planned. The directed cases 0 + 0 + 1, 11111111 + 0 + 1 and alternating CI at the head of tests/cases/cla8_vectors.txt, run by cla8_vectors (pending row ``plan:bench:cla8_vectors``).
+   * - R4. Constraint arcs on the wrong clock edge
+     - On ant_ao21_2, G rising after CLK rises is still followed and is stored when CLK falls, so a setup_rising table for rising data fails signoff's arcs check. A falling input is lost at the rising edge, so hold_falling is wrong for falling data as well.
+     - medium
+     - Rising data gets setup_falling and hold_falling, and falling data gets setup_rising and hold_rising. The characteriser that writes these arcs is not built yet.
+     - Planned. ``signoff run signoff/ocpla.toml --only arcs`` on ant_gp_2 (pending row ``plan:cell:ant_gp_2_liberty``) and on ant_ao21_2 (pending row ``plan:cell:ant_ao21_2``) once their Liberty exists.
+   * - R5. Precharge fights N3
+     - After a passing evaluate K is high, and an N3 returned to VGND keeps node A low while P1 tries to precharge it. With P1 = 1 um and N3 = 0.42 um, A is still at 0.49 V after 1.8 ns of precharge at tt and the output stays at 1, and the P1/N3 ratio needed grows from 2.5 at ss 100 C to 4.0 at ss -40 C.
+     - high
+     - N3 returns to F, above the foot, so it has no path to ground while CLK is low. This is in place now in the CDL schematic of ant_gp_2.
+     - Planned. The CELL_fmax bench of every dynamic cell, which follows each passing evaluate with a non-passing one, at tt and at ss hot and cold (-40 C). Pending rows ``plan:bench:ant_gp_2_fmax``, ``plan:bench:ant_ao21_2_fmax``, ``plan:bench:ant_xor2_2_fmax`` and ``plan:bench:ant_or4_2_fmax``. Until they run, the fix in ant_gp_2 has no test.
+   * - R6. The macro benches exceed the CI budget
+     - A 1,171-device stand-in of the macro took 2.2 s of CPU per cycle and 49 s to read, so one 202-vector run costs about 8.4 minutes. The 17 full runs of the first plan came to about 71 minutes on two cores.
+     - high
+     - cla8_fmax searches in one ngspice session over 16 directed pairs, the comparison reads the macro's figures from its own benches, the macro decks use KLU, and the budget allows four full runs at about 17 minutes. Not built yet.
+     - Planned. CI printing wall and CPU time for each stage, and ``taskset -c 0,1 make check`` before the macro lands (pending row ``plan:macro:ci_budget``).
+   * - R7. Characterising the macro's constraints is too slow
+     - Bisecting setup and hold for both data edges on 17 pins takes 680 trials of about 6.6 s, close to 75 minutes per corner. Every new ngspice process also spends 49 s reading the macro.
+     - high
+     - Each search runs in one ngspice session, and the macro's constraints are characterised on its extracted stage-1 slice and then checked on the whole macro by signoff's arcs check. Not built yet.
+     - Planned. A characteriser unit test that counts ngspice starts per cell and corner (pending row ``plan:macro:char_start_count``), and the CI stage timer (pending row ``plan:macro:ci_budget``).
+   * - R8. Clock phases from an inverting leg overlap
+     - A held-high output whose N-block does not pass falls 35 to 51 ps after CLK rises at tt. One inverting leg drives about 61 stages (about 280 fF), and even with 60 ps slews the two phases overlap by about 85 ps, which leaves the boundary from stage 3 to stage 4 about 35 to 60 ps short.
+     - high
+     - Two cross-coupled nor2_2 make non-overlapping phases, each driving its own clkbuf_8 tree sized for at most 60 ps of slew. The dead time exceeds skew plus slew at every stage and is taken out of each half-cycle, which leaves about 380 ps at 1 GHz. Not built yet.
+     - Planned. The cla8_overlap row (20% crossings, at least 0 ps), printed by cla8_vectors (pending row ``plan:bench:cla8_vectors``), and a planted fault that removes the dead time and must fail that row (pending row ``plan:fault:cla8_no_dead_time``).
+   * - R9. The peer is driven faster than it settles
+     - The unregistered kit adder settles in about 1.2 ns at tt and 2.5 ns at ss, but the first plan changed vectors every 1.0 ns and 2.0 ns, so its delay could not be measured and its energy mixed neighbouring vectors. Its 340 um2 without registers was also set against a macro that contains its pipeline.
+     - medium
+     - The peer is a registered adder (about 860 um2 of cells) timed at its own fmax. Delay and energy runs hold each vector for at least twice its settling time, and throughput and latency are reported apart. Not built yet.
+     - Planned. The peer bench, which prints its smallest settling margin for each vector and fails if one is negative (pending row ``plan:bench:peer_adder``).
+   * - R10. The 100 ns hold fails at the fast hot corner
+     - With a 1 um P2 and 13 fF on the output, a held-low output drifts 2.5% in 100 ns at ss_100C_1v60. At ff, 100 C and 1.95 V it drifts 23% (0.45 V) and passes 10% after 30 ns.
+     - medium
+     - None in this release, because the specification names only tt and ss. The datasheets will state the fast-corner limit, and a later issue adds ff_100C_1v95 with its own stated low phase and keepers where needed.
+     - Not covered. It stays on the pending list as a stated caveat (row ``plan:caveat:R10_fast_corner_hold``). The CELL_hold benches, which are planned, bind at tt and ss only.
+   * - R11. A stopped clock leaves half the pipeline floating
+     - With CLK held high, stages 2 and 4 hold, so S, CO and every !T float, and at ss 100 C a held 0 reaches 10% of the supply after 1.2 us. A detector that gates a slice for 6,200 repeated pairs at 500 MHz therefore gets a wrong S bit, and CLK held low fails the same way in stages 1 and 3.
+     - medium
+     - The macro states a minimum clock of 5 MHz at 50% duty, from the 100 ns phase limits. The detector of the next release adds keepers or a refresh within that limit.
+     - Planned. The CELL_hold benches of the four dynamic cells (pending rows ``plan:bench:ant_gp_2_hold``, ``plan:bench:ant_ao21_2_hold``, ``plan:bench:ant_xor2_2_hold`` and ``plan:bench:ant_or4_2_hold``). With the detector release, a bench that stops CLK high for 20 us and then low for 20 us at ss_100C_1v60 (pending row ``plan:bench:cla8_stopped_clock``).
+   * - C1. Operands change during the high phase
+     - A user's rising-edge register can move an operand while CLK is still high. At tt and 250 MHz, A0 falling from 1 to 0 at 900 ps into the high phase with B0 = 0 raises A_N, so the P_N stage of bit 0 (N-block A_N & B_N) passes, P_N(0) goes high and the sum is wrong, while the Verilog model (which took A0 at the rising edge) shows the right sum and STA passes by checking a falling-edge hold against the previous fall.
+     - high
+     - Not built yet. Rule 1 of doc/macro.md puts operand latches in the macro that are transparent only while its internal phase 1 is low, and states setup and hold about the rising edge of CLK only, measured at the macro's pins.
+     - Planned. A macro bench that moves the operands during the high phase (pending row ``plan:macro:operand_latches``).
+   * - C2. The sum reaches the user's register late
+     - Phase 2 rises a clock-tree delay D plus about 120 ps of dead time after the CLK pin falls, so the 380 ps of stage 4 end 500 ps + D after the second falling edge. At 1 GHz a register at the next rising edge, 500 ps after that falling edge, samples before S and CO have settled.
+     - high
+     - Not built yet. Rule 2 of doc/macro.md has the macro benches sample S and CO one register setup before the third rising edge at the CLK pin, and budgets stage 4 as the half period less the clock delay, the dead time and that setup.
+     - Planned. cla8_vectors, cla8_noise and cla8_fmax sampling at that time (pending row ``plan:macro:sample_time``).
+   * - C3. The output nets float for half of every cycle
+     - S and CO come straight from ANT stages that float while CLK is high, so the user's routed output nets float for half of every cycle and pick up charge from their neighbours. A 1.8 V step with 40% coupling lifts a held-low S to about 0.7 V.
+     - high
+     - Not built yet. Rule 3 of doc/macro.md drives every S and CO pin through a static non-inverting buffer inside the macro, whose delay is counted in stage 4.
+     - Not covered yet, and no test is named. The case stays on the pending list under ``plan:macro:output_buffers`` until the macro is built with the buffers.
+   * - C4. An error in the term list escapes LVS and the vectors
+     - One term list writes both the schematic and the layout of the macro, so LVS cannot find an error in it, and the planned vectors can miss one. Without the term G1·P2·…·P7 of C8, CO is wrong only for A1 = B1 = 1 with A and B differing in bits 2 to 7, about 1 pair in 256, so 200 random pairs miss it with a probability of about 46%.
+     - medium
+     - Not built yet. Rule 4 of doc/macro.md adds a unit test that evaluates the generated term list for all 131,072 values of A, B and CI and compares every carry with model/adder.py.
+     - Planned. That unit test (pending row ``plan:macro:term_list_test``).
