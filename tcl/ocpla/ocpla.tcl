@@ -23,6 +23,7 @@ namespace eval ocpla {
     variable width 0
     variable hints {}
     variable ports {}
+    namespace export cx
 }
 
 # Geometry checks, usable without Magic
@@ -84,12 +85,26 @@ proc ocpla::m1 {x1 y1 x2 y2} { rect metal1 $x1 $y1 $x2 $y2 }
 proc ocpla::poly {x1 y1 x2 y2} { rect poly $x1 $y1 $x2 $y2 }
 
 # vertical and horizontal wires by centre line
-proc ocpla::vli {x y1 y2} { li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2 }
-proc ocpla::hli {y x1 x2} { li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}] }
-proc ocpla::vm1 {x y1 y2} { m1 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2 }
-proc ocpla::hm1 {y x1 x2} { m1 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}] }
-proc ocpla::vpoly {x y1 y2} { poly [expr {$x - 0.075}] $y1 [expr {$x + 0.075}] $y2 }
-proc ocpla::hpoly {y x1 x2} { poly $x1 [expr {$y - 0.075}] $x2 [expr {$y + 0.075}] }
+proc ocpla::wire {layer half dir at a b} {
+    set lo [expr {min($a, $b)}]
+    set hi [expr {max($a, $b)}]
+    if {$dir eq "v"} {
+        rect $layer [expr {$at - $half}] $lo [expr {$at + $half}] $hi
+    } else {
+        rect $layer $lo [expr {$at - $half}] $hi [expr {$at + $half}]
+    }
+}
+proc ocpla::vli {x y1 y2} { wire locali 0.085 v $x $y1 $y2 }
+proc ocpla::hli {y x1 x2} { wire locali 0.085 h $y $x1 $x2 }
+# met1 wires run from centre to centre, with square ends
+proc ocpla::vm1 {x y1 y2} {
+    wire metal1 0.07 v $x [expr {min($y1, $y2) - 0.07}] [expr {max($y1, $y2) + 0.07}]
+}
+proc ocpla::hm1 {y x1 x2} {
+    wire metal1 0.07 h $y [expr {min($x1, $x2) - 0.07}] [expr {max($x1, $x2) + 0.07}]
+}
+proc ocpla::vpoly {x y1 y2} { wire poly 0.075 v $x $y1 $y2 }
+proc ocpla::hpoly {y x1 x2} { wire poly 0.075 h $y $x1 $x2 }
 
 # poly contact with its poly and li pads
 proc ocpla::pcon {x y} {
@@ -244,6 +259,156 @@ proc ocpla::col {j} {
 proc ocpla::gx {j} {
     variable pitch
     return [expr {$pitch * $j + $pitch / 2.0}]
+}
+
+# Column grid of the ANT cells: every column on the site grid
+
+proc ocpla::cx {c} {
+    variable site
+    return [expr {$site * $c + $site / 2.0}]
+}
+
+proc ocpla::fet_layers {type} {
+    switch -- $type {
+        n { return {ndiff nmoslvt ndiffc} }
+        p { return {pdiff pmos pdiffc} }
+        default { error "unknown device type '$type'" }
+    }
+}
+
+# diffusion from the contact column xa to xb
+proc ocpla::diffusion {type xa xb y0 w} {
+    variable diff_end
+    lassign [fet_layers $type] diff
+    rect $diff [expr {$xa - $diff_end}] $y0 [expr {$xb + $diff_end}] [expr {$y0 + $w}]
+}
+
+proc ocpla::fet {type x y0 w} {
+    variable endcap
+    lassign [fet_layers $type] diff fet
+    if {$w < 0.42} {
+        error "width $w um is below the 0.42 um model limit"
+    }
+    set y1 [expr {$y0 + $w}]
+    rect $fet [expr {$x - 0.075}] $y0 [expr {$x + 0.075}] $y1
+    vpoly $x [expr {$y0 - $endcap}] $y0
+    vpoly $x $y1 [expr {$y1 + $endcap}]
+}
+
+proc ocpla::dcon {type x y0 w} {
+    variable con_end
+    variable li_end
+    lassign [fet_layers $type] diff fet dc
+    set y1 [expr {$y0 + $w}]
+    rect $dc [expr {$x - 0.085}] [expr {$y0 + $con_end}] [expr {$x + 0.085}] [expr {$y1 - $con_end}]
+    vli $x [expr {$y0 + $con_end - $li_end}] [expr {$y1 - $con_end + $li_end}]
+}
+
+# ANT stage, fixed part (precharge, foot, feedback and output devices)
+#
+#   N row  s2 X | s3 N4 CLK | s4 K | s5 N2 A | s6 VGND | s7 N1 CLK | s8 F | s9 N3 K | s10 A
+#   P rows s0 VPWR | s1 P2 A | s2 X     s4 K | s5 P3 A | s6 VPWR | s7 P1 CLK | s8 A
+#
+# Columns s run from c0 in direction dir.  Gates sit 0.46 um from their
+# contacts so that every column can hold li1 and met1 of its own.  The N
+# block joins at s10: F on met1 at y_f, A on met1 at y_a.  CLK leaves on
+# met1 at y_clk.
+
+namespace eval ocpla {
+    variable n_y0 0.36
+    variable n_w 1.0
+    variable p_y0 4.06
+    variable p_w 1.0
+    variable y_f 0.78
+    variable y_a 1.18
+    variable t_k 1.87
+    variable t_a 2.21
+    variable t_clk 2.89
+}
+
+proc ocpla::ant_fixed {c0 dir} {
+    variable n_y0
+    variable n_w
+    variable p_y0
+    variable p_w
+    variable y_f
+    variable y_a
+    variable t_k
+    variable t_a
+    variable t_clk
+    variable height
+
+    if {$dir ni {1 -1}} {
+        error "direction must be 1 or -1"
+    }
+    for {set s 0} {$s <= 10} {incr s} {
+        set x($s) [cx [expr {$c0 + $dir * $s}]]
+    }
+    set n_top [expr {$n_y0 + $n_w}]
+    set p_top [expr {$p_y0 + $p_w}]
+
+    # N row
+    if {$dir > 0} {
+        diffusion n $x(2) $x(10) $n_y0 $n_w
+    } else {
+        diffusion n $x(10) $x(2) $n_y0 $n_w
+    }
+    foreach s {2 4 6 8 10} { dcon n $x($s) $n_y0 $n_w }
+    foreach s {3 5 7 9} { fet n $x($s) $n_y0 $n_w }
+
+    # P rows
+    foreach {a b} {0 2 4 8} {
+        if {$dir > 0} {
+            diffusion p $x($a) $x($b) $p_y0 $p_w
+        } else {
+            diffusion p $x($b) $x($a) $p_y0 $p_w
+        }
+    }
+    foreach s {0 2 4 6 8} { dcon p $x($s) $p_y0 $p_w }
+    foreach s {1 5 7} { fet p $x($s) $p_y0 $p_w }
+
+    # rails
+    vli $x(6) 0 $n_top
+    vli $x(6) $p_y0 $height
+    vli $x(0) $p_y0 $height
+
+    # X and K straight through
+    vli $x(2) $n_top $p_y0
+    vli $x(4) $n_top $p_y0
+
+    # gates: A and CLK columns run through, the others end at their pads
+    vpoly $x(5) $n_top $p_y0
+    vpoly $x(7) $n_top $p_y0
+    vpoly $x(3) $n_top $t_clk
+    vpoly $x(9) $n_top $t_k
+    vpoly $x(1) $t_a $p_y0
+    pcon $x(3) $t_clk
+    pcon $x(7) $t_clk
+    pcon $x(5) $t_a
+    pcon $x(1) $t_a
+    pcon $x(9) $t_k
+
+    # K to the N3 gate
+    mcon $x(4) $t_k
+    mcon $x(9) $t_k
+    hm1 $t_k $x(4) $x(9)
+
+    # node A: P1 drain, gates of N2, P3 and P2, and the N block
+    vli $x(8) $t_a $p_y0
+    foreach s {1 5 8} { mcon $x($s) $t_a }
+    hm1 $t_a $x(1) $x(10)
+    mcon $x(10) $y_a
+    vm1 $x(10) $y_a $t_a
+
+    # foot F
+    mcon $x(8) $y_f
+
+    # CLK
+    mcon $x(3) $t_clk
+    mcon $x(7) $t_clk
+    hm1 $t_clk $x(3) $x(7)
+
+    return [array get x]
 }
 
 # Pins
