@@ -16,7 +16,7 @@ This table lists the design's review findings and how each one is covered. R1 to
      - With CLK high, A = 0 and B = 1, ant_xor2_2 discharges node A and drives X high. The logic check then raises A, and an inverter inside the cell drops A_N, but node A cannot recharge before CLK falls, so X stays at 1 where 0 is expected (ant_gp_2 fails in the same way with A = B = 0).
      - high
      - No cell complements an input. ant_gp_2 and ant_xor2_2 take A, A_N, B and B_N as pins with ``legal = "(A ^ A_N) & (B ^ B_N)"``, so every move has one falling rail, which signoff keeps out of evaluate. This is in place for ant_gp_2 in signoff/ocpla.toml. ant_xor2_2 is not built yet.
-     - Planned. ``signoff run signoff/ocpla.toml --only logic`` on ant_gp_2 once the characteriser writes its Liberty, before any other ANT cell is characterised (pending row ``plan:cell:ant_gp_2_liberty``), and on ant_xor2_2 when it is built (pending row ``plan:cell:ant_xor2_2``).
+     - ``signoff run signoff/ocpla.toml --only logic`` passes on ant_gp_2 at both corners against its Verilog model, with the configured ``legal`` and ``precharge`` (run of 2026-12-19). Planned: the same check against the Liberty function once the characteriser writes it (pending row ``plan:char:liberty``), and on ant_xor2_2 when it is built (pending row ``plan:cell:ant_xor2_2``).
    * - R2. The macro model has one storage stage too few
      - After 0 + 0 with CI = 0, the pair 0 + 255 with CI = 1 gives CO = 1 at the transistors from the third falling edge. A model of a high-open latch and a low-open latch shows it after the second falling edge, and one of two rising-edge registers after the third rising edge, so neither matches the transistors.
      - high
@@ -31,11 +31,11 @@ This table lists the design's review findings and how each one is covered. R1 to
      - On ant_ao21_2, G rising after CLK rises is still followed and is stored when CLK falls, so a setup_rising table for rising data fails signoff's arcs check. A falling input is lost at the rising edge, so hold_falling is wrong for falling data as well.
      - medium
      - Rising data gets setup_falling and hold_falling, and falling data gets setup_rising and hold_rising. The characteriser that writes these arcs is not built yet.
-     - Planned. ``signoff run signoff/ocpla.toml --only arcs`` on ant_gp_2 (pending row ``plan:cell:ant_gp_2_liberty``) and on ant_ao21_2 (pending row ``plan:cell:ant_ao21_2``) once their Liberty exists.
+     - Planned. ``signoff run signoff/ocpla.toml --only arcs`` on ant_gp_2 (pending row ``plan:char:liberty``) and on ant_ao21_2 (pending row ``plan:cell:ant_ao21_2``) once their Liberty exists.
    * - R5. Precharge fights N3
      - After a passing evaluate K is high, and an N3 returned to VGND keeps node A low while P1 tries to precharge it. With P1 = 1 um and N3 = 0.42 um, A is still at 0.49 V after 1.8 ns of precharge at tt and the output stays at 1, and the P1/N3 ratio needed grows from 2.5 at ss 100 C to 4.0 at ss -40 C.
      - high
-     - N3 returns to F, above the foot, so it has no path to ground while CLK is low. This is in place now in the CDL schematic of ant_gp_2.
+     - N3 returns to F, above the foot, so it has no path to ground while CLK is low. This is in place in the CDL schematic of ant_gp_2, and signoff's lvs check matches its layout to it.
      - Planned. The CELL_fmax bench of every dynamic cell, which follows each passing evaluate with a non-passing one, at tt and at ss hot and cold (-40 C). Pending rows ``plan:bench:ant_gp_2_fmax``, ``plan:bench:ant_ao21_2_fmax``, ``plan:bench:ant_xor2_2_fmax`` and ``plan:bench:ant_or4_2_fmax``. Until they run, the fix in ant_gp_2 has no test.
    * - R6. The macro benches exceed the CI budget
      - A 1,171-device stand-in of the macro took 2.2 s of CPU per cycle and 49 s to read, so one 202-vector run costs about 8.4 minutes. The 17 full runs of the first plan came to about 71 minutes on two cores.
@@ -46,7 +46,7 @@ This table lists the design's review findings and how each one is covered. R1 to
      - Bisecting setup and hold for both data edges on 17 pins takes 680 trials of about 6.6 s, close to 75 minutes per corner. Every new ngspice process also spends 49 s reading the macro.
      - high
      - Each search runs in one ngspice session, and the macro's constraints are characterised on its extracted stage-1 slice and then checked on the whole macro by signoff's arcs check. Not built yet.
-     - Planned. A characteriser unit test that counts ngspice starts per cell and corner (pending row ``plan:macro:char_start_count``), and the CI stage timer (pending row ``plan:macro:ci_budget``).
+     - Planned. A characteriser unit test that counts ngspice starts per cell and corner (pending row ``plan:char:start_count``), and the CI stage timer (pending row ``plan:macro:ci_budget``).
    * - R8. Clock phases from an inverting leg overlap
      - A held-high output whose N-block does not pass falls 35 to 51 ps after CLK rises at tt. One inverting leg drives about 61 stages (about 280 fF), and even with 60 ps slews the two phases overlap by about 85 ps, which leaves the boundary from stage 3 to stage 4 about 35 to 60 ps short.
      - high

@@ -1,0 +1,160 @@
+# drawing package, run in plain tclsh with Magic's commands stubbed
+package require tcltest 2.5
+namespace import tcltest::*
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl ocpla ocpla.tcl]
+
+# Magic stubs: record what is painted and labelled
+set ::box {0 0 0 0}
+set ::painted {}
+set ::labels {}
+proc box {args} {
+    if {[lindex $args 0] eq "values"} { set args [lrange $args 1 end] }
+    set ::box $args
+}
+proc paint {layer} { lappend ::painted [list $layer {*}$::box] }
+proc erase {args} {}
+proc load {args} {}
+proc select {args} {}
+proc property {args} {}
+proc label {name args} { lappend ::labels [list $name {*}$::box] }
+proc port {args} {}
+
+proc painted {layer} {
+    set out {}
+    foreach p $::painted {
+        if {[lindex $p 0] eq $layer} { lappend out [lrange $p 1 end] }
+    }
+    return $out
+}
+proc reset {} {
+    set ::painted {}
+    set ::labels {}
+    set ocpla::cell ""
+    set ocpla::width 0
+}
+
+# grid
+test units-1 {a value on the 5 nm grid} -body {
+    ocpla::units 0.46
+} -result 92
+test units-2 {just off the 5 nm grid} -body {
+    ocpla::units 0.4625
+} -returnCodes error -match glob -result {*off the 5 nm grid}
+test units-3 {garbled number} -body {
+    ocpla::units 0.4x
+} -returnCodes error -match glob -result {not a number*}
+test units-4 {missing number} -body {
+    ocpla::units
+} -returnCodes error -match glob -result {wrong # args*}
+
+# widths
+test sites-1 {whole number of sites} -body {
+    ocpla::sites 16.10
+} -result 35
+test sites-2 {just past a whole number of sites} -body {
+    ocpla::sites 0.465
+} -returnCodes error -match glob -result {*not a whole number of sites}
+test sites-3 {just short of a whole number of sites} -body {
+    ocpla::sites 0.455
+} -returnCodes error -match glob -result {*not a whole number of sites}
+test sites-4 {zero width} -body {
+    ocpla::sites 0
+} -returnCodes error -match glob -result {*not a whole number of sites}
+test begin-1 {begin refuses a width past a whole number of sites} -setup reset -body {
+    ocpla::begin x_1 0.925 {A Y}
+} -returnCodes error -match glob -result {*not a whole number of sites}
+test begin-2 {begin needs a port order} -setup reset -body {
+    ocpla::begin x_1 0.92 {}
+} -returnCodes error -result {no port order given}
+test begin-3 {begin refuses an unknown class} -setup reset -body {
+    ocpla::begin x_1 0.92 {A} BLOCK
+} -returnCodes error -result {unknown cell class 'BLOCK'}
+
+# template
+test template-1 {rails 0.96 um wide centred on the edges} -setup reset -body {
+    ocpla::begin x_1 0.92 {A VGND VPWR}
+    painted metal1
+} -result {{0 -96 184 96} {0 992 184 1184}}
+test template-2 {nwell from 2.72 um to 0.19 um over the top} -setup reset -body {
+    ocpla::begin x_1 0.92 {A VGND VPWR}
+    painted nwell
+} -result {{0 544 184 1126}}
+test template-3 {one rail contact a site on each rail} -setup reset -body {
+    ocpla::begin x_1 1.38 {A VGND VPWR}
+    llength [painted viali]
+} -result 6
+
+# pins
+test pin-1 {pin on the site grid is labelled there} -setup {
+    reset
+    ocpla::begin x_1 1.84 {A Y VGND VPWR}
+} -body {
+    ocpla::pin A 0.69 1.0 2.0
+    set ::labels
+} -result {{A 121 200 155 400}}
+test pin-2 {pin just right of the site grid} -setup {
+    reset
+    ocpla::begin x_1 1.84 {A Y VGND VPWR}
+} -body {
+    ocpla::pin A 0.695 1.0 2.0
+} -returnCodes error -match glob -result {*off the site grid}
+test pin-3 {pin just left of the site grid} -setup {
+    reset
+    ocpla::begin x_1 1.84 {A Y VGND VPWR}
+} -body {
+    ocpla::pin A 0.685 1.0 2.0
+} -returnCodes error -match glob -result {*off the site grid}
+test pin-4 {pin outside the cell} -setup {
+    reset
+    ocpla::begin x_1 1.84 {A Y VGND VPWR}
+} -body {
+    ocpla::pin A 2.07 1.0 2.0
+} -returnCodes error -match glob -result {*outside the cell}
+test pin-5 {pin with an argument missing} -setup {
+    reset
+    ocpla::begin x_1 1.84 {A Y VGND VPWR}
+} -body {
+    ocpla::pin A 0.69 1.0
+} -returnCodes error -match glob -result {wrong # args*}
+test pin-6 {pin with a garbled coordinate} -setup {
+    reset
+    ocpla::begin x_1 1.84 {A Y VGND VPWR}
+} -body {
+    ocpla::pin A 0.69 1,0 2.0
+} -returnCodes error -match glob -result {not a number*}
+test pin-7 {pin not in the port order} -setup {
+    reset
+    ocpla::begin x_1 1.84 {A Y VGND VPWR}
+} -body {
+    ocpla::pin B 0.69 1.0 2.0
+} -returnCodes error -match glob -result {pin B is not in the port order*}
+test pin-8 {pin before any cell} -setup reset -body {
+    ocpla::pin A 0.69 1.0 2.0
+} -returnCodes error -result {no cell begun}
+test pin-9 {pin with an unknown direction} -setup {
+    reset
+    ocpla::begin x_1 1.84 {A Y VGND VPWR}
+} -body {
+    ocpla::pin A 0.69 1.0 2.0 sideways
+} -returnCodes error -result {unknown pin direction 'sideways'}
+
+# devices
+test fet-1 {device just under the model's 0.42 um} -setup reset -body {
+    ocpla::fet n 0.69 0.36 0.415
+} -returnCodes error -match glob -result {*below the 0.42 um model limit}
+test fet-2 {device at 0.42 um with its endcaps} -setup reset -body {
+    ocpla::fet n 0.69 0.36 0.42
+    list [painted nmoslvt] [painted poly]
+} -result {{{123 72 153 156}} {{123 46 153 72} {123 156 153 182}}}
+test fet-3 {unknown device type} -setup reset -body {
+    ocpla::fet q 0.69 0.36 1.0
+} -returnCodes error -result {unknown device type 'q'}
+test stage-1 {stage direction must be 1 or -1} -setup reset -body {
+    ocpla::ant_fixed 1 2
+} -returnCodes error -result {direction must be 1 or -1}
+test rect-1 {empty rectangle} -setup reset -body {
+    ocpla::rect li1 1.0 1.0 1.0 2.0
+} -returnCodes error -match glob -result {empty li1 rectangle*}
+
+cleanupTests
