@@ -1,12 +1,12 @@
 # ocpla__ant_gp_2: P_N = !(A ^ B), G_N = !(A & B), evaluated while CLK is high
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require ocpla
-namespace import ocpla::cx
 
-ocpla::begin ocpla__ant_gp_2 16.10 {A A_N B B_N CLK G_N P_N VGND VNB VPB VPWR}
+ocpla::begin ocpla__ant_gp_2 11.04 {A A_N B B_N CLK G_N P_N VGND VNB VPB VPWR}
 
 set n_y0 $ocpla::n_y0
 set n_w $ocpla::n_w
+set n_top [expr {$n_y0 + $n_w}]
 set y_f $ocpla::y_f
 set y_a $ocpla::y_a
 set t_clk $ocpla::t_clk
@@ -14,57 +14,60 @@ set y_an 3.57
 set y_bn 4.25
 set pin_top 4.60
 
-# stage P_N on columns 1 to 17, N block (A & B) | (A_N & B_N)
-ocpla::ant_fixed 1 1
-ocpla::diffusion n [cx 11] [cx 17] $n_y0 $n_w
-foreach c {12 13 15 16} { ocpla::fet n [cx $c] $n_y0 $n_w }
-foreach c {14 17} { ocpla::dcon n [cx $c] $n_y0 $n_w }
-ocpla::mcon [cx 14] $y_f
-ocpla::hm1 $y_f [cx 9] [cx 14]
-ocpla::mcon [cx 17] $y_a
-ocpla::hm1 $y_a [cx 11] [cx 17]
+# The stages stand back to back and share the VPWR contact of their P2s
+# at x = 5.98; their N blocks sit at the two ends.
 
-# stage G_N mirrored on columns 33 down to 19, N block A_N | B_N
-ocpla::ant_fixed 33 -1
-ocpla::diffusion n [cx 19] [cx 23] $n_y0 $n_w
-foreach c {20 22} { ocpla::fet n [cx $c] $n_y0 $n_w }
-foreach c {19 21} { ocpla::dcon n [cx $c] $n_y0 $n_w }
-ocpla::mcon [cx 21] $y_f
-ocpla::hm1 $y_f [cx 21] [cx 25]
-ocpla::mcon [cx 19] $y_a
-ocpla::hm1 $y_a [cx 19] [cx 23]
+# stage P_N to the left, N block (A & B) | (B_N & A_N)
+ocpla::ant_fixed 5.98 -1
+ocpla::diffusion n 0.46 2.53 $n_y0 $n_w
+foreach x {2.07 1.61 1.15 0.69} { ocpla::fet n $x $n_y0 $n_w }
+foreach x {1.38 0.46} { ocpla::dcon n $x $n_y0 $n_w }
+ocpla::mcon 1.38 $y_f
+ocpla::hm1 $y_f 1.38 3.22
+ocpla::mcon 0.46 $y_a
+ocpla::hm1 $y_a 0.46 2.53
 
-# input gates, pads staggered where columns are adjacent
-set n_top [expr {$n_y0 + $n_w}]
-foreach {c y} {12 1.87 13 2.55 15 1.87 16 2.55 20 1.87 22 1.87} {
-    ocpla::vpoly [cx $c] $n_top $y
-    ocpla::pcon [cx $c] $y
+# stage G_N to the right, N block A_N | B_N
+ocpla::ant_fixed 5.98 1
+ocpla::diffusion n 9.43 10.58 $n_y0 $n_w
+foreach x {9.89 10.35} { ocpla::fet n $x $n_y0 $n_w }
+foreach x {10.12 10.58} { ocpla::dcon n $x $n_y0 $n_w }
+ocpla::mcon 10.12 $y_f
+ocpla::hm1 $y_f 8.74 10.12
+ocpla::mcon 10.58 $y_a
+ocpla::hm1 $y_a 9.43 10.58
+
+# input gates, pads staggered where gates are 0.46 um apart
+foreach {x y} {2.07 1.87 1.61 2.55 1.15 1.87 0.69 2.55 9.89 1.87 10.35 2.55} {
+    ocpla::vpoly $x $n_top $y
+    ocpla::pcon $x $y
 }
 
 # A and B: pins straight up
-ocpla::pin A [cx 12] 1.705 $pin_top input
-ocpla::pin B [cx 13] 2.385 $pin_top input
+ocpla::pin A 2.07 1.705 $pin_top input
+ocpla::pin B 1.61 2.385 $pin_top input
 
-# A_N and B_N join both stages on met1
-ocpla::vli [cx 16] 2.385 $y_an
-ocpla::vli [cx 22] 1.705 $y_an
-ocpla::mcon [cx 16] $y_an
-ocpla::mcon [cx 22] $y_an
-ocpla::hm1 $y_an [cx 16] [cx 22]
-ocpla::vli [cx 15] 1.705 $y_bn
-ocpla::vli [cx 20] 1.705 $y_bn
-ocpla::mcon [cx 15] $y_bn
-ocpla::mcon [cx 20] $y_bn
-ocpla::hm1 $y_bn [cx 15] [cx 20]
-ocpla::pin A_N [cx 16] 2.385 $y_an input
-ocpla::pin B_N [cx 15] 1.705 $y_bn input
+# A_N and B_N join both stages on met1 above the stages' own wiring
+ocpla::vli 0.69 2.385 $y_an
+ocpla::vli 9.89 1.705 $y_an
+ocpla::mcon 0.69 $y_an
+ocpla::mcon 9.89 $y_an
+ocpla::hm1 $y_an 0.69 9.89
+ocpla::vli 1.15 1.705 $y_bn
+ocpla::vli 10.35 2.385 $y_bn
+ocpla::mcon 1.15 $y_bn
+ocpla::mcon 10.35 $y_bn
+ocpla::hm1 $y_bn 1.15 10.35
+ocpla::pin A_N 0.69 2.385 $y_an input
+ocpla::pin B_N 1.15 1.705 $y_bn input
 
-# CLK across both stages
-ocpla::hm1 $t_clk [cx 4] [cx 30]
-ocpla::pin CLK [cx 8] [expr {$t_clk - 0.165}] [expr {$t_clk + 0.165}] input
+# CLK between the stages; the pin sits on a stub to the site grid
+ocpla::hm1 $t_clk 3.565 8.395
+ocpla::hli $t_clk 8.05 8.395
+ocpla::pin CLK 8.05 [expr {$t_clk - 0.085}] [expr {$t_clk + 0.085}] input
 
 # outputs on the X columns
-ocpla::pin P_N [cx 3] [expr {$n_top + 0.02}] [expr {$ocpla::p_y0 - 0.02}] output
-ocpla::pin G_N [cx 31] [expr {$n_top + 0.02}] [expr {$ocpla::p_y0 - 0.02}] output
+ocpla::pin P_N 5.29 [expr {$n_top + 0.02}] [expr {$ocpla::p_y0 - 0.02}] output
+ocpla::pin G_N 6.67 [expr {$n_top + 0.02}] [expr {$ocpla::p_y0 - 0.02}] output
 
 ocpla::rail_pins

@@ -306,27 +306,29 @@ proc ocpla::dcon {type x y0 w} {
 
 # ANT stage, fixed part (precharge, foot, feedback and output devices)
 #
-#   N row  s2 X | s3 N4 CLK | s4 K | s5 N2 A | s6 VGND | s7 N1 CLK | s8 F | s9 N3 K | s10 A
-#   P rows s0 VPWR | s1 P2 A | s2 X     s4 K | s5 P3 A | s6 VPWR | s7 P1 CLK | s8 A
+#   N row  h2 X | h3 N4 CLK | h4 K | h5 N2 A | h6 VGND | h7 N1 CLK | h8 F | h9 N3 K | h10 A
+#   P rows h0 VPWR | h1 P2 A | h2 X     h4 K | h5 P3 A | h6 VPWR | h7 P1 CLK | h8 A
 #
-# Columns s run from c0 in direction dir.  Gates sit 0.46 um from their
-# contacts so that every column can hold li1 and met1 of its own.  The N
-# block joins at s10: F on met1 at y_f, A on met1 at y_a.  CLK leaves on
-# met1 at y_clk.
+# Columns h are 0.345 um apart from x0 in direction dir, so a contact and
+# its gate can each carry li1 and met1 of their own.  h2, h6 and h10 fall
+# on the site grid when x0 is a site boundary.  The N block joins at h10:
+# F on met1 at y_f, A on met1 at y_a.  CLK leaves on met1 at t_clk.
 
 namespace eval ocpla {
+    variable step 0.345
     variable n_y0 0.36
     variable n_w 1.0
     variable p_y0 4.06
     variable p_w 1.0
     variable y_f 0.78
     variable y_a 1.18
-    variable t_k 1.87
-    variable t_a 2.21
+    variable t_k 1.80
+    variable t_a 2.25
     variable t_clk 2.89
 }
 
-proc ocpla::ant_fixed {c0 dir} {
+proc ocpla::ant_fixed {x0 dir} {
+    variable step
     variable n_y0
     variable n_w
     variable p_y0
@@ -341,31 +343,24 @@ proc ocpla::ant_fixed {c0 dir} {
     if {$dir ni {1 -1}} {
         error "direction must be 1 or -1"
     }
-    for {set s 0} {$s <= 10} {incr s} {
-        set x($s) [cx [expr {$c0 + $dir * $s}]]
+    units $x0
+    for {set h 0} {$h <= 10} {incr h} {
+        set x($h) [expr {$x0 + $dir * $step * $h}]
     }
     set n_top [expr {$n_y0 + $n_w}]
     set p_top [expr {$p_y0 + $p_w}]
 
     # N row
-    if {$dir > 0} {
-        diffusion n $x(2) $x(10) $n_y0 $n_w
-    } else {
-        diffusion n $x(10) $x(2) $n_y0 $n_w
-    }
-    foreach s {2 4 6 8 10} { dcon n $x($s) $n_y0 $n_w }
-    foreach s {3 5 7 9} { fet n $x($s) $n_y0 $n_w }
+    diffusion n [expr {min($x(2), $x(10))}] [expr {max($x(2), $x(10))}] $n_y0 $n_w
+    foreach h {2 4 6 8 10} { dcon n $x($h) $n_y0 $n_w }
+    foreach h {3 5 7 9} { fet n $x($h) $n_y0 $n_w }
 
     # P rows
     foreach {a b} {0 2 4 8} {
-        if {$dir > 0} {
-            diffusion p $x($a) $x($b) $p_y0 $p_w
-        } else {
-            diffusion p $x($b) $x($a) $p_y0 $p_w
-        }
+        diffusion p [expr {min($x($a), $x($b))}] [expr {max($x($a), $x($b))}] $p_y0 $p_w
     }
-    foreach s {0 2 4 6 8} { dcon p $x($s) $p_y0 $p_w }
-    foreach s {1 5 7} { fet p $x($s) $p_y0 $p_w }
+    foreach h {0 2 4 6 8} { dcon p $x($h) $p_y0 $p_w }
+    foreach h {1 5 7} { fet p $x($h) $p_y0 $p_w }
 
     # rails
     vli $x(6) 0 $n_top
@@ -388,14 +383,14 @@ proc ocpla::ant_fixed {c0 dir} {
     pcon $x(1) $t_a
     pcon $x(9) $t_k
 
-    # K to the N3 gate
+    # K to the N3 gate; the pad at h9 stands long in y, clear of the riser at h10
     mcon $x(4) $t_k
-    mcon $x(9) $t_k
+    mcon $x(9) $t_k v
     hm1 $t_k $x(4) $x(9)
 
     # node A: P1 drain, gates of N2, P3 and P2, and the N block
     vli $x(8) $t_a $p_y0
-    foreach s {1 5 8} { mcon $x($s) $t_a }
+    foreach h {1 5 8} { mcon $x($h) $t_a }
     hm1 $t_a $x(1) $x(10)
     mcon $x(10) $y_a
     vm1 $x(10) $y_a $t_a

@@ -10,7 +10,7 @@ Every cell is drawn by a Magic Tcl script on one template of 5.44 um rows (`ocpl
 | --- | --- | --- | --- | --- |
 | ocpla__tap | nwell to VPWR, substrate to VGND | VPWR, VGND | 0.92 x 5.44 | 5.00 |
 | ocpla__inv_4 | Y = !A | A, Y, VPWR, VGND, VPB, VNB | 1.84 x 5.44 | 10.01 |
-| ocpla__ant_gp_2 | P_N = !(A ^ B), G_N = !(A & B), evaluated while CLK is high | A, A_N, B, B_N, CLK, P_N, G_N, VPWR, VGND, VPB, VNB | 16.10 x 5.44 | 87.58 |
+| ocpla__ant_gp_2 | P_N = !(A ^ B), G_N = !(A & B), evaluated while CLK is high | A, A_N, B, B_N, CLK, P_N, G_N, VPWR, VGND, VPB, VNB | 11.04 x 5.44 | 60.06 |
 
 Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-19). ant_gp_2 is two ANT stages. Its output follows the N-block while CLK is high and holds while CLK is low, so it is a latch open on CLK high. The inputs come as both rails (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, Liberty, benches, the routed block and the macro) is listed in signoff/pending.
 
