@@ -12,7 +12,7 @@ PACKAGE := tcl/ocpla/ocpla.tcl tcl/ocpla/pkgIndex.tcl tcl/build_cell.tcl
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/ocpla_site.lef
 
-.PHONY: all gds lef test signoff pending check clean
+.PHONY: all gds lef test review signoff pending check clean
 .DELETE_ON_ERROR:
 
 all: gds lef
@@ -36,6 +36,17 @@ build/lef/ocpla_site.lef: tcl/write_site_lef.tcl $(PACKAGE)
 test:
 	$(TCLSH) tests/all.tcl
 
+# second-review cases on the extracted ant_gp_2; printed, not gated
+build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
+	$(SIGNOFF) extract signoff/ocpla.toml $*
+
+build/review/models.spice:
+	@mkdir -p build/review
+	echo '.lib "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" tt' > $@
+
+review: build/extracted/ocpla__ant_gp_2.spice build/review/models.spice
+	$(TCLSH) tests/review.tcl
+
 signoff: all
 	$(SIGNOFF) run signoff/ocpla.toml
 
@@ -50,6 +61,7 @@ check:
 	$(call timed,unit tests,$(MAKE) --no-print-directory test)
 	$(call timed,build,$(MAKE) --no-print-directory all)
 	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+	$(call timed,review cases,$(MAKE) --no-print-directory review)
 	@$(MAKE) --no-print-directory pending
 
 clean:

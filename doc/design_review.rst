@@ -71,7 +71,7 @@ This table lists the design's review findings and how each one is covered. R1 to
      - A user's rising-edge register can move an operand while CLK is still high. At tt and 250 MHz, A0 falling from 1 to 0 at 900 ps into the high phase with B0 = 0 raises A_N, so the P_N stage of bit 0 (N-block A_N & B_N) passes, P_N(0) goes high and the sum is wrong, while the Verilog model (which took A0 at the rising edge) shows the right sum and STA passes by checking a falling-edge hold against the previous fall.
      - high
      - Not built yet. Rule 1 of doc/macro.md puts operand latches in the macro that are transparent only while its internal phase 1 is low, and states setup and hold about the rising edge of CLK only, measured at the macro's pins.
-     - Planned. A macro bench that moves the operands during the high phase (pending row ``plan:macro:operand_latches``).
+     - The mechanism shows on ant_gp_2 alone. tests/cases/review_c1_ant_gp_2.sp (``make review``, tt, run of 2026-12-19) takes A = 1, B = 0 at the rising edge, then moves A to 0 and A_N to 1 0.9 ns into the 2 ns high phase, and P_N ends the phase at 1.80 V where 0 V is right. Planned: a macro bench that moves the operands during the high phase (pending row ``plan:macro:operand_latches``).
    * - C2. The sum reaches the user's register late
      - Phase 2 rises a clock-tree delay D plus about 120 ps of dead time after the CLK pin falls, so the 380 ps of stage 4 end 500 ps + D after the second falling edge. At 1 GHz a register at the next rising edge, 500 ps after that falling edge, samples before S and CO have settled.
      - high
@@ -81,7 +81,7 @@ This table lists the design's review findings and how each one is covered. R1 to
      - S and CO come straight from ANT stages that float while CLK is high, so the user's routed output nets float for half of every cycle and pick up charge from their neighbours. A 1.8 V step with 40% coupling lifts a held-low S to about 0.7 V.
      - high
      - Not built yet. Rule 3 of doc/macro.md drives every S and CO pin through a static non-inverting buffer inside the macro, whose delay is counted in stage 4.
-     - Not covered yet, and no test is named. The case stays on the pending list under ``plan:macro:output_buffers`` until the macro is built with the buffers.
+     - The floating hold shows on ant_gp_2 alone. tests/cases/review_c3_ant_gp_2.sp (``make review``, tt, run of 2026-12-19) holds P_N low with 10 fF of load, steps a neighbour by 1.8 V through 6.7 fF, and P_N sits at 0.58 V 17 ns later. The macro's fix has no test named yet, and the case stays on the pending list under ``plan:macro:output_buffers``.
    * - C4. An error in the term list escapes LVS and the vectors
      - One term list writes both the schematic and the layout of the macro, so LVS cannot find an error in it, and the planned vectors can miss one. Without the term G1·P2·…·P7 of C8, CO is wrong only for A1 = B1 = 1 with A and B differing in bits 2 to 7, about 1 pair in 256, so 200 random pairs miss it with a probability of about 46%.
      - medium

@@ -153,6 +153,12 @@ test fet-3 {unknown device type} -setup reset -body {
 test stage-1 {stage direction must be 1 or -1} -setup reset -body {
     ocpla::ant_fixed 1 2
 } -returnCodes error -result {direction must be 1 or -1}
+test stage-2 {stage origin off the 5 nm grid} -setup reset -body {
+    ocpla::ant_fixed 5.9825 1
+} -returnCodes error -match glob -result {*off the 5 nm grid}
+test stage-3 {stage with its origin missing} -setup reset -body {
+    ocpla::ant_fixed 1
+} -returnCodes error -match glob -result {wrong # args*}
 test rect-1 {empty rectangle} -setup reset -body {
     ocpla::rect li1 1.0 1.0 1.0 2.0
 } -returnCodes error -match glob -result {empty li1 rectangle*}
