@@ -159,6 +159,15 @@ test stage-2 {stage origin off the 5 nm grid} -setup reset -body {
 test stage-3 {stage with its origin missing} -setup reset -body {
     ocpla::ant_fixed 1
 } -returnCodes error -match glob -result {wrong # args*}
+test mcon-1 {garbled mcon pad direction} -setup reset -body {
+    ocpla::mcon 0.69 2.0 horizontal
+} -returnCodes error -result {mcon pad direction must be h or v}
+test strip-1 {strip of one contact column} -setup reset -body {
+    ocpla::strip n 1 0.36 1.0 {Y}
+} -returnCodes error -result {a strip needs at least two contact columns}
+test strip-2 {strip gates halfway between contacts} -setup reset -body {
+    ocpla::strip p 1 3.26 1.8 {Y VPWR Y}
+} -result {0.69 1.15}
 test rect-1 {empty rectangle} -setup reset -body {
     ocpla::rect li1 1.0 1.0 1.0 2.0
 } -returnCodes error -match glob -result {empty li1 rectangle*}

@@ -12,8 +12,6 @@ namespace eval ocpla {
 
     # device strips
     variable pitch 0.46
-    variable con 0.17
-    variable gate_l 0.15
     variable diff_end 0.145
     variable con_end 0.06
     variable li_end 0.08
@@ -115,6 +113,9 @@ proc ocpla::pcon {x y} {
 
 # li to met1 contact; met1 pad long in x unless told otherwise
 proc ocpla::mcon {x y {dir h}} {
+    if {$dir ni {h v}} {
+        error "mcon pad direction must be h or v"
+    }
     li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     if {$dir eq "h"} {
         m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
@@ -206,45 +207,24 @@ proc ocpla::begin {name w ports_in {class CORE}} {
 
 proc ocpla::strip {type j0 y0 w nets} {
     variable pitch
-    variable diff_end
-    variable con_end
-    variable li_end
-    variable endcap
-
-    switch -- $type {
-        n { set diff ndiff; set fet nmoslvt; set dc ndiffc }
-        p { set diff pdiff; set fet pmos; set dc pdiffc }
-        default { error "unknown device type '$type'" }
-    }
-    if {$w < 0.42} {
-        error "width $w um is below the 0.42 um model limit"
-    }
     set ncol [llength $nets]
     if {$ncol < 2} {
         error "a strip needs at least two contact columns"
     }
-    set x1 [expr {$pitch * $j0}]
-    set x2 [expr {$pitch * ($j0 + $ncol - 1)}]
-    set y1 [expr {$y0 + $w}]
-
-    rect $diff [expr {$x1 - $diff_end}] $y0 [expr {$x2 + $diff_end}] $y1
-
+    set x1 [col $j0]
+    diffusion $type $x1 [col [expr {$j0 + $ncol - 1}]] $y0 $w
     set gates {}
     for {set k 0} {$k < $ncol - 1} {incr k} {
         set xg [expr {$x1 + $pitch * $k + $pitch / 2.0}]
+        fet $type $xg $y0 $w
         lappend gates $xg
-        rect $fet [expr {$xg - 0.075}] $y0 [expr {$xg + 0.075}] $y1
-        vpoly $xg [expr {$y0 - $endcap}] $y0
-        vpoly $xg $y1 [expr {$y1 + $endcap}]
     }
-
     set k 0
     foreach net $nets {
-        set x [expr {$x1 + $pitch * $k}]
+        if {$net ne "-"} {
+            dcon $type [expr {$x1 + $pitch * $k}] $y0 $w
+        }
         incr k
-        if {$net eq "-"} { continue }
-        rect $dc [expr {$x - 0.085}] [expr {$y0 + $con_end}] [expr {$x + 0.085}] [expr {$y1 - $con_end}]
-        vli $x [expr {$y0 + $con_end - $li_end}] [expr {$y1 - $con_end + $li_end}]
     }
     return $gates
 }
@@ -253,12 +233,6 @@ proc ocpla::strip {type j0 y0 w nets} {
 proc ocpla::col {j} {
     variable pitch
     return [expr {$pitch * $j}]
-}
-
-# gate x between slots j and j+1
-proc ocpla::gx {j} {
-    variable pitch
-    return [expr {$pitch * $j + $pitch / 2.0}]
 }
 
 # Column grid of the ANT cells: every column on the site grid
