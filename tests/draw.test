@@ -166,8 +166,8 @@ test strip-1 {strip of one contact column} -setup reset -body {
     ocpla::strip n 1 0.36 1.0 {Y}
 } -returnCodes error -result {a strip needs at least two contact columns}
 test strip-2 {strip gates halfway between contacts} -setup reset -body {
-    ocpla::strip p 1 3.26 1.8 {Y VPWR Y}
-} -result {0.69 1.15}
+    lmap x [ocpla::strip p 1 3.26 1.8 {Y VPWR Y}] { format %.3f $x }
+} -result {0.690 1.150}
 test rect-1 {empty rectangle} -setup reset -body {
     ocpla::rect li1 1.0 1.0 1.0 2.0
 } -returnCodes error -match glob -result {empty li1 rectangle*}
