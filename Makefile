@@ -12,7 +12,7 @@ PACKAGE := tcl/ocpla/ocpla.tcl tcl/ocpla/pkgIndex.tcl tcl/build_cell.tcl
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/ocpla_site.lef
 
-.PHONY: all gds lef test review signoff pending check clean
+.PHONY: all gds lef lef-update test review signoff pending check clean
 .DELETE_ON_ERROR:
 
 all: gds lef
@@ -32,6 +32,10 @@ build/lef/%.lef: build/gds/%.gds
 build/lef/ocpla_site.lef: tcl/write_site_lef.tcl $(PACKAGE)
 	@mkdir -p build/lef
 	$(TCLSH) tcl/write_site_lef.tcl $@
+
+# refresh the committed LEF after a layout change
+lef-update: lef
+	cp build/lef/*.lef lef/
 
 test:
 	$(TCLSH) tests/all.tcl
