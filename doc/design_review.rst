@@ -81,7 +81,7 @@ This table lists the design's review findings and how each one is covered. R1 to
      - S and CO come straight from ANT stages that float while CLK is high, so the user's routed output nets float for half of every cycle and pick up charge from their neighbours. A 1.8 V step with 40% coupling lifts a held-low S to about 0.7 V.
      - high
      - Not built yet. Rule 3 of doc/macro.md drives every S and CO pin through a static non-inverting buffer inside the macro, whose delay is counted in stage 4.
-     - The floating hold shows on ant_gp_2 alone. tests/cases/review_c3_ant_gp_2.sp (``make review``, tt, run of 2026-12-19) holds P_N low with 10 fF of load, steps a neighbour by 1.8 V through 6.7 fF, and P_N sits at 0.58 V 17 ns later, a step of 0.64 V from its held -0.06 V. By hand the step is 1.8 V x 6.7 / (6.7 + 10 + 2.7) fF = 0.62 V, where 2.7 fF is the extracted wiring on P_N (0.69 fF) plus the drain junctions and gate overlaps of P2 and N4, taken at about 0.7 fF and 0.3 fF each. The macro's fix has no test named yet, and the case stays on the pending list under ``plan:macro:output_buffers``.
+     - The floating hold shows on ant_gp_2 alone. tests/cases/review_c3_ant_gp_2.sp (``make review``, tt, run of 2026-12-19) holds P_N low with 10 fF of load, steps a neighbour by 1.8 V through 6.7 fF, and P_N sits at 0.58 V 17 ns later, a step of 0.64 V from its held -0.06 V. The capacitive divider gives a step of 1.8 V x 6.7 / (6.7 + 10 + 2.7) fF = 0.62 V, where 2.7 fF is the extracted wiring on P_N (0.69 fF) plus the drain junctions and gate overlaps of P2 and N4, taken at about 0.7 fF and 0.3 fF each. The macro's fix has no test named yet, and the case stays on the pending list under ``plan:macro:output_buffers``.
    * - C4. An error in the term list escapes LVS and the vectors
      - One term list writes both the schematic and the layout of the macro, so LVS cannot find an error in it, and the planned vectors can miss one. Without the term G1·P2·…·P7 of C8, CO is wrong only for A1 = B1 = 1 with A and B differing in bits 2 to 7, about 1 pair in 256, so 200 random pairs miss it with a probability of about 46%.
      - medium
