@@ -18,24 +18,24 @@ set pin_top 4.60
 # at x = 5.98; their N blocks sit at the two ends.
 
 # stage P_N to the left, N block (A & B) | (B_N & A_N)
-ocpla::ant_fixed 5.98 -1
-ocpla::diffusion n 0.46 2.53 $n_y0 $n_w
+array set p [ocpla::ant_fixed 5.98 -1]
+ocpla::diffusion n 0.46 $p(10) $n_y0 $n_w
 foreach x {2.07 1.61 1.15 0.69} { ocpla::fet n $x $n_y0 $n_w }
 foreach x {1.38 0.46} { ocpla::dcon n $x $n_y0 $n_w }
 ocpla::mcon 1.38 $y_f
-ocpla::hm1 $y_f 1.38 3.22
+ocpla::hm1 $y_f 1.38 $p(8)
 ocpla::mcon 0.46 $y_a
-ocpla::hm1 $y_a 0.46 2.53
+ocpla::hm1 $y_a 0.46 $p(10)
 
 # stage G_N to the right, N block A_N | B_N
-ocpla::ant_fixed 5.98 1
-ocpla::diffusion n 9.43 10.58 $n_y0 $n_w
+array set g [ocpla::ant_fixed 5.98 1]
+ocpla::diffusion n $g(10) 10.58 $n_y0 $n_w
 foreach x {9.89 10.35} { ocpla::fet n $x $n_y0 $n_w }
 foreach x {10.12 10.58} { ocpla::dcon n $x $n_y0 $n_w }
 ocpla::mcon 10.12 $y_f
-ocpla::hm1 $y_f 8.74 10.12
+ocpla::hm1 $y_f $g(8) 10.12
 ocpla::mcon 10.58 $y_a
-ocpla::hm1 $y_a 9.43 10.58
+ocpla::hm1 $y_a $g(10) 10.58
 
 # input gates, pads staggered where gates are 0.46 um apart
 foreach {x y} {2.07 1.87 1.61 2.55 1.15 1.87 0.69 2.55 9.89 1.87 10.35 2.55} {
@@ -62,12 +62,12 @@ ocpla::pin A_N 0.69 2.385 $y_an input
 ocpla::pin B_N 1.15 1.705 $y_bn input
 
 # CLK between the stages; the pin sits on a stub to the site grid
-ocpla::hm1 $t_clk 3.565 8.395
-ocpla::hli $t_clk 8.05 8.395
-ocpla::pin CLK 8.05 [expr {$t_clk - 0.085}] [expr {$t_clk + 0.085}] input
+ocpla::hm1 $t_clk $p(7) $g(7)
+ocpla::hli $t_clk $g(6) $g(7)
+ocpla::pin CLK $g(6) [expr {$t_clk - 0.085}] [expr {$t_clk + 0.085}] input
 
 # outputs on the X columns
-ocpla::pin P_N 5.29 [expr {$n_top + 0.02}] [expr {$ocpla::p_y0 - 0.02}] output
-ocpla::pin G_N 6.67 [expr {$n_top + 0.02}] [expr {$ocpla::p_y0 - 0.02}] output
+ocpla::pin P_N $p(2) [expr {$n_top + 0.02}] [expr {$ocpla::p_y0 - 0.02}] output
+ocpla::pin G_N $g(2) [expr {$n_top + 0.02}] [expr {$ocpla::p_y0 - 0.02}] output
 
 ocpla::rail_pins

@@ -322,7 +322,6 @@ proc ocpla::ant_fixed {x0 dir} {
         set x($h) [expr {$x0 + $dir * $step * $h}]
     }
     set n_top [expr {$n_y0 + $n_w}]
-    set p_top [expr {$p_y0 + $p_w}]
 
     # N row
     diffusion n [expr {min($x(2), $x(10))}] [expr {max($x(2), $x(10))}] $n_y0 $n_w
