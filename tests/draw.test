@@ -168,6 +168,22 @@ test strip-1 {strip of one contact column} -setup reset -body {
 test strip-2 {strip gates halfway between contacts} -setup reset -body {
     lmap x [ocpla::strip p 1 3.26 1.8 {Y VPWR Y}] { format %.3f $x }
 } -result {0.690 1.150}
+test drc-1 {Magic DRC with no error count fails} -setup {
+    reset
+    proc drc {args} { if {[lrange $args 0 1] eq {list count}} { return "" } }
+} -body {
+    ocpla::drc_count
+} -cleanup {
+    rename drc {}
+} -returnCodes error -result {Magic DRC gave no error count: ''}
+test drc-2 {Magic DRC count of zero} -setup {
+    reset
+    proc drc {args} { if {[lrange $args 0 1] eq {list count}} { return 0 } }
+} -body {
+    ocpla::drc_count
+} -cleanup {
+    rename drc {}
+} -result 0
 test rect-1 {empty rectangle} -setup reset -body {
     ocpla::rect li1 1.0 1.0 1.0 2.0
 } -returnCodes error -match glob -result {empty li1 rectangle*}

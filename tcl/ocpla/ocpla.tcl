@@ -438,6 +438,7 @@ proc ocpla::finish {gds lef} {
     dict for {layer rects} $hints {
         property MASKHINTS_$layer $rects
     }
+    # A DRC run leaves Magic in its DRC CIF style, which drops mask hints.
     select top cell
     cif ostyle gdsii
     file mkdir [file dirname $gds] [file dirname $lef]
@@ -450,7 +451,10 @@ proc ocpla::drc_count {} {
     drc check
     drc catchup
     set n [drc list count total]
-    if {$n ne "" && $n > 0} {
+    if {![string is integer -strict $n]} {
+        error "Magic DRC gave no error count: '$n'"
+    }
+    if {$n > 0} {
         foreach {why boxes} [drc listall why] {
             puts "drc: $why at [llength $boxes] places, first [lindex $boxes 0]"
         }
