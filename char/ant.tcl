@@ -1,0 +1,2 @@
+proc char::ant_jobs {args} { error "not yet" }
+proc char::ant_model {args} { error "not yet" }
