@@ -15,6 +15,7 @@ namespace eval char {
         ant    {0.0005 0.00144863 0.00419704 0.0121599 0.0352302 0.102071 0.295725}
     }
 
+    # stage: nodes A and K behind each output of an ANT cell, as extracted.
     # rdrive: a rough output resistance in kohm, which only sets how long
     # each step of a bench waits for the output to settle
     variable cells {
@@ -33,7 +34,8 @@ namespace eval char {
             inputs {A A_N B B_N}
             pairs {{A A_N} {B B_N}}
             outputs {P_N {(A&B)|(A_N&B_N)} G_N {A_N|B_N}}
-            rdrive 12
+            stage {P_N {xp_a xp_k} G_N {xg_a xg_k}}
+            rdrive 6
         }
     }
 }

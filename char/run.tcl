@@ -34,7 +34,7 @@ proc char::header {title corner netlist} {
         "vvpb vpb 0 $vdd" \
         "vvgnd vgnd 0 0" \
         "vvnb vnb 0 0" \
-        ".option method=gear reltol=1e-4 noinit" \
+        ".option method=gear reltol=1e-4 trtol=1 noinit" \
         ""
     return [join $lines \n]
 }
@@ -46,6 +46,9 @@ proc char::parse {text expect} {
     foreach line [split $text \n] {
         if {[regexp {^\s*Error\M} $line] || [regexp {^\s*Fatal\M} $line]} {
             error "ngspice: [string trim $line]"
+        }
+        if {[string match "@error*" $line]} {
+            error [string trim [string range $line 6 end]]
         }
         if {[string trim $line] eq "@end"} {
             set ended 1
@@ -79,6 +82,22 @@ proc char::parse {text expect} {
 
 proc char::launch {dir} {
     return [open [list | ngspice -b deck.sp 2>@1] r]
+}
+
+# results of an earlier run, read back from its logs
+proc char::read_jobs {jobs rundir} {
+    set results {}
+    foreach job $jobs {
+        set log [file join $rundir [dict get $job corner] [dict get $job name] log.txt]
+        if {![file exists $log]} {
+            error "no log $log to reuse"
+        }
+        set f [open $log]
+        set text [read $f]
+        close $f
+        dict set results [dict get $job corner] [dict get $job name] [parse $text [dict get $job expect]]
+    }
+    return $results
 }
 
 # run every job, at most $workers at once, each in its own folder

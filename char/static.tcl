@@ -47,7 +47,7 @@ proc char::static_table {cell corner netlist pin side} {
     append deck "let ramp = slews\[i\] / 0.6\n"
     append deck "let settle = 300e-12 + 3 * ramp + 6 * $rdrive * 1e3 * loads\[j\]\n"
     append deck "let t1 = 20e-12\nlet t1e = t1 + ramp\nlet t2 = t1e + settle\nlet t2e = t2 + ramp\nlet t3 = t2e + settle\nlet t3m = t3 - 1e-12\n"
-    append deck "let step = ramp / 20\nlet most = 5e-12\n"
+    append deck "let step = ramp / 20\nlet most = 10e-12 + ramp / 20\n"
     append deck "alter @vin\[pwl\] = \[ 0 0 \$&t1 0 \$&t1e \$&vdd \$&t2 \$&vdd \$&t2e 0 \]\n"
     foreach {out function} [dict get $spec outputs] {
         append deck "alter cl_[string tolower $out] = loads\[j\]\n"
@@ -96,37 +96,49 @@ proc char::static_table {cell corner netlist pin side} {
     return [job $cell/$name $cell $corner $deck $expect]
 }
 
-# leakage in each input state, from every source
-proc char::leakage_job {cell corner netlist states {extra {}}} {
-    set spec [cell $cell]
+# Leakage in each input state, from every source.  Each state is its own
+# copy of the cell with its own sources, so one operating point serves all;
+# nodesets {node level ...} of each state steer its floating nodes.
+proc char::leakage_job {cell corner netlist states {nodesets {}}} {
     set vdd [dict get [corner $corner] vdd]
+    set ports [ports $netlist $cell]
     set deck [header "$cell leakage" $corner $netlist]
-    append deck [instance $netlist $cell] \n
-    set pins [dict keys [lindex $states 0]]
-    foreach pin $pins {
-        append deck "v_[string tolower $pin] [string tolower $pin] 0 0\n"
-    }
-    append deck $extra
-    append deck ".control\nset num_threads=1\n"
     set expect {}
+    set powers {}
     set index 0
     foreach state $states {
-        set sources {vvpwr vvpb vvgnd vvnb}
-        dict for {pin value} $state {
-            append deck "alter v_[string tolower $pin] dc = [expr {$value * $vdd}]\n"
-        }
-        append deck "op\n"
+        set nodes [lmap port $ports {expr {$port in {vgnd vnb} ? "0" : "${port}_$index"}}]
+        append deck "x$index [join $nodes { }] $cell\n"
         set terms {}
-        foreach source $sources {
-            lappend terms "v([string range $source 1 end]) * i($source)"
+        foreach port $ports {
+            if {$port in {vgnd vnb}} {
+                continue
+            }
+            set pin [string toupper $port]
+            if {$port in {vpwr vpb}} {
+                set level $vdd
+            } elseif {[dict exists $state $pin]} {
+                set level [expr {[dict get $state $pin] * $vdd}]
+            } else {
+                continue
+            }
+            append deck "v${port}_$index ${port}_$index 0 $level\n"
+            lappend terms "$level * i(v${port}_$index)"
         }
-        foreach pin $pins {
-            lappend terms "v([string tolower $pin]) * i(v_[string tolower $pin])"
+        if {[llength $nodesets] > 0} {
+            foreach {node level} [lindex $nodesets $index] {
+                set name [expr {$node in $ports ? "${node}_$index" : "x$index.$node"}]
+                append deck ".nodeset v($name)=[expr {$level * $vdd}]\n"
+            }
         }
-        append deck "let power = -([join $terms { + }])\n"
-        append deck "echo \"@res leak/$index \$&power\"\n"
-        append deck "destroy all\n"
+        lappend powers "let leak$index = -([join $terms { + }])"
         lappend expect leak/$index
+        incr index
+    }
+    append deck ".control\nset num_threads=1\nop\n"
+    set index 0
+    foreach power $powers {
+        append deck "$power\necho \"@res leak/$index \$&leak$index\"\n"
         incr index
     }
     append deck "echo @end\n.endc\n.end\n"
