@@ -9,16 +9,26 @@ SIGNOFF ?= signoff
 CELLS := ocpla__tap ocpla__inv_4 ocpla__ant_gp_2
 PACKAGE := tcl/ocpla/ocpla.tcl tcl/ocpla/pkgIndex.tcl tcl/build_cell.tcl
 
+CORNERS := tt_025C_1v80 ss_100C_1v60
+WORKERS ?= $(shell nproc)
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/ocpla_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB := $(CORNERS:%=build/lib/ocpla__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHAR := $(wildcard char/*.tcl)
 
-.PHONY: all gds lef lef-update test review signoff pending check clean
+.PHONY: all gds lef extract lib verilog lef-update lib-update test char-check review signoff pending check clean
 .DELETE_ON_ERROR:
 
-all: gds lef
+all: gds lef lib verilog
 
 gds: $(GDS)
 lef: $(LEF)
+extract: $(EXTRACTED)
+lib: $(LIB)
+verilog: $(VERILOG)
 
 # Magic writes the GDS and the LEF of a cell in one run
 build/gds/%.gds: layout/%.tcl $(PACKAGE)
@@ -37,12 +47,32 @@ build/lef/ocpla_site.lef: tcl/write_site_lef.tcl $(PACKAGE)
 lef-update: lef
 	cp build/lef/*.lef lef/
 
+# one characterisation run writes every corner
+$(LIB) &: $(EXTRACTED) $(CHAR) $(CELLS:%=lef/%.lef)
+	@mkdir -p build/lib
+	$(TCLSH) char/char.tcl -workers $(WORKERS) -corners "$(CORNERS)" -cells "$(CELLS)"
+
+# specify blocks from the typical Liberty
+build/verilog/%.v: verilog/%.v build/lib/ocpla__tt_025C_1v80.lib char/specify.tcl
+	$(TCLSH) char/specify.tcl build/lib/ocpla__tt_025C_1v80.lib verilog build/verilog $*
+
+# refresh the committed Liberty and Verilog after characterisation
+lib-update: lib verilog
+	@mkdir -p lib
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+# hand checks of characterised figures
+char-check: lib
+	$(TCLSH) tests/char_check.tcl
+
 test:
 	$(TCLSH) tests/all.tcl
 
-# second-review cases on the extracted ant_gp_2; printed, not gated
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
 	$(SIGNOFF) extract signoff/ocpla.toml $*
+
+# second-review cases on the extracted ant_gp_2; printed, not gated
 
 build/review/models.spice:
 	@mkdir -p build/review
@@ -63,7 +93,8 @@ timed = @bash -c 'TIMEFORMAT="== $(1): wall %Rs, cpu %Us user + %Ss sys"; time $
 
 check:
 	$(call timed,unit tests,$(MAKE) --no-print-directory test)
-	$(call timed,build,$(MAKE) --no-print-directory all)
+	$(call timed,build,$(MAKE) --no-print-directory gds lef extract)
+	$(call timed,characterisation,$(MAKE) --no-print-directory lib verilog char-check)
 	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 	$(call timed,review cases,$(MAKE) --no-print-directory review)
 	@$(MAKE) --no-print-directory pending

@@ -318,6 +318,20 @@ proc char::cycle_energy {spec table sequence k load_index vdd rows columns} {
     return $energy
 }
 
+# the {value where} pair of greatest value; the first of equals
+proc char::greatest {pairs} {
+    if {[llength $pairs] == 0} {
+        error "nothing to take the greatest of"
+    }
+    set best [lindex $pairs 0]
+    foreach pair [lrange $pairs 1 end] {
+        if {[lindex $pair 0] > [lindex $best 0]} {
+            set best $pair
+        }
+    }
+    return $best
+}
+
 # elementwise mean of equally shaped tables
 proc char::mean {tables} {
     set total [lindex $tables 0]
@@ -437,16 +451,14 @@ proc char::ant_model {cell corner results area} {
         if {![dict exists $table low_$o/0/0]} {
             continue
         }
-        set deepest -1
+        set dips {}
         for {set i 0} {$i < $rows} {incr i} {
             for {set j 0} {$j < $columns} {incr j} {
-                set dip [expr {100.0 * ($vdd - [dict get $table low_$o/$i/$j]) / $vdd}]
-                if {$dip > $deepest} {
-                    set deepest $dip
-                    set where [list [lindex $slews $i] [lindex $load_index $j]]
-                }
+                lappend dips [list [expr {100.0 * ($vdd - [dict get $table low_$o/$i/$j]) / $vdd}] \
+                    [list [lindex $slews $i] [lindex $load_index $j]]]
             }
         }
+        lassign [greatest $dips] deepest where
         lappend report [format "%s %s: a high %s dips %.0f%% of the supply at the start of evaluate (slew %g ns, load %g pF)" \
             $cell $corner $out $deepest {*}$where]
     }

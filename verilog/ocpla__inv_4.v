@@ -12,4 +12,8 @@ module ocpla__inv_4 (
     output Y
 );
     assign Y = ~A;
+    // specify block written by char/specify.tcl from ocpla__tt_025C_1v80.lib
+    specify
+    (A => Y) = (0.059, 0.033);
+    endspecify
 endmodule

@@ -1,0 +1,245 @@
+# Characteriser: result reader, picks of worst values, sequences, session
+# count, Liberty and specify writers, and the figure checks
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char char.tcl]
+source [file join $root char specify.tcl]
+source [file join $root tests char_check.tcl]
+
+# a netlist with the ports of ant_gp_2, enough for planning sessions
+set netlist [makeFile {.subckt ocpla__ant_gp_2 A A_N B B_N CLK G_N P_N VGND VNB VPB VPWR
+.ends
+.subckt ocpla__inv_4 A VGND VNB VPB VPWR Y
+.ends
+} char_ports.spice]
+
+# reader
+test parse-good {every expected result, as a number} {
+    char::parse "x\n@res a/0/0 1.5E-11\n@res b 2\n@end\n" {a/0/0 b}
+} {a/0/0 1.5E-11 b 2}
+test parse-missing {a missing measure fails} -body {
+    char::parse "@res a 1\n@end\n" {a b}
+} -returnCodes error -result {no result b}
+test parse-garbled {a garbled number fails} -body {
+    char::parse "@res a 1.2.3\n@end\n" {a}
+} -returnCodes error -match glob -result {result a is not a number*}
+test parse-empty-value {a measure that printed nothing fails} -body {
+    char::parse "@res a\n@end\n" {a}
+} -returnCodes error -match glob -result {garbled result line*}
+test parse-error {an ngspice error fails} -body {
+    char::parse "Error: measure  d  trig : out of interval\n@res a 1\n@end\n" {a}
+} -returnCodes error -match glob -result {ngspice: Error*}
+test parse-search-error {a search that fails at its bound fails} -body {
+    char::parse "@error setup/0/0 fails at its upper bound\n@res a 1\n@end\n" {a}
+} -returnCodes error -result {setup/0/0 fails at its upper bound}
+test parse-no-end {a session cut short fails} -body {
+    char::parse "@res a 1\n" {a}
+} -returnCodes error -result {the session did not end}
+test parse-twice {a result given twice fails} -body {
+    char::parse "@res a 1\n@res a 2\n@end\n" {a}
+} -returnCodes error -result {result a given twice}
+
+# worst, greatest and mean
+test worst-order-1 {elementwise greatest, first table larger in one place} {
+    char::worst {{{1 5} {2 2}} {{3 2} {2 1}}}
+} {{3 5} {2 2}}
+test worst-order-2 {the same tables in the other order} {
+    char::worst {{{3 2} {2 1}} {{1 5} {2 2}}}
+} {{3 5} {2 2}}
+test worst-shape {tables of unequal shape fail} -body {
+    char::worst {{{1 2}} {{1 2 3}}}
+} -returnCodes error -result {tables of unequal shape}
+test worst-none {no table fails} -body {
+    char::worst {}
+} -returnCodes error -result {no table to take the worst of}
+test greatest-order-1 {greatest pair, larger first} {
+    char::greatest {{9 a} {4 b}}
+} {9 a}
+test greatest-order-2 {greatest pair, larger last} {
+    char::greatest {{4 b} {9 a}}
+} {9 a}
+test greatest-none {nothing to pick fails} -body {
+    char::greatest {}
+} -returnCodes error -result {nothing to take the greatest of}
+test mean-tables {elementwise mean} {
+    char::mean {{{1 2}} {{3 6}}}
+} {{2 4}}
+test search-worst-order-1 {greatest search result at each slew} {
+    char::search_worst {setup/0/0 1e-11 setup/0/1 -2e-11 setup/0/2 0 setup/1/0 3e-11 setup/1/1 -5e-11 setup/1/2 0} setup
+} {0.03 -0.02 0.0}
+test search-worst-order-2 {the same results in the other order} {
+    char::search_worst {setup/1/0 3e-11 setup/1/1 -5e-11 setup/1/2 0 setup/0/0 1e-11 setup/0/1 -2e-11 setup/0/2 0} setup
+} {0.03 -0.02 0.0}
+test search-worst-missing {a slew with no search fails} -body {
+    char::search_worst {setup/0/0 1e-11 setup/0/1 1e-11} setup
+} -returnCodes error -result {no setup search at slew 2}
+
+# settled levels: 5% of the supply either side of the rail
+test settled-inside {4.9% below the high rail passes} {
+    char::check_settled x {v/0/0 1.7118} v 1 1 1 1.8
+} {}
+test settled-past {5.1% below the high rail fails} -body {
+    char::check_settled x {v/0/0 1.7082} v 1 1 1 1.8
+} -returnCodes error -match glob -result {x: output at 1.7082 V where 1 is due*}
+test settled-low-past {5.1% above the low rail fails} -body {
+    char::check_settled x {v/0/0 0.0918} v 1 1 0 1.8
+} -returnCodes error -match glob -result {*where 0 is due*}
+
+# functions and states
+test function-garbled {a garbled function fails} -body {
+    char::evaluate {A + B} {A 1 B 0}
+} -returnCodes error -result {garbled function 'A + B'}
+test function-names {pin names that contain others} {
+    list [char::evaluate {(A&B)|(A_N&B_N)} {A 0 A_N 1 B 0 B_N 1}] [char::evaluate {A_N|B_N} {A 1 A_N 0 B 1 B_N 0}]
+} {1 0}
+test states-pairs {complements follow their rails} {
+    char::states [char::cell ocpla__ant_gp_2]
+} {{A 0 A_N 1 B 0 B_N 1} {A 0 A_N 1 B 1 B_N 0} {A 1 A_N 0 B 0 B_N 1} {A 1 A_N 0 B 1 B_N 0}}
+test farthest-order-1 {state whose outputs differ most} {
+    char::farthest [char::cell ocpla__ant_gp_2] {P_N 0 G_N 1}
+} {A 1 A_N 0 B 1 B_N 0}
+test farthest-order-2 {three states tie, the first is taken} {
+    char::farthest [char::cell ocpla__ant_gp_2] {P_N 1 G_N 1}
+} {A 0 A_N 1 B 1 B_N 0}
+
+# every output rises into and falls into every state its function allows
+test sequence-covers {the clock-table sequence measures every edge into every state} {
+    set spec [char::cell ocpla__ant_gp_2]
+    lassign [char::ant_sequence $spec] sequence measures
+    set missing {}
+    foreach state [char::states $spec] {
+        foreach {out function} [dict get $spec outputs] {
+            set edge [expr {[char::evaluate $function $state] ? "rise" : "fall"}]
+            set found 0
+            foreach measure $measures {
+                lassign $measure k name e
+                if {$name eq $out && $e eq $edge && [lindex $sequence $k] eq $state
+                        && [char::evaluate $function [lindex $sequence [expr {$k - 1}]]] != [char::evaluate $function $state]} {
+                    set found 1
+                }
+            }
+            if {!$found} {
+                lappend missing "$out $edge into $state"
+            }
+        }
+    }
+    set missing
+} {}
+
+# design review R7: sessions are counted, one ngspice start each
+test starts-plan {sessions per cell and corner} {
+    list [llength [char::plan ocpla__inv_4 tt_025C_1v80 $netlist]] \
+        [llength [char::plan ocpla__ant_gp_2 ss_100C_1v60 $netlist]] \
+        [llength [char::plan ocpla__tap tt_025C_1v80 $netlist]]
+} {2 11 0}
+test starts-run {run_jobs starts ngspice once for each session} -setup {
+    rename char::launch char::launch_real
+    set canned [makeFile "@res a 1\n@end" char_canned.txt]
+    proc char::launch {dir} {
+        return [open [list | cat $::canned] r]
+    }
+    set char::starts {}
+} -body {
+    set jobs {}
+    foreach n {1 2 3} {
+        lappend jobs [char::job ocpla__inv_4/j$n ocpla__inv_4 tt_025C_1v80 "* deck\n" {a}]
+    }
+    lappend jobs [char::job ocpla__ant_gp_2/j ocpla__ant_gp_2 ss_100C_1v60 "* deck\n" {a}]
+    char::run_jobs $jobs 2 [file join [temporaryDirectory] char_run]
+    set char::starts
+} -cleanup {
+    rename char::launch {}
+    rename char::launch_real char::launch
+    file delete -force [file join [temporaryDirectory] char_run]
+} -result {ocpla__inv_4/tt_025C_1v80 3 ocpla__ant_gp_2/ss_100C_1v60 1}
+test starts-failure {a session whose result is missing fails the run} -setup {
+    rename char::launch char::launch_real
+    set canned [makeFile "@res a 1\n@end" char_canned.txt]
+    proc char::launch {dir} {
+        return [open [list | cat $::canned] r]
+    }
+} -body {
+    char::run_jobs [list [char::job c/j c tt_025C_1v80 "* deck\n" {a b}]] 1 [file join [temporaryDirectory] char_run]
+} -cleanup {
+    rename char::launch {}
+    rename char::launch_real char::launch
+    file delete -force [file join [temporaryDirectory] char_run]
+} -returnCodes error -match glob -result {*c/j (tt_025C_1v80): no result b*}
+test corner-unknown {an unknown corner fails} -body {
+    char::plan ocpla__inv_4 nokit_corner $netlist
+} -returnCodes error -result {unknown corner 'nokit_corner'}
+
+# area and Liberty numbers
+test area-size {area from the LEF SIZE line} {
+    char::area [makeFile "MACRO x\n  SIZE 1.84 BY 5.44 ;\nEND x" char_area.lef]
+} 10.0096
+test area-missing {a LEF with no SIZE fails} -body {
+    char::area [makeFile "MACRO x\nEND x" char_area.lef]
+} -returnCodes error -match glob -result {*no SIZE line}
+test area-garbled {a garbled SIZE fails} -body {
+    char::area [makeFile "  SIZE 1.84x BY 5.44 ;" char_area.lef]
+} -returnCodes error -match glob -result {*garbled SIZE line}
+test number-garbled {a garbled figure is not written} -body {
+    char::number 1.2.3
+} -returnCodes error -result {not a number: '1.2.3'}
+test number-zero {no negative zero} {
+    char::number -0.00000001
+} 0.0000000
+
+# specify writer
+set small_lib {library (x) {
+    cell ("c") {
+        pin ("Y") {
+            direction : "output";
+            timing () {
+                related_pin : "A";
+                timing_type : "combinational";
+                cell_rise ("delay_7_7") {
+                    index_1("1, 2, 3");
+                    index_2("1, 2, 3, 4");
+                    values("0, 0, 0, 0", "0, 0, 0, 0", "0, 0, 0, 0.25");
+                }
+                cell_fall ("delay_7_7") {
+                    index_1("1, 2, 3");
+                    index_2("1, 2, 3, 4");
+                    values("0, 0, 0, 0", "0, 0, 0, 0", "0, 0, 0, 0.125");
+                }
+            }
+        }
+    }
+}}
+test specify-block {delays taken at the table point} {
+    specify::block [lindex [specify::children [lindex [specify::parse $small_lib] 0 3] group cell] 0]
+} {{    (A => Y) = (0.250, 0.125);}}
+test specify-garbled {a garbled Liberty fails} -body {
+    specify::parse "library (x) { cell (c) { area 1; } }"
+} -returnCodes error -match glob -result {Liberty: garbled statement*}
+test specify-rewrite {an old block is replaced} {
+    set source "module m;\n    // specify block written by char/specify.tcl from a.lib\n    specify\n    old\n    endspecify\nendmodule\n"
+    specify::rewrite $source {{    new}} b.lib
+} "module m;\n    // specify block written by char/specify.tcl from b.lib\n    specify\n    new\n    endspecify\nendmodule\n"
+test specify-no-module {a source with no endmodule fails} -body {
+    specify::rewrite "module m;\n" {{    new}} b.lib
+} -returnCodes error -result {no endmodule}
+
+# figure checks
+test within-inside {24.9% off passes at 25%} {
+    check::within 1.249 1.0 0.25
+} 1
+test within-past {25.1% off fails at 25%} {
+    check::within 0.749 1.0 0.25
+} 0
+test within-garbled {a garbled figure cannot be compared} -body {
+    check::within abc 1.0 0.25
+} -returnCodes error -match glob -result {cannot compare*}
+test estimate-input {gate area times Cox, wiring to the opposite output twice} {
+    set file [makeFile "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15\nX1 Y B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\nC0 A Y 1e-15\nC1 A VGND 1e-15\n" char_est.spice]
+    format %.3f [check::input_estimate $file A Y]
+} [format %.3f [expr {0.3 * $check::cox_ff_um2 + 3}]]
+test estimate-missing {no gate on the net fails} -body {
+    check::input_estimate [makeFile "C0 A Y 1e-15\n" char_est.spice] A Y
+} -returnCodes error -match glob -result {no gate on A*}
+
+cleanupTests

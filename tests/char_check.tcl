@@ -1,0 +1,203 @@
+# Figures of the characteriser against a hand calculation or a second,
+# plain simulation, each tight enough to catch a factor of 2 or a swapped edge.
+#   inv_4 input capacitance   gate area times Cox, plus the extracted wiring on A
+#   ant_gp_2 standing dip     plain pulse deck against the clock-table session
+#   ant_gp_2 setup of A fall  plain transients 15 ps either side of the Liberty value
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char specify.tcl]
+
+namespace eval check {
+    variable vdd 1.8
+    # Cox of the 1.8 V devices: epsrox 3.9, tox 4.148 nm (models_fet, parameters_fet_tt)
+    variable cox_ff_um2 [expr {3.9 * 8.854e-12 / 4.148e-9 * 1e3}]
+    variable failures 0
+}
+
+proc check::read_file {path} {
+    if {![file exists $path]} {
+        error "missing $path"
+    }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# a figure within a share of its reference
+proc check::within {value reference share} {
+    if {![string is double -strict $value] || ![string is double -strict $reference] || $reference == 0} {
+        error "cannot compare '$value' with '$reference'"
+    }
+    return [expr {abs($value - $reference) <= $share * abs($reference)}]
+}
+
+proc check::report {name value reference share unit} {
+    variable failures
+    set ok [within $value $reference $share]
+    puts [format "%-28s %s: %.4g %s against %.4g %s (within %.0f%%)" $name \
+        [expr {$ok ? "agrees" : "DIFFERS"}] $value $unit $reference $unit [expr {$share * 100}]]
+    if {!$ok} {
+        incr failures
+    }
+}
+
+# gate area on a net and the wiring capacitance to it, from an extracted netlist;
+# a capacitor to an output that swings the other way counts twice
+proc check::input_estimate {netlist net opposite} {
+    variable cox_ff_um2
+    set area 0.0
+    set wiring 0.0
+    set devices 0
+    foreach line [split [read_file $netlist] \n] {
+        if {[regexp -nocase {^X\S*\s+\S+\s+(\S+)\s+\S+\s+\S+\s+\S+.*\sw=(\S+)\s+l=(\S+)} $line -> gate w l]} {
+            if {$gate eq $net} {
+                set area [expr {$area + $w * $l}]
+                incr devices
+            }
+        } elseif {[regexp -nocase {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
+            if {$a eq $net || $b eq $net} {
+                set weight [expr {($a eq $opposite || $b eq $opposite) ? 2 : 1}]
+                set wiring [expr {$wiring + $weight * $value * 1e15}]
+            }
+        }
+    }
+    if {$devices == 0} {
+        error "no gate on $net in $netlist"
+    }
+    return [expr {$area * $cox_ff_um2 + $wiring}]
+}
+
+proc check::liberty_pin {library cell pin attribute} {
+    set tree [specify::parse [read_file $library]]
+    foreach group [specify::children [lindex [specify::children $tree group library] 0 3] group cell] {
+        if {[lindex $group 2 0] ne $cell} {
+            continue
+        }
+        foreach node [specify::children [lindex $group 3] group pin] {
+            if {[lindex $node 2 0] eq $pin} {
+                return [specify::attribute [lindex $node 3] $attribute]
+            }
+        }
+    }
+    error "$library: no pin $cell/$pin"
+}
+
+proc check::liberty_constraint {library cell pin type group index} {
+    set tree [specify::parse [read_file $library]]
+    foreach node [specify::children [lindex [specify::children $tree group library] 0 3] group cell] {
+        if {[lindex $node 2 0] ne $cell} {
+            continue
+        }
+        foreach p [specify::children [lindex $node 3] group pin] {
+            if {[lindex $p 2 0] ne $pin} {
+                continue
+            }
+            foreach timing [specify::children [lindex $p 3] group timing] {
+                if {[specify::attribute [lindex $timing 3] timing_type] eq $type} {
+                    set table [lindex [specify::children [lindex $timing 3] group $group] 0]
+                    set values [lindex [specify::children [lindex $table 3] attribute values] 0 2 0]
+                    set slews [lindex [specify::children [lindex $table 3] attribute index_1] 0 2 0]
+                    return [list [lindex [split $slews ,] $index] [lindex [split $values ,] $index]]
+                }
+            }
+        }
+    }
+    error "$library: no $type $group on $cell/$pin"
+}
+
+proc check::run_deck {name text} {
+    set dir [file join build char_check]
+    file mkdir $dir
+    set path [file join $dir $name.sp]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    if {[catch {exec ngspice -b $path 2>@1} output]} {
+        error "$name: ngspice failed: [string range $output end-400 end]"
+    }
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*Error} $line]} {
+            error "$name: $line"
+        }
+        if {[regexp {^check (\S+) (\S+)$} $line -> key value]} {
+            if {![string is double -strict $value]} {
+                error "$name: $key is not a number: '$value'"
+            }
+            dict set found $key $value
+        }
+    }
+    return $found
+}
+
+proc check::deck_head {title} {
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    return "* $title\n.lib \"$pdk/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.temp 25\n.include \"[file normalize build/extracted/ocpla__ant_gp_2.spice]\"\nvpwr vpwr 0 1.8\nxdut a a_n b b_n clk g_n p_n 0 0 vpwr vpwr ocpla__ant_gp_2\n"
+}
+
+# G_N held high through a second evaluate with A = 0 and B = 1
+proc check::dip {} {
+    variable vdd
+    set ramp [expr {0.0531329 / 0.6}]
+    set text [deck_head "ant_gp_2 standing dip, plain pulse"]
+    append text "va a 0 0\nva_n a_n 0 1.8\nvb b 0 1.8\nvb_n b_n 0 0\n"
+    append text "vclk clk 0 pulse(0 1.8 1n ${ramp}n ${ramp}n 2n 4n)\n"
+    append text "cg g_n 0 12.1599f\ncp p_n 0 12.1599f\n"
+    append text ".control\ntran 1p 9n\nmeas tran low min v(g_n) from=5n to=7n\necho \"check low \$&low\"\n.endc\n.end\n"
+    set low [dict get [run_deck dip $text] low]
+    set table [read_file build/char/tt_025C_1v80/ocpla__ant_gp_2/clock_table/log.txt]
+    if {![regexp -line {^@res low_g_n/2/3 (\S+)$} $table -> session]} {
+        error "no low_g_n/2/3 in the clock-table session"
+    }
+    report "ant_gp_2 G_N dip" [expr {100 * ($vdd - $low) / $vdd}] [expr {100 * ($vdd - $session) / $vdd}] 0.1 %
+}
+
+# A falls (A_N rises) with B = 1 after P_N passed: the setup of A's fall
+proc check::setup {} {
+    lassign [liberty_constraint lib/ocpla__tt_025C_1v80.lib ocpla__ant_gp_2 A setup_rising fall_constraint 1] slew setup
+    set ramp [expr {$slew / 0.6}]
+    set results {}
+    foreach {name offset} {early 0.015 late -0.015} {
+        # CLK rises at 2 ns; the move's half point is setup + offset before it
+        set middle [expr {2.0 + $ramp / 2 - $setup - $offset}]
+        set start [expr {$middle - $ramp / 2}]
+        set text [deck_head "ant_gp_2 setup of A falling, $name"]
+        append text "va a 0 pwl(0 1.8 ${start}n 1.8 [expr {$start + $ramp}]n 0)\n"
+        append text "va_n a_n 0 pwl(0 0 ${start}n 0 [expr {$start + $ramp}]n 1.8)\n"
+        append text "vb b 0 1.8\nvb_n b_n 0 0\n"
+        append text "vclk clk 0 pwl(0 0 0.2n 0 [expr {0.2 + $ramp}]n 1.8 1n 1.8 [expr {1 + $ramp}]n 0 2n 0 [expr {2 + $ramp}]n 1.8 3.5n 1.8 [expr {3.5 + $ramp}]n 0)\n"
+        append text "cg g_n 0 4.19704f\ncp p_n 0 4.19704f\n"
+        append text ".control\ntran 1p 4.5n\nmeas tran level find v(p_n) at=4.4n\necho \"check p_n \$&level\"\n.endc\n.end\n"
+        dict set results $name [dict get [run_deck setup_$name $text] p_n]
+    }
+    variable vdd
+    variable failures
+    set early [expr {[dict get $results early] < 0.1 * $vdd}]
+    set late [expr {[dict get $results late] > 0.1 * $vdd}]
+    puts [format "%-28s %s: P_N ends at %.3f V with A falling 15 ps sooner than the %.1f ps setup, %.3f V 15 ps later" \
+        "ant_gp_2 setup A fall" [expr {$early && $late ? "agrees" : "DIFFERS"}] [dict get $results early] \
+        [expr {$setup * 1000}] [dict get $results late]]
+    if {!($early && $late)} {
+        incr failures
+    }
+}
+
+proc check::main {} {
+    variable failures
+    set estimate [input_estimate build/extracted/ocpla__inv_4.spice A Y]
+    report "inv_4 A capacitance" [expr {[liberty_pin lib/ocpla__tt_025C_1v80.lib ocpla__inv_4 A capacitance] * 1e3}] $estimate 0.25 fF
+    dip
+    setup
+    if {$failures > 0} {
+        error "$failures figures differ from their check"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    cd $root
+    if {[catch {check::main} message]} {
+        puts stderr "char check: $message"
+        exit 1
+    }
+}
