@@ -218,7 +218,7 @@ proc char::search_deck {cell corner netlist title} {
     return $deck
 }
 
-# sessions of an ANT cell: setup and hold of each falling-data event, and the high pulse
+# sessions of an ANT cell: setup and hold of each data event, and the high pulse
 proc char::search_jobs {cell corner netlist} {
     variable constraint_slews
     set spec [cell $cell]

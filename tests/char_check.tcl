@@ -2,7 +2,7 @@
 # plain simulation, each tight enough to catch a factor of 2 or a swapped edge.
 #   inv_4 input capacitance   gate area times Cox, plus the extracted wiring on A
 #   ant_gp_2 standing dip     plain pulse deck against the clock-table session
-#   ant_gp_2 setup of A fall  plain transients 15 ps either side of the Liberty value
+#   ant_gp_2 setup and hold   plain transients 15 ps either side of the Liberty values
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char specify.tcl]
@@ -68,7 +68,8 @@ proc check::input_estimate {netlist net opposite} {
     return [expr {$area * $cox_ff_um2 + $wiring}]
 }
 
-proc check::liberty_pin {library cell pin attribute} {
+# pin group of a cell in a Liberty file
+proc check::liberty_pin_group {library cell pin} {
     set tree [specify::parse [read_file $library]]
     foreach group [specify::children [lindex [specify::children $tree group library] 0 3] group cell] {
         if {[lindex $group 2 0] ne $cell} {
@@ -76,31 +77,28 @@ proc check::liberty_pin {library cell pin attribute} {
         }
         foreach node [specify::children [lindex $group 3] group pin] {
             if {[lindex $node 2 0] eq $pin} {
-                return [specify::attribute [lindex $node 3] $attribute]
+                return $node
             }
         }
     }
     error "$library: no pin $cell/$pin"
 }
 
+proc check::liberty_pin {library cell pin attribute} {
+    return [specify::attribute [lindex [liberty_pin_group $library $cell $pin] 3] $attribute]
+}
+
+# {slew value} of a one-dimensional constraint table at an index
 proc check::liberty_constraint {library cell pin type group index} {
-    set tree [specify::parse [read_file $library]]
-    foreach node [specify::children [lindex [specify::children $tree group library] 0 3] group cell] {
-        if {[lindex $node 2 0] ne $cell} {
-            continue
-        }
-        foreach p [specify::children [lindex $node 3] group pin] {
-            if {[lindex $p 2 0] ne $pin} {
-                continue
+    foreach timing [specify::children [lindex [liberty_pin_group $library $cell $pin] 3] group timing] {
+        if {[specify::attribute [lindex $timing 3] timing_type] eq $type} {
+            set table [lindex [specify::children [lindex $timing 3] group $group] 0]
+            if {$table eq {}} {
+                error "$library: no $group under $type on $cell/$pin"
             }
-            foreach timing [specify::children [lindex $p 3] group timing] {
-                if {[specify::attribute [lindex $timing 3] timing_type] eq $type} {
-                    set table [lindex [specify::children [lindex $timing 3] group $group] 0]
-                    set values [lindex [specify::children [lindex $table 3] attribute values] 0 2 0]
-                    set slews [lindex [specify::children [lindex $table 3] attribute index_1] 0 2 0]
-                    return [list [lindex [split $slews ,] $index] [lindex [split $values ,] $index]]
-                }
-            }
+            set values [lindex [specify::children [lindex $table 3] attribute values] 0 2 0]
+            set slews [lindex [specify::children [lindex $table 3] attribute index_1] 0 2 0]
+            return [list [lindex [split $slews ,] $index] [lindex [split $values ,] $index]]
         }
     }
     error "$library: no $type $group on $cell/$pin"
@@ -153,33 +151,68 @@ proc check::dip {} {
     report "ant_gp_2 G_N dip" [expr {100 * ($vdd - $low) / $vdd}] [expr {100 * ($vdd - $session) / $vdd}] 0.1 %
 }
 
-# A falls (A_N rises) with B = 1 after P_N passed: the setup of A's fall
-proc check::setup {} {
-    lassign [liberty_constraint lib/ocpla__tt_025C_1v80.lib ocpla__ant_gp_2 A setup_rising fall_constraint 1] slew setup
-    set ramp [expr {$slew / 0.6}]
-    set results {}
-    foreach {name offset} {early 0.015 late -0.015} {
-        # CLK rises at 2 ns; the move's half point is setup + offset before it
-        set middle [expr {2.0 + $ramp / 2 - $setup - $offset}]
-        set start [expr {$middle - $ramp / 2}]
-        set text [deck_head "ant_gp_2 setup of A falling, $name"]
-        append text "va a 0 pwl(0 1.8 ${start}n 1.8 [expr {$start + $ramp}]n 0)\n"
-        append text "va_n a_n 0 pwl(0 0 ${start}n 0 [expr {$start + $ramp}]n 1.8)\n"
-        append text "vb b 0 1.8\nvb_n b_n 0 0\n"
-        append text "vclk clk 0 pwl(0 0 0.2n 0 [expr {0.2 + $ramp}]n 1.8 1n 1.8 [expr {1 + $ramp}]n 0 2n 0 [expr {2 + $ramp}]n 1.8 3.5n 1.8 [expr {3.5 + $ramp}]n 0)\n"
-        append text "cg g_n 0 4.19704f\ncp p_n 0 4.19704f\n"
-        append text ".control\ntran 1p 4.5n\nmeas tran level find v(p_n) at=4.4n\necho \"check p_n \$&level\"\n.endc\n.end\n"
-        dict set results $name [dict get [run_deck setup_$name $text] p_n]
+# P_N at the end of a cycle in which a rail pair falls (its complement rises)
+# with its half point at $when ns from the CLK rise's half point; the other
+# pair stays at $fixed.  CLK rises at 0.2 ns (P_N passes first) and at 2 ns.
+proc check::pair_case {name rail fixed when ramp} {
+    set middle [expr {2.0 + $ramp / 2 + $when}]
+    set start [expr {$middle - $ramp / 2}]
+    set end [expr {$start + $ramp}]
+    set text [deck_head "ant_gp_2 $name"]
+    foreach {pin complement} {a a_n b b_n} {
+        if {$pin eq $rail} {
+            append text "v$pin $pin 0 pwl(0 1.8 ${start}n 1.8 ${end}n 0)
+"
+            append text "v$complement $complement 0 pwl(0 0 ${start}n 0 ${end}n 1.8)
+"
+        } else {
+            append text "v$pin $pin 0 [expr {$fixed * 1.8}]
+v$complement $complement 0 [expr {(1 - $fixed) * 1.8}]
+"
+        }
     }
+    append text "vclk clk 0 pwl(0 0 0.2n 0 [expr {0.2 + $ramp}]n 1.8 1n 1.8 [expr {1 + $ramp}]n 0 2n 0 [expr {2 + $ramp}]n 1.8 3.5n 1.8 [expr {3.5 + $ramp}]n 0)
+"
+    append text "cg g_n 0 4.19704f\ncp p_n 0 4.19704f\n"
+    append text ".control\ntran 1p 4.5n\nmeas tran level find v(p_n) at=4.4n\necho \"check p_n \$&level\"\n.endc\n.end\n"
+    return [dict get [run_deck [string map {" " _} $name] $text] p_n]
+}
+
+# A passing pair falls 15 ps either side of its Liberty limit (slew index 1,
+# 4.2 fF as in the searches); P_N must end low on the safe side only for the
+# setup of A falling (B = 1), and high on the safe side only for the hold of
+# B falling (A = 1)
+proc check::limits {} {
     variable vdd
     variable failures
-    set early [expr {[dict get $results early] < 0.1 * $vdd}]
-    set late [expr {[dict get $results late] > 0.1 * $vdd}]
-    puts [format "%-28s %s: P_N ends at %.3f V with A falling 15 ps sooner than the %.1f ps setup, %.3f V 15 ps later" \
-        "ant_gp_2 setup A fall" [expr {$early && $late ? "agrees" : "DIFFERS"}] [dict get $results early] \
-        [expr {$setup * 1000}] [dict get $results late]]
-    if {!($early && $late)} {
-        incr failures
+    foreach {label type rail fixed safe} {
+        "setup A fall" setup_rising a 1 low
+        "hold B fall" hold_rising b 1 high
+    } {
+        set pin [string toupper $rail]
+        lassign [liberty_constraint lib/ocpla__tt_025C_1v80.lib ocpla__ant_gp_2 $pin $type fall_constraint 1] slew limit
+        set ramp [expr {$slew / 0.6}]
+        if {$type eq "setup_rising"} {
+            set sooner [pair_case "$label safe" $rail $fixed [expr {-$limit - 0.015}] $ramp]
+            set later [pair_case "$label unsafe" $rail $fixed [expr {-$limit + 0.015}] $ramp]
+            set safe_level $sooner
+            set unsafe_level $later
+        } else {
+            set later [pair_case "$label safe" $rail $fixed [expr {$limit + 0.015}] $ramp]
+            set sooner [pair_case "$label unsafe" $rail $fixed [expr {$limit - 0.015}] $ramp]
+            set safe_level $later
+            set unsafe_level $sooner
+        }
+        if {$safe eq "low"} {
+            set ok [expr {$safe_level < 0.1 * $vdd && $unsafe_level > 0.1 * $vdd}]
+        } else {
+            set ok [expr {$safe_level > 0.9 * $vdd && $unsafe_level < 0.9 * $vdd}]
+        }
+        puts [format "%-28s %s: P_N ends at %.3f V 15 ps on the safe side of %.1f ps, %.3f V 15 ps on the other" \
+            "ant_gp_2 $label" [expr {$ok ? "agrees" : "DIFFERS"}] $safe_level [expr {$limit * 1000}] $unsafe_level]
+        if {!$ok} {
+            incr failures
+        }
     }
 }
 
@@ -188,7 +221,7 @@ proc check::main {} {
     set estimate [input_estimate build/extracted/ocpla__inv_4.spice A Y]
     report "inv_4 A capacitance" [expr {[liberty_pin lib/ocpla__tt_025C_1v80.lib ocpla__inv_4 A capacitance] * 1e3}] $estimate 0.25 fF
     dip
-    setup
+    limits
     if {$failures > 0} {
         error "$failures figures differ from their check"
     }

@@ -25,7 +25,7 @@ char/ is a Tcl characteriser. It writes ngspice decks on the netlists of `signof
 
 Delay and power tables are 7 by 7 over input slew (20% to 80%, a straight ramp) and output load, with 50% delay thresholds, on the kit's grids (inv_4's for inv_4, ha_2's loads for ANT cells). inv_4 has one table session per input and the leakage of every input state. An ANT cell is a latch open while CLK is high (`latch` with `enable : "CLK"`, one per output). Its CLK-to-output tables come from one session that runs a fixed sequence of input states at every table point, each evaluate starting from the other rail, and each point takes the slowest state. Setup and hold of each rail are searched against the rising CLK edge, at three CLK slews with the data at the same slew and 4.2 fF on the outputs. Each search runs in one session and bisects 8 times after checking its upper bound. The shortest high CLK pulse is searched the same way.
 
-The decks include the MOSFET files of libs.tech/combined (parameters_fet_CORNER, parameters_res_nom, parameters_cap_nom, models_global, models_fet) rather than sky130.lib.spice, which takes about 7 s to read its other device families. They give the same results as the full library on ant_gp_2 (a CLK-to-P_N delay at ss, run of 2026-12-19).
+The decks include the MOSFET files of libs.tech/combined (parameters_fet_CORNER, parameters_res_nom, parameters_cap_nom, models_global, models_fet) rather than sky130.lib.spice, which takes about 7 s to read its other device families. A probe outside the repository gave the same CLK-to-P_N delay of ant_gp_2 at ss with both (2026-12-19), and the decks of `make char-check` read the full library.
 
 Known limits of the Liberty, each listed in signoff/pending or doc/design_review.rst:
 
@@ -46,7 +46,7 @@ Figures at tt from lib/ocpla__tt_025C_1v80.lib (run of 2026-12-19), at 53 ps inp
 
 ant_gp_2's delays run from CLK, with its inputs set up while CLK was low, and ha_2's from its input A.
 
-`make char-check` compares three figures with an independent calculation: inv_4's input capacitance with its gate area times Cox plus its extracted wiring, ant_gp_2's dip with a plain pulse deck, and the setup of A falling with plain transients 15 ps either side of it.
+`make char-check` compares four figures with an independent calculation: inv_4's input capacitance with its gate area times Cox plus its extracted wiring, ant_gp_2's dip with a plain pulse deck, and the setup of A falling and the hold of B falling with plain transients 15 ps either side of each.
 
 ## Layout
 
