@@ -1,6 +1,7 @@
 # Characterise the library from the extracted netlists:
-#   tclsh char/char.tcl ?-workers N? ?-corners {..}? ?-cells {..}?
-# writes build/lib/ocpla__CORNER.lib, with each session under build/char.
+#   tclsh char/char.tcl ?-workers N? ?-corners {..}? ?-cells {..}? ?-reuse 1?
+# writes build/lib/ocpla__CORNER.lib, with each session under build/char;
+# -reuse 1 writes it again from the logs of the last run.
 
 set here [file dirname [file normalize [info script]]]
 foreach part {cells run static ant search liberty} {

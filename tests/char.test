@@ -167,6 +167,9 @@ test starts-failure {a session whose result is missing fails the run} -setup {
     rename char::launch_real char::launch
     file delete -force [file join [temporaryDirectory] char_run]
 } -returnCodes error -match glob -result {*c/j (tt_025C_1v80): no result b*}
+test reuse-missing {reusing a run with a missing log fails} -body {
+    char::read_jobs [list [char::job c/none c tt_025C_1v80 "* deck\n" {a}]] [file join [temporaryDirectory] char_none]
+} -returnCodes error -match glob -result {no log *}
 test corner-unknown {an unknown corner fails} -body {
     char::plan ocpla__inv_4 nokit_corner $netlist
 } -returnCodes error -result {unknown corner 'nokit_corner'}
