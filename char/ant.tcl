@@ -51,6 +51,9 @@ proc char::ant_sequence {spec} {
                     break
                 }
             }
+            if {$best eq {}} {
+                error "$out never leaves its level"
+            }
             lappend sequence $best
             continue
         }

@@ -128,6 +128,10 @@ test sequence-covers {the clock-table sequence measures every edge into every st
     set missing
 } {}
 
+test sequence-constant {an output that never switches fails} -body {
+    char::ant_sequence {inputs {A} outputs {X {A|!A}}}
+} -returnCodes error -result {X never leaves its level}
+
 # design review R7: sessions are counted, one ngspice start each
 test starts-plan {sessions per cell and corner} {
     list [llength [char::plan ocpla__inv_4 tt_025C_1v80 $netlist]] \
