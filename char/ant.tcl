@@ -113,14 +113,6 @@ proc char::data_pwl {times levels vdd} {
     return $points
 }
 
-proc char::pwl_text {points {scale 1e-9}} {
-    set text {}
-    foreach {t v} $points {
-        lappend text [format %.6g [expr {$t * $scale}]] [format %.6g $v]
-    }
-    return "\[ [join $text { }] \]"
-}
-
 # true if only $pin and its complement differ between two states
 proc char::alone {spec pin before after} {
     set partners [list $pin]
@@ -168,10 +160,10 @@ proc char::ant_table {cell corner netlist} {
         foreach load $load_index {
             set times [ant_times $spec $slew $load]
             dict with times {}
-            append deck "alter @v_$clock\[pwl\] = [pwl_text [clock_pwl $times $cycles $vdd]]\n"
+            append deck "alter @v_$clock\[pwl\] = [pwl_mixed [clock_pwl $times $cycles $vdd]]\n"
             foreach pin [dict get $spec inputs] {
                 set levels [lmap state $sequence {dict get $state $pin}]
-                append deck "alter @v_[string tolower $pin]\[pwl\] = [pwl_text [data_pwl $times $levels $vdd]]\n"
+                append deck "alter @v_[string tolower $pin]\[pwl\] = [pwl_mixed [data_pwl $times $levels $vdd]]\n"
             }
             foreach {out function} [dict get $spec outputs] {
                 append deck "alter cl_[string tolower $out] = [format %.6g [expr {$load * 1e-12}]]\n"

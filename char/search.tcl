@@ -108,7 +108,8 @@ proc char::trial_times {slew} {
         rise $rise middle [expr {$rise + $ramp / 2}] fall $fall end [expr {$fall + $ramp + $low}]]
 }
 
-# pwl vector text: pairs of time (ns, or a control variable holding seconds) and level
+# pwl vector text for alter: pairs of time (ns, or a control variable holding
+# seconds) and level
 proc char::pwl_mixed {points} {
     set text {}
     foreach {t v} $points {

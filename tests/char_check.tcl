@@ -6,6 +6,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char specify.tcl]
+source [file join $root char run.tcl]
 
 namespace eval check {
     variable vdd 1.8
@@ -104,7 +105,8 @@ proc check::liberty_constraint {library cell pin type group index} {
     error "$library: no $type $group on $cell/$pin"
 }
 
-proc check::run_deck {name text} {
+# run a deck and read its "@res name value" lines with the characteriser's reader
+proc check::run_deck {name text expect} {
     set dir [file join build char_check]
     file mkdir $dir
     set path [file join $dir $name.sp]
@@ -114,17 +116,8 @@ proc check::run_deck {name text} {
     if {[catch {exec ngspice -b $path 2>@1} output]} {
         error "$name: ngspice failed: [string range $output end-400 end]"
     }
-    set found {}
-    foreach line [split $output \n] {
-        if {[regexp {^\s*Error} $line]} {
-            error "$name: $line"
-        }
-        if {[regexp {^check (\S+) (\S+)$} $line -> key value]} {
-            if {![string is double -strict $value]} {
-                error "$name: $key is not a number: '$value'"
-            }
-            dict set found $key $value
-        }
+    if {[catch {char::parse $output $expect} found]} {
+        error "$name: $found"
     }
     return $found
 }
@@ -142,8 +135,8 @@ proc check::dip {} {
     append text "va a 0 0\nva_n a_n 0 1.8\nvb b 0 1.8\nvb_n b_n 0 0\n"
     append text "vclk clk 0 pulse(0 1.8 1n ${ramp}n ${ramp}n 2n 4n)\n"
     append text "cg g_n 0 12.1599f\ncp p_n 0 12.1599f\n"
-    append text ".control\ntran 1p 9n\nmeas tran low min v(g_n) from=5n to=7n\necho \"check low \$&low\"\n.endc\n.end\n"
-    set low [dict get [run_deck dip $text] low]
+    append text ".control\ntran 1p 9n\nmeas tran low min v(g_n) from=5n to=7n\necho \"@res low \$&low\"\necho @end\n.endc\n.end\n"
+    set low [dict get [run_deck dip $text low] low]
     set table [read_file build/char/tt_025C_1v80/ocpla__ant_gp_2/clock_table/log.txt]
     if {![regexp -line {^@res low_g_n/2/3 (\S+)$} $table -> session]} {
         error "no low_g_n/2/3 in the clock-table session"
@@ -174,8 +167,8 @@ v$complement $complement 0 [expr {(1 - $fixed) * 1.8}]
     append text "vclk clk 0 pwl(0 0 0.2n 0 [expr {0.2 + $ramp}]n 1.8 1n 1.8 [expr {1 + $ramp}]n 0 2n 0 [expr {2 + $ramp}]n 1.8 3.5n 1.8 [expr {3.5 + $ramp}]n 0)
 "
     append text "cg g_n 0 4.19704f\ncp p_n 0 4.19704f\n"
-    append text ".control\ntran 1p 4.5n\nmeas tran level find v(p_n) at=4.4n\necho \"check p_n \$&level\"\n.endc\n.end\n"
-    return [dict get [run_deck [string map {" " _} $name] $text] p_n]
+    append text ".control\ntran 1p 4.5n\nmeas tran level find v(p_n) at=4.4n\necho \"@res p_n \$&level\"\necho @end\n.endc\n.end\n"
+    return [dict get [run_deck [string map {" " _} $name] $text p_n] p_n]
 }
 
 # A passing pair falls 15 ps either side of its Liberty limit (slew index 1,
