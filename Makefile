@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 
-CELLS := ocpla__tap ocpla__inv_4 ocpla__ant_gp_2
+CELLS := ocpla__tap ocpla__inv_4 ocpla__ant_gp_2 ocpla__ant_ao21_2 ocpla__ant_xor2_2
 PACKAGE := tcl/ocpla/ocpla.tcl tcl/ocpla/pkgIndex.tcl tcl/build_cell.tcl
 
 CORNERS := tt_025C_1v80 ss_100C_1v60
