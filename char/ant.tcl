@@ -71,9 +71,49 @@ proc char::ant_sequence {spec} {
         }
         set wanted $left
     }
+    # every data event once on its own, for the pin capacitances
+    foreach event [events $spec] {
+        lassign $event name moves
+        set seen 0
+        for {set k 1} {$k < [llength $sequence]} {incr k} {
+            if {[moved_alone [lindex $sequence [expr {$k - 1}]] [lindex $sequence $k] $moves]} {
+                set seen 1
+                break
+            }
+        }
+        if {$seen} {
+            continue
+        }
+        set state [lindex $sequence end]
+        if {[dict get $state [lindex $moves 0]] == [lindex $moves 1]} {
+            dict for {pin level} $moves {
+                dict set state $pin [expr {1 - $level}]
+            }
+            lappend sequence $state
+        }
+        lappend sequence [dict merge $state $moves]
+    }
+
     # a last cycle that changes nothing, for the clock's own energy
     lappend sequence [lindex $sequence end]
     return [list $sequence $measures]
+}
+
+
+# true if the step from $before to $after makes exactly the moves given
+proc char::moved_alone {before after moves} {
+    dict for {pin level} $before {
+        set want [expr {[dict exists $moves $pin] ? [dict get $moves $pin] : $level}]
+        if {[dict get $after $pin] != $want} {
+            return 0
+        }
+    }
+    dict for {pin level} $moves {
+        if {[dict get $before $pin] == $level} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # times of one table point: phase, CLK ramp, data ramp, period, ns
@@ -185,10 +225,10 @@ proc char::ant_table {cell corner netlist} {
                 lappend names d${o}_$k s${o}_$k v${o}_$k
             }
 
-            # energy of each cycle from its CLK rise, and of the last cycle's two phases
+            # energy of each evaluate phase, and of the last cycle's two phases
             for {set k 1} {$k < $cycles} {incr k} {
                 set from [expr {($k * $period + $phase) * 1e-9}]
-                set to [expr {min(($k + 1) * $period + $phase, $stop - 0.001) * 1e-9}]
+                set to [expr {($k * $period + $phase + $ramp + $phase) * 1e-9}]
                 append deck "meas tran p$k integ i(vvpwr) from=[format %.6g $from] to=[format %.6g $to]\n"
                 append deck "meas tran w$k integ i(vvpb) from=[format %.6g $from] to=[format %.6g $to]\n"
                 append deck "let e$k = -$vdd * (p$k + w$k)\n"
@@ -251,6 +291,104 @@ proc char::ant_table {cell corner netlist} {
     return [job $cell/clock_table $cell $corner $deck $expect]
 }
 
+# Data-to-output table of a single-rail pin with the other inputs at $side:
+# CLK rises with the pin low, the output falls, then the pin rises and the
+# output follows it.  One point for each slew and load, as in the clock table.
+proc char::data_table {cell corner netlist pin side} {
+    variable slews
+    variable loads
+    variable constraint_slews
+    set spec [cell $cell]
+    set vdd [dict get [corner $corner] vdd]
+    set clock [string tolower [dict get $spec clock]]
+    set p [string tolower $pin]
+    set load_index [dict get $loads ant]
+    set clock_ramp [expr {[lindex $constraint_slews 1] / 0.6}]
+    set name data_${pin}_[join [dict values $side] {}]
+
+    set deck [header "$cell $name" $corner $netlist]
+    append deck [instance $netlist $cell] \n
+    append deck "v_$clock $clock 0 pwl(0 0 0.1n 0 [format %.6g [expr {(0.1 + $clock_ramp) * 1e-9}]] $vdd)\n"
+    append deck "v_$p $p 0 pwl(0 0 1 0)\n"
+    dict for {other value} $side {
+        append deck "v_[string tolower $other] [string tolower $other] 0 [expr {$value * $vdd}]\n"
+    }
+    set outputs {}
+    foreach {out function} [dict get $spec outputs] {
+        set o [string tolower $out]
+        append deck "cl_$o $o 0 1f\n"
+        if {[evaluate $function [dict merge $side [list $pin 0]]] == 0 && [evaluate $function [dict merge $side [list $pin 1]]] == 1} {
+            lappend outputs $o
+        }
+    }
+    if {[llength $outputs] == 0} {
+        error "$cell: $pin moves no output in side state $side"
+    }
+    append deck ".control\nset num_threads=1\n"
+
+    set expect {}
+    set i 0
+    foreach slew $slews {
+        set j 0
+        foreach load $load_index {
+            set ramp [expr {$slew / 0.6}]
+            set settle [expr {0.3 + 2 * $ramp + 4 * [dict get $spec rdrive] * $load}]
+            set move [expr {0.1 + $clock_ramp + $settle}]
+            set stop [expr {$move + $ramp + $settle}]
+            append deck "alter @v_$p\[pwl\] = [pwl_mixed [list 0 0 $move 0 [expr {$move + $ramp}] $vdd]]\n"
+            foreach o $outputs {
+                append deck "alter cl_$o = [format %.6g [expr {$load * 1e-12}]]\n"
+            }
+            append deck "tran [format %.4g [expr {$ramp / 20 * 1e-9}]] [format %.6g [expr {$stop * 1e-9}]] 0 [format %.4g [expr {(0.01 + $ramp / 20) * 1e-9}]]\n"
+            set from [format %.6g [expr {$move * 1e-9}]]
+            set to [format %.6g [expr {($stop - 0.001) * 1e-9}]]
+            set names {}
+            foreach o $outputs {
+                append deck "meas tran d$o trig v($p) val=[expr {$vdd / 2}] rise=1 targ v($o) val=[expr {$vdd / 2}] rise=1 td=$from\n"
+                append deck "meas tran a$o when v($o)=[expr {0.2 * $vdd}] rise=1 td=$from\n"
+                append deck "meas tran b$o when v($o)=[expr {0.8 * $vdd}] rise=1 td=$from\n"
+                append deck "let s$o = abs(b$o - a$o)\n"
+                append deck "meas tran before$o find v($o) at=$from\n"
+                append deck "meas tran after$o find v($o) at=$to\n"
+                lappend names d$o s$o before$o after$o
+            }
+            append deck "meas tran p integ i(vvpwr) from=$from to=$to\n"
+            append deck "meas tran w integ i(vvpb) from=$from to=$to\n"
+            append deck "let energy = -$vdd * (p + w)\n"
+            lappend names energy
+            foreach item $names {
+                append deck "echo \"@res $item/$i/$j \$&$item\"\n"
+                lappend expect $item/$i/$j
+            }
+            append deck "destroy all\n"
+            incr j
+        }
+        incr i
+    }
+    append deck "echo @end\n.endc\n.end\n"
+    return [job $cell/$name $cell $corner $deck $expect]
+}
+
+# single-rail inputs with the side states in which each moves an output
+proc char::data_sides {spec} {
+    set paired {}
+    if {[dict exists $spec pairs]} {
+        set paired [concat {*}[dict get $spec pairs]]
+    }
+    set wanted {}
+    foreach pin [dict get $spec inputs] {
+        if {$pin in $paired} {
+            continue
+        }
+        foreach {out function} [dict get $spec outputs] {
+            foreach side [sides $spec $pin $function] {
+                dict set wanted $pin [join [dict values $side] {}] $side
+            }
+        }
+    }
+    return $wanted
+}
+
 # Leakage with CLK low and high in every input state.  While CLK is high, a
 # stage that does not pass leaves node A floating, and an operating point
 # can settle half way with both P3 and N2 on; its node A is set low, the
@@ -280,12 +418,19 @@ proc char::ant_leakage {cell corner netlist} {
 
 proc char::ant_jobs {cell corner netlist} {
     set jobs [list [ant_table $cell $corner $netlist] [ant_leakage $cell $corner $netlist]]
+    dict for {pin sides} [data_sides [cell $cell]] {
+        dict for {code side} $sides {
+            lappend jobs [data_table $cell $corner $netlist $pin $side]
+        }
+    }
     lappend jobs {*}[search_jobs $cell $corner $netlist]
     return $jobs
 }
 
-# Energy of cycle k beyond the clock's own, less the CV2 of every load
-# charged, shared equally by the outputs that switch in it (pJ)
+# Energy of the evaluate phase of cycle k, less the CV2 of every load
+# charged, shared equally by the outputs that switch in it (pJ).  The
+# precharge that follows is the CLK pin's own energy, spent whether or not
+# an output moves.
 proc char::cycle_energy {spec table sequence k load_index vdd rows columns} {
     set switching 0
     set rising 0
@@ -304,7 +449,7 @@ proc char::cycle_energy {spec table sequence k load_index vdd rows columns} {
     for {set i 0} {$i < $rows} {incr i} {
         set row {}
         for {set j 0} {$j < $columns} {incr j} {
-            set e [expr {[dict get $table e$k/$i/$j] - [dict get $table idle_rise/$i/$j] - [dict get $table idle_fall/$i/$j]}]
+            set e [dict get $table e$k/$i/$j]
             set e [expr {($e * 1e12 - $rising * [lindex $load_index $j] * $vdd * $vdd) / $switching}]
             lappend row $e
         }
@@ -433,9 +578,39 @@ proc char::ant_model {cell corner results area} {
         foreach group {rise_power fall_power} {
             dict lappend energy tables $group [list $slews $load_index [mean [dict get $tables $group]]]
         }
+        set timing [list $delay]
+        set power [list $energy]
+
+        # single-rail data rising while CLK is high: slowest side state,
+        # energy less the load's CV2, mean over side states
+        dict for {pin sides} [data_sides $spec] {
+            set delays {}
+            set slopes {}
+            set energies {}
+            dict for {code side} $sides {
+                if {[evaluate $function [dict merge $side [list $pin 0]]] != 0
+                        || [evaluate $function [dict merge $side [list $pin 1]]] != 1} {
+                    continue
+                }
+                set values [dict get $results $cell/data_${pin}_$code]
+                check_settled "$cell $out from $pin, before" $values before$o $rows $columns 0 $vdd
+                check_settled "$cell $out from $pin" $values after$o $rows $columns 1 $vdd
+                lappend delays [matrix $values d$o $rows $columns 1e9]
+                lappend slopes [matrix $values s$o $rows $columns 1e9]
+                set e [matrix $values energy $rows $columns 1e12]
+                lappend energies [lmap row $e {lmap v $row c $load_index {expr {$v - $c * $vdd * $vdd}}}]
+            }
+            if {[llength $delays] == 0} {
+                continue
+            }
+            lappend timing [dict create related_pin $pin timing_type combinational timing_sense positive_unate \
+                tables [list cell_rise [list $slews $load_index [worst $delays]] \
+                    rise_transition [list $slews $load_index [worst $slopes]]]]
+            lappend power [dict create related_pin $pin tables [list rise_power [list $slews $load_index [mean $energies]]]]
+        }
         dict set pins $out [dict create direction output function IQ_$out \
             max_capacitance [lindex $load_index end] max_transition 1.5 \
-            timing [list $delay] power [list $energy]]
+            timing $timing power $power]
     }
     dict set model pins $pins
 

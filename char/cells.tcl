@@ -37,6 +37,23 @@ namespace eval char {
             stage {P_N {xp_a xp_k} G_N {xg_a xg_k}}
             rdrive 6
         }
+        ocpla__ant_ao21_2 {
+            kind ant
+            clock CLK
+            inputs {G P C}
+            outputs {X {G|(P&C)}}
+            stage {X {a k}}
+            rdrive 6
+        }
+        ocpla__ant_xor2_2 {
+            kind ant
+            clock CLK
+            inputs {A A_N B B_N}
+            pairs {{A A_N} {B B_N}}
+            outputs {X {(A&B_N)|(A_N&B)}}
+            stage {X {xs_a xs_k}}
+            rdrive 6
+        }
     }
 }
 

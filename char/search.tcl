@@ -1,13 +1,17 @@
 # Constraint searches for ANT cells.  A group of searches is one ngspice
 # session.  Each search checks that its upper bound passes, then bisects a
 # fixed number of times; a lower bound that already passes is the result.
+# A move with a falling pin is timed about the rising edge of CLK, since the
+# stage cannot follow a fall; a rise of single-rail data is followed while
+# CLK is high and is timed about the falling edge.
 
 namespace eval char {
     # CLK slews of the constraint tables, ns; the moving data take the same slew
     variable constraint_slews {0.01 0.0531329 0.122474}
     variable steps 8
-    # load index of every output during a search
-    variable search_load 2
+    # load index of every output during a search: the lightest, where an
+    # output follows its data soonest
+    variable search_load 0
 }
 
 # Data events: a free pin that falls or rises, with its complement moving the
@@ -36,6 +40,19 @@ proc char::events {spec} {
     return $events
 }
 
+# CLK edge that times a move: rise if any pin falls, else fall
+proc char::clock_edge {moves} {
+    if {[llength $moves] == 0} {
+        error "an event moves no pin"
+    }
+    foreach level [dict values $moves] {
+        if {$level == 0} {
+            return rise
+        }
+    }
+    return fall
+}
+
 # Contexts {prior old new} of an event: every state the event moves into,
 # after the prior state from which the most outputs must move
 proc char::event_contexts {spec moves kind} {
@@ -54,20 +71,30 @@ proc char::event_contexts {spec moves kind} {
         dict for {pin level} $moves {
             dict set old $pin [expr {1 - $level}]
         }
-        set due [due $spec $kind $old $new]
+        set due [due $spec $kind $old $new [clock_edge $moves]]
         lappend contexts [list [farthest $spec $due] $old $new]
     }
     return $contexts
 }
 
-# levels every output must end at: setup takes the new state, hold keeps a
-# pass of either (an ANT output never falls back during evaluate), pulse the old
-proc char::due {spec kind old new} {
+# Levels every output must end at.  Setup takes the new state.  Hold about
+# the rising edge keeps a pass of either, since an ANT output never falls
+# back during evaluate; about the falling edge it keeps the old state.
+# Pulse keeps the old state.
+proc char::due {spec kind old new {edge rise}} {
+    if {$edge ni {rise fall}} {
+        error "unknown clock edge '$edge'"
+    }
     set levels {}
     foreach {out function} [dict get $spec outputs] {
         switch $kind {
             setup { set level [evaluate $function $new] }
-            hold { set level [expr {[evaluate $function $old] | [evaluate $function $new]}] }
+            hold {
+                set level [evaluate $function $old]
+                if {$edge eq "rise"} {
+                    set level [expr {$level | [evaluate $function $new]}]
+                }
+            }
             pulse { set level [evaluate $function $old] }
             default { error "unknown search kind '$kind'" }
         }
@@ -124,9 +151,9 @@ proc char::pwl_mixed {points} {
 }
 
 # Text of one trial at the control variable t (s): sources, transient and the
-# verdict "ok".  kind is setup (data move t before the CLK rise), hold (t after)
-# or pulse (CLK high for t).
-proc char::trial_text {spec corner kind context times} {
+# verdict "ok".  kind is setup (data move t before the CLK edge), hold (t after)
+# or pulse (CLK high for t); edge is the CLK edge that times the move.
+proc char::trial_text {spec corner kind context times {edge rise}} {
     set vdd [dict get [corner $corner] vdd]
     set clock [string tolower [dict get $spec clock]]
     dict with times {}
@@ -145,7 +172,8 @@ proc char::trial_text {spec corner kind context times} {
 
     if {$kind ne "pulse"} {
         set sign [expr {$kind eq "setup" ? "-" : "+"}]
-        append text "let move = [expr {$middle * 1e-9}] $sign t - [expr {$ramp / 2 * 1e-9}]\n"
+        set at [expr {$edge eq "rise" ? $middle : $fall + $ramp / 2}]
+        append text "let move = [expr {$at * 1e-9}] $sign t - [expr {$ramp / 2 * 1e-9}]\n"
         append text "let move_end = move + [expr {$ramp * 1e-9}]\n"
     }
     foreach pin [dict get $spec inputs] {
@@ -159,13 +187,14 @@ proc char::trial_text {spec corner kind context times} {
     }
     append text "tran [format %.4g [expr {$ramp / 20 * 1e-9}]] [format %.6g [expr {$end * 1e-9}]] 0 [format %.4g [expr {(0.01 + $ramp / 20) * 1e-9}]]\n"
 
-    # verdict: each output ends at its due level, at the end of the high phase and after
+    # verdict: each output ends at its due level after CLK falls, and for a
+    # move about the rising edge already at the end of the high phase
     set terms {}
-    set due [due $spec $kind $old $new]
+    set due [due $spec $kind $old $new $edge]
     foreach {out function} [dict get $spec outputs] {
         set o [string tolower $out]
         set checks [list [format %.6g [expr {($end - 0.001) * 1e-9}]]]
-        if {$kind ne "pulse"} {
+        if {$kind ne "pulse" && $edge eq "rise"} {
             lappend checks [format %.6g [expr {$fall * 1e-9}]]
         }
         set index 0
@@ -226,9 +255,7 @@ proc char::search_jobs {cell corner netlist} {
     set jobs {}
     foreach event [events $spec] {
         lassign $event name moves
-        if {![dict exists $spec pairs] && [lindex $moves 1] == 1} {
-            error "$cell: rising single-rail data need setup_falling and hold_falling searches, which are not written yet"
-        }
+        set edge [clock_edge $moves]
         foreach kind {setup hold} {
             set deck [search_deck $cell $corner $netlist "$kind $name"]
             set expect {}
@@ -238,7 +265,7 @@ proc char::search_jobs {cell corner netlist} {
                 foreach slew $constraint_slews {
                     set times [trial_times $slew]
                     set bound [expr {(0.4 + [dict get $times ramp]) * 1e-9}]
-                    append deck [search_text $kind/$index/$i [trial_text $spec $corner $kind $context $times] -$bound $bound]
+                    append deck [search_text $kind/$index/$i [trial_text $spec $corner $kind $context $times $edge] -$bound $bound]
                     lappend expect $kind/$index/$i
                     incr i
                 }
@@ -292,23 +319,27 @@ proc char::search_worst {values kind} {
     return $result
 }
 
-# constraint groups of one data pin, from the event sessions
+# constraint groups of one data pin, from the event sessions: setup_rising
+# and hold_rising for moves timed about the rising edge, setup_falling and
+# hold_falling for the others
 proc char::constraints {cell corner results pin} {
     variable constraint_slews
     set spec [cell $cell]
     set groups {}
-    foreach {kind type} {setup setup_rising hold hold_rising} {
+    foreach {kind clock type} {setup rise setup_rising hold rise hold_rising setup fall setup_falling hold fall hold_falling} {
         set tables {}
         foreach event [events $spec] {
             lassign $event name moves
-            if {![dict exists $moves $pin]} {
+            if {![dict exists $moves $pin] || [clock_edge $moves] ne $clock} {
                 continue
             }
             set edge [expr {[dict get $moves $pin] ? "rise" : "fall"}]
             set values [search_worst [dict get $results $cell/${kind}_$name] $kind]
             lappend tables ${edge}_constraint [list $constraint_slews {} [list $values]]
         }
-        lappend groups [dict create related_pin [dict get $spec clock] timing_type $type tables $tables]
+        if {[llength $tables] > 0} {
+            lappend groups [dict create related_pin [dict get $spec clock] timing_type $type tables $tables]
+        }
     }
     return $groups
 }

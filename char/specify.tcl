@@ -142,15 +142,22 @@ proc specify::block {cell} {
             set type [attribute $body timing_type]
             switch $type {
                 combinational {
-                    lappend lines "    ($related => $name) = ([ns [table $timing cell_rise]], [ns [table $timing cell_fall]]);"
+                    # a rise-only arc (ANT data followed while CLK is high) gets one delay
+                    if {[llength [children $body group cell_fall]] == 0} {
+                        lappend lines "    ($related => $name) = [ns [table $timing cell_rise]];"
+                    } else {
+                        lappend lines "    ($related => $name) = ([ns [table $timing cell_rise]], [ns [table $timing cell_fall]]);"
+                    }
                 }
                 rising_edge {
                     lappend lines "    ($related => $name) = ([ns [table $timing cell_rise]], [ns [table $timing cell_fall]]);"
                 }
-                setup_rising - hold_rising {
+                setup_rising - hold_rising - setup_falling - hold_falling {
+                    lassign [split $type _] kind clock
+                    set clock_edge [expr {$clock eq "rising" ? "posedge" : "negedge"}]
                     foreach {group edge} {rise_constraint posedge fall_constraint negedge} {
                         if {[llength [children $body group $group]] > 0} {
-                            dict set checks "$related $name $edge" $type [table $timing $group]
+                            dict set checks "$clock_edge $related $name $edge" $kind [table $timing $group]
                         }
                     }
                 }
@@ -165,13 +172,13 @@ proc specify::block {cell} {
     }
     if {[info exists checks]} {
         dict for {key limits} $checks {
-            lassign $key related name edge
-            foreach type {setup_rising hold_rising} {
-                if {![dict exists $limits $type]} {
-                    error "$name: $type without its partner"
+            lassign $key clock_edge related name edge
+            foreach kind {setup hold} {
+                if {![dict exists $limits $kind]} {
+                    error "$name: $kind of $edge $name to $clock_edge $related without its partner"
                 }
             }
-            lappend lines "    \$setuphold(posedge $related, $edge $name, [ns [dict get $limits setup_rising]], [ns [dict get $limits hold_rising]]);"
+            lappend lines "    \$setuphold($clock_edge $related, $edge $name, [ns [dict get $limits setup]], [ns [dict get $limits hold]]);"
         }
     }
     return $lines

@@ -11,6 +11,10 @@ source [file join $root tests char_check.tcl]
 # a netlist with the ports of ant_gp_2, enough for planning sessions
 set netlist [makeFile {.subckt ocpla__ant_gp_2 A A_N B B_N CLK G_N P_N VGND VNB VPB VPWR
 .ends
+.subckt ocpla__ant_ao21_2 C CLK G P VGND VNB VPB VPWR X
+.ends
+.subckt ocpla__ant_xor2_2 A A_N B B_N CLK VGND VNB VPB VPWR X
+.ends
 .subckt ocpla__inv_4 A VGND VNB VPB VPWR Y
 .ends
 } char_ports.spice]
@@ -104,6 +108,71 @@ test farthest-order-2 {three states tie, the first is taken} {
     char::farthest [char::cell ocpla__ant_gp_2] {P_N 1 G_N 1}
 } {A 0 A_N 1 B 1 B_N 0}
 
+# clock edge and due levels of a data move
+test edge-fall-pin {a move with a falling pin is timed about the rising edge} {
+    list [char::clock_edge {G 0}] [char::clock_edge {A 1 A_N 0}] [char::clock_edge {A_N 0 A 1}]
+} {rise rise rise}
+test edge-rise-only {a single-rail rise is timed about the falling edge} {
+    char::clock_edge {G 1}
+} fall
+test edge-none {an event that moves nothing fails} -body {
+    char::clock_edge {}
+} -returnCodes error -result {an event moves no pin}
+test due-hold-rise {hold about the rising edge keeps a pass of either state} {
+    char::due [char::cell ocpla__ant_ao21_2] hold {G 1 P 0 C 0} {G 0 P 0 C 0} rise
+} {X 1}
+test due-hold-fall {hold about the falling edge keeps the old state} {
+    char::due [char::cell ocpla__ant_ao21_2] hold {G 0 P 0 C 0} {G 1 P 0 C 0} fall
+} {X 0}
+test due-setup-fall {setup about the falling edge takes the new state} {
+    char::due [char::cell ocpla__ant_ao21_2] setup {G 0 P 0 C 0} {G 1 P 0 C 0} fall
+} {X 1}
+test due-edge-garbled {an unknown clock edge fails} -body {
+    char::due [char::cell ocpla__ant_ao21_2] hold {G 0 P 0 C 0} {G 1 P 0 C 0} up
+} -returnCodes error -result {unknown clock edge 'up'}
+test trial-fall-edge {a rising single-rail move is placed about the falling edge and judged once CLK is low} {
+    set times [char::trial_times 0.0531329]
+    set text [char::trial_text [char::cell ocpla__ant_ao21_2] tt_025C_1v80 setup {{G 1 P 0 C 0} {G 0 P 0 C 0} {G 1 P 0 C 0}} $times fall]
+    set at [expr {([dict get $times fall] + [dict get $times ramp] / 2) * 1e-9}]
+    list [expr {[string first "let move = $at - t" $text] >= 0}] [regexp -all {meas tran lx_} $text]
+} {1 1}
+
+# data-to-output tables of single-rail pins
+test data-sides {side states in which each single-rail pin moves X} {
+    dict map {pin sides} [char::data_sides [char::cell ocpla__ant_ao21_2]] {dict keys $sides}
+} {G {00 01 10} P 01 C 01}
+test data-sides-dual {dual-rail pins get no data table} {
+    char::data_sides [char::cell ocpla__ant_xor2_2]
+} {}
+test data-table-dead {a side state in which the pin moves nothing fails} -body {
+    char::data_table ocpla__ant_ao21_2 tt_025C_1v80 $netlist G {P 1 C 1}
+} -returnCodes error -match glob -result {*G moves no output*}
+
+# constraint groups: falling data about the rising edge, rising single-rail data about the falling one
+proc fake_searches {cell kind index} {
+    set results {}
+    foreach event [char::events [char::cell $cell]] {
+        lassign $event name moves
+        foreach k {setup hold} {
+            set values {}
+            for {set i 0} {$i < 3} {incr i} {
+                dict set values $k/0/$i [expr {($index + $i) * 1e-11}]
+            }
+            dict set results $cell/${k}_$name $values
+        }
+        incr index
+    }
+    return $results
+}
+test constraints-single {a single-rail pin gets setup and hold about both edges, one data edge each} {
+    set groups [char::constraints ocpla__ant_ao21_2 tt_025C_1v80 [fake_searches ocpla__ant_ao21_2 setup 0] G]
+    lmap group $groups {list [dict get $group timing_type] [dict keys [dict get $group tables]]}
+} {{setup_rising fall_constraint} {hold_rising fall_constraint} {setup_falling rise_constraint} {hold_falling rise_constraint}}
+test constraints-dual {a rail of a pair gets both data edges about the rising edge only} {
+    set groups [char::constraints ocpla__ant_xor2_2 tt_025C_1v80 [fake_searches ocpla__ant_xor2_2 setup 0] A_N]
+    lmap group $groups {list [dict get $group timing_type] [dict keys [dict get $group tables]]}
+} {{setup_rising {rise_constraint fall_constraint}} {hold_rising {rise_constraint fall_constraint}}}
+
 # every output rises into and falls into every state its function allows
 test sequence-covers {the clock-table sequence measures every edge into every state} {
     set spec [char::cell ocpla__ant_gp_2]
@@ -128,6 +197,28 @@ test sequence-covers {the clock-table sequence measures every edge into every st
     set missing
 } {}
 
+test sequence-alone {every data event occurs on its own in the sequence} {
+    set missing {}
+    foreach cell {ocpla__ant_gp_2 ocpla__ant_ao21_2 ocpla__ant_xor2_2} {
+        set spec [char::cell $cell]
+        set sequence [lindex [char::ant_sequence $spec] 0]
+        foreach event [char::events $spec] {
+            lassign $event name moves
+            set found 0
+            for {set k 1} {$k < [llength $sequence]} {incr k} {
+                incr found [char::moved_alone [lindex $sequence [expr {$k - 1}]] [lindex $sequence $k] $moves]
+            }
+            if {!$found} {
+                lappend missing "$cell $name"
+            }
+        }
+    }
+    set missing
+} {}
+test moved-alone-other {a step that also moves another pin is not alone} {
+    list [char::moved_alone {G 1 P 0 C 0} {G 0 P 0 C 0} {G 0}] [char::moved_alone {G 1 P 0 C 0} {G 0 P 1 C 0} {G 0}] \
+        [char::moved_alone {G 0 P 0 C 0} {G 0 P 0 C 0} {G 0}]
+} {1 0 0}
 test sequence-constant {an output that never switches fails} -body {
     char::ant_sequence {inputs {A} outputs {X {A|!A}}}
 } -returnCodes error -result {X never leaves its level}
@@ -136,8 +227,10 @@ test sequence-constant {an output that never switches fails} -body {
 test starts-plan {sessions per cell and corner} {
     list [llength [char::plan ocpla__inv_4 tt_025C_1v80 $netlist]] \
         [llength [char::plan ocpla__ant_gp_2 ss_100C_1v60 $netlist]] \
-        [llength [char::plan ocpla__tap tt_025C_1v80 $netlist]]
-} {2 11 0}
+        [llength [char::plan ocpla__tap tt_025C_1v80 $netlist]] \
+        [llength [char::plan ocpla__ant_ao21_2 tt_025C_1v80 $netlist]] \
+        [llength [char::plan ocpla__ant_xor2_2 tt_025C_1v80 $netlist]]
+} {2 11 0 20 11}
 test starts-run {run_jobs starts ngspice once for each session} -setup {
     rename char::launch char::launch_real
     set canned [makeFile "@res a 1\n@end" char_canned.txt]
@@ -220,6 +313,48 @@ set small_lib {library (x) {
 test specify-block {delays taken at the table point} {
     specify::block [lindex [specify::children [lindex [specify::parse $small_lib] 0 3] group cell] 0]
 } {{    (A => Y) = (0.250, 0.125);}}
+set latch_lib {library (x) {
+    cell ("c") {
+        pin ("G") {
+            direction : "input";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_3") {
+                    index_1("1, 2, 3");
+                    values("0.1, 0.0625, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_3") {
+                    index_1("1, 2, 3");
+                    values("0.1, -0.03125, 0.3");
+                }
+            }
+        }
+        pin ("X") {
+            direction : "output";
+            timing () {
+                related_pin : "G";
+                timing_type : "combinational";
+                cell_rise ("delay_7_7") {
+                    index_1("1, 2, 3");
+                    index_2("1, 2, 3, 4");
+                    values("0, 0, 0, 0", "0, 0, 0, 0", "0, 0, 0, 0.25");
+                }
+            }
+        }
+    }
+}}
+test specify-latch {setup and hold about the falling edge, and a rise-only arc with one delay} {
+    specify::block [lindex [specify::children [lindex [specify::parse $latch_lib] 0 3] group cell] 0]
+} {{    (G => X) = 0.250;} {    $setuphold(negedge CLK, posedge G, 0.062, -0.031);}}
+test specify-partner {a setup without its hold fails} -body {
+    regsub {timing_type : "hold_falling";} $latch_lib {timing_type : "hold_rising";} lone
+    specify::block [lindex [specify::children [lindex [specify::parse $lone] 0 3] group cell] 0]
+} -returnCodes error -match glob -result {G: hold of posedge G to negedge CLK without its partner}
 test specify-garbled {a garbled Liberty fails} -body {
     specify::parse "library (x) { cell (c) { area 1; } }"
 } -returnCodes error -match glob -result {Liberty: garbled statement*}
@@ -245,6 +380,27 @@ test estimate-input {gate area times Cox, wiring to the opposite output twice} {
     set file [makeFile "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2 l=0.15\nX1 Y B VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\nC0 A Y 1e-15\nC1 A VGND 1e-15\n" char_est.spice]
     format %.3f [check::input_estimate $file A Y]
 } [format %.3f [expr {0.3 * $check::cox_ff_um2 + 3}]]
+set energy_lib {library (x) {
+    cell ("c") {
+        pin ("X") {
+            direction : "output";
+            internal_power () {
+                related_pin : "G";
+                rise_power ("power_7_7") {
+                    index_1("1, 2, 3");
+                    index_2("1, 2, 3, 4");
+                    values("0, 0, 0, 0", "0, 0, 0, 0", "0, 0, 0, 0.03");
+                }
+            }
+        }
+    }
+}}
+test energy-lookup {rise energy from the related pin at the specify point} {
+    check::liberty_energy [makeFile $energy_lib char_energy.lib] c X G rise_power
+} 0.03
+test energy-missing {no table from that pin fails} -body {
+    check::liberty_energy [makeFile $energy_lib char_energy.lib] c X P rise_power
+} -returnCodes error -match glob -result {*no rise_power from P on c/X}
 test estimate-missing {no gate on the net fails} -body {
     check::input_estimate [makeFile "C0 A Y 1e-15\n" char_est.spice] A Y
 } -returnCodes error -match glob -result {no gate on A*}

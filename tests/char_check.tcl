@@ -3,6 +3,7 @@
 #   inv_4 input capacitance   gate area times Cox, plus the extracted wiring on A
 #   ant_gp_2 standing dip     plain pulse deck against the clock-table session
 #   ant_gp_2 setup and hold   plain transients 15 ps either side of the Liberty values
+#   ant_ao21_2 G to X energy  plain transient of G rising while CLK is high
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char specify.tcl]
@@ -122,12 +123,13 @@ proc check::run_deck {name text expect} {
     return $found
 }
 
-proc check::deck_head {title} {
+proc check::deck_head {title {cell ocpla__ant_gp_2} {ports "a a_n b b_n clk g_n p_n 0 0 vpwr vpwr"}} {
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    return "* $title\n.lib \"$pdk/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.temp 25\n.include \"[file normalize build/extracted/ocpla__ant_gp_2.spice]\"\nvpwr vpwr 0 1.8\nxdut a a_n b b_n clk g_n p_n 0 0 vpwr vpwr ocpla__ant_gp_2\n"
+    return "* $title\n.lib \"$pdk/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.temp 25\n.include \"[file normalize build/extracted/$cell.spice]\"\nvpwr vpwr 0 1.8\nxdut $ports $cell\n"
 }
 
-# G_N held high through a second evaluate with A = 0 and B = 1
+# G_N held high through a second evaluate with A = 0 and B = 1, the last
+# state of the clock-table sequence
 proc check::dip {} {
     variable vdd
     set ramp [expr {0.0531329 / 0.6}]
@@ -166,13 +168,13 @@ v$complement $complement 0 [expr {(1 - $fixed) * 1.8}]
     }
     append text "vclk clk 0 pwl(0 0 0.2n 0 [expr {0.2 + $ramp}]n 1.8 1n 1.8 [expr {1 + $ramp}]n 0 2n 0 [expr {2 + $ramp}]n 1.8 3.5n 1.8 [expr {3.5 + $ramp}]n 0)
 "
-    append text "cg g_n 0 4.19704f\ncp p_n 0 4.19704f\n"
+    append text "cg g_n 0 0.5f\ncp p_n 0 0.5f\n"
     append text ".control\ntran 1p 4.5n\nmeas tran level find v(p_n) at=4.4n\necho \"@res p_n \$&level\"\necho @end\n.endc\n.end\n"
     return [dict get [run_deck [string map {" " _} $name] $text p_n] p_n]
 }
 
 # A passing pair falls 15 ps either side of its Liberty limit (slew index 1,
-# 4.2 fF as in the searches); P_N must end low on the safe side only for the
+# 0.5 fF as in the searches); P_N must end low on the safe side only for the
 # setup of A falling (B = 1), and high on the safe side only for the hold of
 # B falling (A = 1)
 proc check::limits {} {
@@ -209,12 +211,48 @@ proc check::limits {} {
     }
 }
 
+# Energy of G rising while CLK is high, P = C = 0, at the specify point
+# (53 ps, 12.2 fF), less the load's CV2, against rise_power from G
+proc check::data_energy {} {
+    variable vdd
+    set slew 0.0531329
+    set load 12.1599
+    set ramp [expr {$slew / 0.6}]
+    set text [deck_head "ant_ao21_2 G to X energy" ocpla__ant_ao21_2 "c clk g p 0 0 vpwr vpwr x"]
+    append text "vc c 0 0\nvp p 0 0\nvg g 0 pwl(0 0 1.5n 0 [expr {1.5 + $ramp}]n 1.8)\n"
+    append text "vclk clk 0 pwl(0 0 0.2n 0 [expr {0.2 + $ramp}]n 1.8)\ncx x 0 ${load}f\n"
+    append text ".control\ntran 1p 3.5n\nmeas tran q integ i(vpwr) from=1.5n to=3.5n\n"
+    append text "meas tran before find v(x) at=1.5n\nmeas tran after find v(x) at=3.5n\n"
+    append text "let energy = -1.8 * q\necho \"@res energy \$&energy\"\necho \"@res before \$&before\"\necho \"@res after \$&after\"\necho @end\n.endc\n.end\n"
+    set found [run_deck data_energy $text {energy before after}]
+    if {[dict get $found before] > 0.1 * $vdd || [dict get $found after] < 0.9 * $vdd} {
+        error "ant_ao21_2 G to X: X does not rise in the plain deck"
+    }
+    set plain [expr {[dict get $found energy] * 1e15 - $load * $vdd * $vdd}]
+    set stated [expr {[liberty_energy lib/ocpla__tt_025C_1v80.lib ocpla__ant_ao21_2 X G rise_power] * 1e3}]
+    report "ant_ao21_2 G to X energy" $stated $plain 0.1 fJ
+}
+
+# internal energy of an output from one related pin, at the specify point
+proc check::liberty_energy {library cell pin related group} {
+    foreach power [specify::children [lindex [liberty_pin_group $library $cell $pin] 3] group internal_power] {
+        if {[specify::attribute [lindex $power 3] related_pin] eq $related} {
+            set table [specify::children [lindex $power 3] group $group]
+            if {[llength $table] == 1} {
+                return [specify::table_value [lindex $table 0]]
+            }
+        }
+    }
+    error "$library: no $group from $related on $cell/$pin"
+}
+
 proc check::main {} {
     variable failures
     set estimate [input_estimate build/extracted/ocpla__inv_4.spice A Y]
     report "inv_4 A capacitance" [expr {[liberty_pin lib/ocpla__tt_025C_1v80.lib ocpla__inv_4 A capacitance] * 1e3}] $estimate 0.25 fF
     dip
     limits
+    data_energy
     if {$failures > 0} {
         error "$failures figures differ from their check"
     }
