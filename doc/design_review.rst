@@ -15,8 +15,8 @@ This table lists the design's review findings and how each one is covered. R1 to
    * - R1. Internal complements break the latch form
      - With CLK high, A = 0 and B = 1, ant_xor2_2 discharges node A and drives X high. The logic check then raises A, and an inverter inside the cell drops A_N, but node A cannot recharge before CLK falls, so X stays at 1 where 0 is expected (ant_gp_2 fails in the same way with A = B = 0).
      - high
-     - No cell complements an input. ant_gp_2 and ant_xor2_2 take A, A_N, B and B_N as pins with ``legal = "(A ^ A_N) & (B ^ B_N)"``, so every move has one falling rail, which signoff keeps out of evaluate. This is in place for ant_gp_2 in signoff/ocpla.toml. ant_xor2_2 is not built yet.
-     - ``signoff run signoff/ocpla.toml --only logic`` passes on ant_gp_2 at both corners against its Verilog model and the latch functions of lib/, with the configured ``legal`` and ``precharge`` (run of 2026-12-19 with the characterised Liberty). Planned: the same check on ant_xor2_2 when it is built (pending row ``plan:cell:ant_xor2_2``).
+     - No cell complements an input. ant_gp_2 and ant_xor2_2 take A, A_N, B and B_N as pins with ``legal = "(A ^ A_N) & (B ^ B_N)"``, so every move has one falling rail, which signoff keeps out of evaluate. This is in place for ant_gp_2 and ant_xor2_2 in signoff/ocpla.toml.
+     - ``signoff run signoff/ocpla.toml --only logic`` passes on ant_gp_2 and ant_xor2_2 at both corners against their Verilog models and the latch functions of lib/, with the configured ``legal`` and ``precharge`` (run of 2026-12-19 with the characterised Liberty).
    * - R2. The macro model has one storage stage too few
      - After 0 + 0 with CI = 0, the pair 0 + 255 with CI = 1 gives CO = 1 at the transistors from the third falling edge. A model of a high-open latch and a low-open latch shows it after the second falling edge, and one of two rising-edge registers after the third rising edge, so neither matches the transistors.
      - high
@@ -30,13 +30,13 @@ This table lists the design's review findings and how each one is covered. R1 to
    * - R4. Constraint arcs on the wrong clock edge
      - On ant_ao21_2, G rising after CLK rises is still followed and is stored when CLK falls, so a setup_rising table for rising data fails signoff's arcs check. A falling input is lost at the rising edge, so hold_falling is wrong for falling data as well.
      - medium
-     - Rising data gets setup_falling and hold_falling, and falling data gets setup_rising and hold_rising. On ant_gp_2 every rail move has a falling rail, so char/ writes setup_rising and hold_rising for both edges of each rail, and signoff reports that no allowed input sequence shows rising-data constraints on this cell. The rising-data searches are not written yet.
-     - Partly. The arcs check reads ant_gp_2's constraint groups at both corners without an edge complaint, but its setup and hold items fail on the dip of F1 (pending rows ``ocpla:arcs:ocpla__ant_gp_2/*/setup/*`` and ``.../hold/*``). Planned: ant_ao21_2, the first cell with rising single-rail data (pending rows ``plan:char:rising_data`` and ``plan:cell:ant_ao21_2``).
+     - Rising data gets setup_falling and hold_falling, and falling data gets setup_rising and hold_rising. char/ times a move about the rising edge when any pin falls and about the falling edge when single-rail data rise. On ant_gp_2 and ant_xor2_2 every rail move has a falling rail, so each rail gets setup_rising and hold_rising for both edges.
+     - ``signoff run signoff/ocpla.toml --only arcs`` (run of 2026-12-19): every setup and hold item of ant_ao21_2 passes at both corners, setup_falling and hold_falling of G, P and C included. On ant_gp_2 they fail on the dip of F1 and on ant_xor2_2 the holds fail on the rail pairs (pending rows ``ocpla:arcs:ocpla__ant_gp_2/*/setup/*``, ``.../hold/*`` and ``ocpla:arcs:ocpla__ant_xor2_2/*/hold/*``), with no edge complaint.
    * - R5. Precharge fights N3
      - After a passing evaluate K is high, and an N3 returned to VGND keeps node A low while P1 tries to precharge it. With P1 = 1 um and N3 = 0.42 um, A is still at 0.49 V after 1.8 ns of precharge at tt and the output stays at 1, and the P1/N3 ratio needed grows from 2.5 at ss 100 C to 4.0 at ss -40 C.
      - high
-     - N3 returns to F, above the foot, so it has no path to ground while CLK is low. This is in place in the CDL schematic of ant_gp_2, and signoff's lvs check matches its layout to it.
-     - Planned. The CELL_fmax bench of every dynamic cell, which follows each passing evaluate with a non-passing one, at tt and at ss hot and cold (-40 C). Pending rows ``plan:bench:ant_gp_2_fmax``, ``plan:bench:ant_ao21_2_fmax``, ``plan:bench:ant_xor2_2_fmax`` and ``plan:bench:ant_or4_2_fmax``. Until they run, the fix in ant_gp_2 has no test.
+     - N3 returns to F, above the foot, so it has no path to ground while CLK is low. This is in place in the CDL schematics of ant_gp_2, ant_ao21_2 and ant_xor2_2, and signoff's lvs check matches their layouts to them.
+     - Planned. The CELL_fmax bench of every dynamic cell, which follows each passing evaluate with a non-passing one, at tt and at ss hot and cold (-40 C). Pending rows ``plan:bench:ant_gp_2_fmax``, ``plan:bench:ant_ao21_2_fmax``, ``plan:bench:ant_xor2_2_fmax`` and ``plan:bench:ant_or4_2_fmax``. Until they run, the fix has no test.
    * - R6. The macro benches exceed the CI budget
      - A 1,171-device stand-in of the macro took 2.2 s of CPU per cycle and 49 s to read, so one 202-vector run costs about 8.4 minutes. The 17 full runs of the first plan came to about 71 minutes on two cores.
      - high
@@ -46,7 +46,7 @@ This table lists the design's review findings and how each one is covered. R1 to
      - Bisecting setup and hold for both data edges on 17 pins takes 680 trials of about 6.6 s, close to 75 minutes per corner. Every new ngspice process also spends 49 s reading the macro.
      - high
      - Each search runs in one ngspice session, and the macro's constraints are characterised on its extracted stage-1 slice and then checked on the whole macro by signoff's arcs check. In place in char/ for the cells; the macro is not built yet.
-     - tests/char.test counts the sessions planned for each cell and corner (inv_4 2, ant_gp_2 11, tap none) and checks that run_jobs starts ngspice once for each. ``make check`` prints the characterisation stage time. Planned: the macro's budget (pending row ``plan:macro:ci_budget``).
+     - tests/char.test counts the sessions planned for each cell and corner (inv_4 2, ant_gp_2 11, ant_ao21_2 20, ant_xor2_2 11, tap none) and checks that run_jobs starts ngspice once for each. ``make check`` prints the characterisation stage time. Planned: the macro's budget (pending row ``plan:macro:ci_budget``).
    * - R8. Clock phases from an inverting leg overlap
      - A held-high output whose N-block does not pass falls 35 to 51 ps after CLK rises at tt. One inverting leg drives about 61 stages (about 280 fF), and even with 60 ps slews the two phases overlap by about 85 ps, which leaves the boundary from stage 3 to stage 4 about 35 to 60 ps short.
      - high
@@ -90,5 +90,5 @@ This table lists the design's review findings and how each one is covered. R1 to
    * - F1. A held-high ANT output dips at the start of evaluate
      - Found while characterising ant_gp_2. When an output was high and its stage passes again, CLK turns N4 on while N2 still holds K low, so the output shares its charge with K and is pulled down until node A falls and P2 turns on. With 0.5 fF of load G_N reaches about 0 V at both corners, and with 12 fF it dips 43% of the supply at tt. This is the mechanism of the paper's case 2 (Section 2.1), which relies on it to turn N3 on. A stage of the other phase is precharging meanwhile, so the pipeline does not see it, but a static gate on the output does.
      - high
-     - None yet. Sizing cannot remove it at small loads: in a plain schematic deck a 0.42/0.5 um N4 still dips below half the supply under 2 fF. signoff's arcs check counts it against every setup, hold and (at ss) pulse item of ant_gp_2, since an output that should stand moves by more than half its swing.
+     - None yet. Sizing cannot remove it at small loads: in a plain schematic deck a 0.42/0.5 um N4 still dips below half the supply under 2 fF. Every ANT cell shows it (char/ prints about 100% at 0.5 fF for ant_gp_2, ant_ao21_2 and ant_xor2_2 at both corners). signoff's arcs check counts it where one output switches while another should stand, which in this library is ant_gp_2 alone: every setup and hold item and the ss pulse item fail there, since the standing output moves by more than half its swing.
      - char/ prints the deepest dip of each ANT cell and corner, and tests/char_check.tcl compares the clock-table session's dip at 53 ps and 12 fF with a plain pulse deck. Pending rows ``ocpla:arcs:ocpla__ant_gp_2/*/setup/*``, ``.../hold/*`` and ``.../ss_100C_1v60/pulse/*``.

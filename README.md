@@ -11,8 +11,10 @@ Every cell is drawn by a Magic Tcl script on one template of 5.44 um rows (`ocpl
 | ocpla__tap | nwell to VPWR, substrate to VGND | VPWR, VGND | 0.92 x 5.44 | 5.00 |
 | ocpla__inv_4 | Y = !A | A, Y, VPWR, VGND, VPB, VNB | 1.84 x 5.44 | 10.01 |
 | ocpla__ant_gp_2 | P_N = !(A ^ B), G_N = !(A & B), evaluated while CLK is high | A, A_N, B, B_N, CLK, P_N, G_N, VPWR, VGND, VPB, VNB | 11.04 x 5.44 | 60.06 |
+| ocpla__ant_ao21_2 | X = G \| (P & C), evaluated while CLK is high | G, P, C, CLK, X, VPWR, VGND, VPB, VNB | 5.98 x 5.44 | 32.53 |
+| ocpla__ant_xor2_2 | X = A ^ B, evaluated while CLK is high | A, A_N, B, B_N, CLK, X, VPWR, VGND, VPB, VNB | 6.44 x 5.44 | 35.03 |
 
-Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-19). The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). ant_gp_2 is two ANT stages. Each output follows the N-block while CLK is high and holds while CLK is low, so it is a latch open on CLK high. The inputs come as both rails (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches, the routed block and the macro) is listed in signoff/pending.
+Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-19). The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two). Each output follows its N-block while CLK is high and holds while CLK is low, so it is a latch open on CLK high. ant_ao21_2 takes single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches, the routed block and the macro) is listed in signoff/pending.
 
 ## Characterisation
 
@@ -23,30 +25,39 @@ char/ is a Tcl characteriser. It writes ngspice decks on the netlists of `signof
 | tt_025C_1v80 | tt | 1.80 V | 25 C |
 | ss_100C_1v60 | ss | 1.60 V | 100 C |
 
-Delay and power tables are 7 by 7 over input slew (20% to 80%, a straight ramp) and output load, with 50% delay thresholds, on the kit's grids (inv_4's for inv_4, ha_2's loads for ANT cells). inv_4 has one table session per input and the leakage of every input state. An ANT cell is a latch open while CLK is high (`latch` with `enable : "CLK"`, one per output). Its CLK-to-output tables come from one session that runs a fixed sequence of input states at every table point, each evaluate starting from the other rail, and each point takes the slowest state. Setup and hold of each rail are searched against the rising CLK edge, at three CLK slews with the data at the same slew and 4.2 fF on the outputs. Each search runs in one session and bisects 8 times after checking its upper bound. The shortest high CLK pulse is searched the same way.
+Delay and power tables are 7 by 7 over input slew (20% to 80%, a straight ramp) and output load, with 50% delay thresholds, on the kit's grids (inv_4's for inv_4, ha_2's loads for ANT cells). inv_4 has one table session per input and the leakage of every input state. An ANT cell is a latch open while CLK is high (`latch` with `enable : "CLK"`, one per output). Its CLK-to-output tables come from one session that runs a fixed sequence of input states at every table point, each evaluate starting from the other rail, and each point takes the slowest state. A single-rail input also gets a rise-only arc to the output (combinational, positive_unate) from one session per side state in which it moves the output, taking the slowest.
+
+Setup and hold are searched at three CLK slews, with the data at the same slew and 0.5 fF on the outputs (the lightest load, where an output follows its data soonest). A move with a falling pin, which is every move of a rail pair, is timed about the rising CLK edge (setup_rising, hold_rising). A rising single-rail input is followed while CLK is high and is timed about the falling edge (setup_falling, hold_falling). Each search runs in one session and bisects 8 times after checking its upper bound. The shortest high CLK pulse is searched the same way.
+
+An output's internal energy is that of the evaluate phase in which it switches, less the CV2 of its load. The precharge that follows is in the CLK pin's own energy, which every cycle spends.
 
 The decks include the MOSFET files of libs.tech/combined (parameters_fet_CORNER, parameters_res_nom, parameters_cap_nom, models_global, models_fet) rather than sky130.lib.spice, which takes about 7 s to read its other device families. A probe outside the repository gave the same CLK-to-P_N delay of ant_gp_2 at ss with both (2026-12-19), and the decks of `make char-check` read the full library.
 
 Known limits of the Liberty, each listed in signoff/pending or doc/design_review.rst:
 
-- A high ANT output dips at the start of every evaluate that keeps it high (finding F1). With 0.5 fF it reaches about 0 V, so signoff's arcs check fails every setup and hold item of ant_gp_2, and the ss pulse item.
-- The setup and hold of a rail cover that rail alone. A rail pair that moves while CLK is high has one rail rising, which the stage follows, so the rails of ant_gp_2 must not move from CLK rising to CLK falling. Liberty does not carry this; signoff accepts only rising-edge constraints on these pins.
+- A high ANT output dips at the start of every evaluate that keeps it high (finding F1). With 0.5 fF it reaches about 0 V in every ANT cell. signoff's arcs check sees it where one output switches while another should stand, so it fails every setup and hold item of ant_gp_2, and its ss pulse item.
+- The setup and hold of a rail cover that rail alone. A rail pair that moves while CLK is high has one rail rising, which the stage follows, so the rails of ant_gp_2 and ant_xor2_2 must not move from CLK rising to CLK falling. Liberty here does not carry this, since signoff accepts only rising-edge constraints on these pins, and it fails every hold item of ant_xor2_2.
 - The low CLK pulse (precharge) is not characterised.
 
-Figures at tt from lib/ocpla__tt_025C_1v80.lib (run of 2026-12-19), at 53 ps input slew, beside the kit's tt Liberty at the same grid point. Energy is the internal energy of a rising plus a falling output; ant_gp_2 also spends its clock energy (69 fJ a cycle) in every cycle.
+Figures at tt from lib/ocpla__tt_025C_1v80.lib (characterisation run of 2026-12-19, after the commit that added ant_ao21_2 and ant_xor2_2), at 53 ps input slew, beside the kit's tt Liberty at the same slew. Energy is the internal energy of a rising plus a falling output. The ANT cells also spend their clock energy in every cycle (ant_gp_2 69 fJ, ant_ao21_2 73 fJ, ant_xor2_2 73 fJ). The kit's a21o_2 and xor2_2 tables are interpolated to 12.2 fF along their own load grids.
 
-| Cell | Load | Delay rise / fall (ps) | Input capacitance (fF) | Energy (fJ) |
-| --- | --- | --- | --- | --- |
-| ocpla__inv_4, A to Y | 16.8 fF | 58.8 / 32.6 | A 8.87 | 21.1 |
-| sky130_fd_sc_hd__inv_4, A to Y | 16.8 fF | 68.9 / 42.3 | A 9.00 | 17.5 |
-| ocpla__ant_gp_2, CLK to P_N | 12.2 fF | 152.1 / 56.5 | CLK 9.56, A 1.41, A_N 3.72, B 1.83, B_N 4.63 | 46.6 |
-| ocpla__ant_gp_2, CLK to G_N | 12.2 fF | 130.1 / 56.4 | | 28.4 |
-| sky130_fd_sc_hd__ha_2, A to SUM | 12.2 fF | 193.5 / 308.1 | A 3.48, B 3.28 | 32.4 |
-| sky130_fd_sc_hd__ha_2, A to COUT | 12.2 fF | 197.6 / 206.5 | | 32.4 |
+| Cell | Area (um2) | Load | Delay rise / fall (ps) | Input capacitance (fF) | Energy (fJ) |
+| --- | --- | --- | --- | --- | --- |
+| ocpla__inv_4, A to Y | 10.01 | 16.8 fF | 58.8 / 32.6 | A 8.87 | 21.1 |
+| sky130_fd_sc_hd__inv_4, A to Y | 6.26 | 16.8 fF | 68.9 / 42.3 | A 9.00 | 17.5 |
+| ocpla__ant_gp_2, CLK to P_N | 60.06 | 12.2 fF | 152.1 / 56.5 | CLK 9.56, A 1.41, A_N 3.72, B 1.83, B_N 4.63 | 58.0 |
+| ocpla__ant_gp_2, CLK to G_N | | 12.2 fF | 130.1 / 56.4 | | 42.2 |
+| sky130_fd_sc_hd__ha_2, A to SUM | 15.01 | 12.2 fF | 193.5 / 308.1 | A 3.48, B 3.28 | 32.4 |
+| sky130_fd_sc_hd__ha_2, A to COUT | | 12.2 fF | 197.6 / 206.5 | | 32.4 |
+| ocpla__ant_ao21_2, CLK to X | 32.53 | 12.2 fF | 150.4 / 56.4 | CLK 4.50, G 1.54, P 1.56, C 1.62 | 24.0 |
+| ocpla__ant_ao21_2, G to X (CLK high) | | 12.2 fF | 131.6 / none | | 30.4 (rise only) |
+| sky130_fd_sc_hd__a21o_2, A1 to X | 8.76 | 12.2 fF | 145.1 / 215.8 | A1 2.36, A2 2.31, B1 2.38 | 34.5 |
+| ocpla__ant_xor2_2, CLK to X | 35.03 | 12.2 fF | 150.8 / 56.3 | CLK 4.51, A 1.14, A_N 1.15, B 1.76, B_N 1.78 | 24.2 |
+| sky130_fd_sc_hd__xor2_2, A to X | 16.27 | 12.2 fF | 213.4 / 87.4 | A 8.98, B 8.17 | 31.2 |
 
-ant_gp_2's delays run from CLK, with its inputs set up while CLK was low, and ha_2's from its input A.
+The ANT cells' delays run from CLK, with their inputs set up while CLK was low, and the kit cells' from the input named.
 
-`make char-check` compares four figures with an independent calculation: inv_4's input capacitance with its gate area times Cox plus its extracted wiring, ant_gp_2's dip with a plain pulse deck, and the setup of A falling and the hold of B falling with plain transients 15 ps either side of each.
+`make char-check` compares five figures with an independent calculation: inv_4's input capacitance with its gate area times Cox plus its extracted wiring, ant_gp_2's dip with a plain pulse deck, the setup of A falling and the hold of B falling with plain transients 15 ps either side of each, and ant_ao21_2's energy of G rising while CLK is high with a plain transient.
 
 ## Layout
 
