@@ -125,6 +125,16 @@ proc char::ant_times {spec slew load} {
         period [expr {2 * ($phase + $ramp)}]]
 }
 
+# Delay d$name from the count-th rise of $trigger to the $edge of $out after
+# td (s), and its 20% to 80% slew s$name
+proc char::edge_measures {name trigger count out edge td vdd} {
+    set text "meas tran d$name trig v($trigger) val=[expr {$vdd / 2}] rise=$count targ v($out) val=[expr {$vdd / 2}] $edge=1 td=$td\n"
+    append text "meas tran a$name when v($out)=[expr {0.2 * $vdd}] $edge=1 td=$td\n"
+    append text "meas tran b$name when v($out)=[expr {0.8 * $vdd}] $edge=1 td=$td\n"
+    append text "let s$name = abs(b$name - a$name)\n"
+    return $text
+}
+
 # pwl of CLK over $cycles cycles: low phase, rise, high phase, fall
 proc char::clock_pwl {times cycles vdd} {
     dict with times {}
@@ -217,10 +227,7 @@ proc char::ant_table {cell corner netlist} {
                 set o [string tolower $out]
                 set rise [expr {($k * $period + $phase) * 1e-9}]
                 set fall [expr {($k * $period + $phase + $ramp + $phase) * 1e-9}]
-                append deck "meas tran d${o}_$k trig v($clock) val=[expr {$vdd / 2}] rise=[expr {$k + 1}] targ v($o) val=[expr {$vdd / 2}] $edge=1 td=[format %.6g $rise]\n"
-                append deck "meas tran a${o}_$k when v($o)=[expr {0.2 * $vdd}] $edge=1 td=[format %.6g $rise]\n"
-                append deck "meas tran b${o}_$k when v($o)=[expr {0.8 * $vdd}] $edge=1 td=[format %.6g $rise]\n"
-                append deck "let s${o}_$k = abs(b${o}_$k - a${o}_$k)\n"
+                append deck [edge_measures ${o}_$k $clock [expr {$k + 1}] $o $edge [format %.6g $rise] $vdd]
                 append deck "meas tran v${o}_$k find v($o) at=[format %.6g $fall]\n"
                 lappend names d${o}_$k s${o}_$k v${o}_$k
             }
@@ -344,10 +351,7 @@ proc char::data_table {cell corner netlist pin side} {
             set to [format %.6g [expr {($stop - 0.001) * 1e-9}]]
             set names {}
             foreach o $outputs {
-                append deck "meas tran d$o trig v($p) val=[expr {$vdd / 2}] rise=1 targ v($o) val=[expr {$vdd / 2}] rise=1 td=$from\n"
-                append deck "meas tran a$o when v($o)=[expr {0.2 * $vdd}] rise=1 td=$from\n"
-                append deck "meas tran b$o when v($o)=[expr {0.8 * $vdd}] rise=1 td=$from\n"
-                append deck "let s$o = abs(b$o - a$o)\n"
+                append deck [edge_measures $o $p 1 $o rise $from $vdd]
                 append deck "meas tran before$o find v($o) at=$from\n"
                 append deck "meas tran after$o find v($o) at=$to\n"
                 lappend names d$o s$o before$o after$o

@@ -159,6 +159,29 @@ test stage-2 {stage origin off the 5 nm grid} -setup reset -body {
 test stage-3 {stage with its origin missing} -setup reset -body {
     ocpla::ant_fixed 1
 } -returnCodes error -match glob -result {wrong # args*}
+test single-1 {single stage with a gate missing its x} -setup reset -body {
+    ocpla::ant_single {G 4.37 P} {5.06 F}
+} -returnCodes error -result {gates must be pairs of pin and x}
+test single-2 {single stage with a strip contact on an unknown net} -setup reset -body {
+    ocpla::ant_single {G 4.37} {4.60 K}
+} -returnCodes error -result {strip contact net must be F or A, not 'K'}
+test single-3 {single stage with no strip contact} -setup reset -body {
+    ocpla::ant_single {G 4.37} {}
+} -returnCodes error -result {contacts must be pairs of x and net}
+test single-4 {single stage with a gate just off the site grid} -setup {
+    reset
+    ocpla::begin c 5.98 {C CLK G P VGND VNB VPB VPWR X}
+} -body {
+    ocpla::ant_single {G 4.375} {4.60 F}
+} -returnCodes error -match glob -result {*off the site grid}
+test single-5 {pads alternate and every pin is labelled} -setup {
+    reset
+    ocpla::begin c 5.98 {C CLK G P VGND VNB VPB VPWR X}
+} -body {
+    ocpla::ant_single {P 4.37 C 4.83 G 5.29} {5.06 F 5.52 A}
+    set pads [lmap p [painted polycont] {expr {[lindex $p 1] / 200.0}}]
+    list [lsort -unique [lrange $pads end-2 end]] [lsort [lmap l $::labels {lindex $l 0}]]
+} -result {{1.785 2.465} {C CLK G P X}}
 test mcon-1 {garbled mcon pad direction} -setup reset -body {
     ocpla::mcon 0.69 2.0 horizontal
 } -returnCodes error -result {mcon pad direction must be h or v}

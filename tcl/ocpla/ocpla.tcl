@@ -379,6 +379,62 @@ proc ocpla::ant_fixed {x0 dir} {
     return [array get x]
 }
 
+# One ANT stage from the VPWR contact at x = 0.46 um, its N block on one
+# strip to the right of node A's column.  gates {pin x ...} are input gates on
+# the site grid, each with a pin straight up, pads staggered from the first;
+# contacts {x net ...} are the strip's own contact columns, net F or A.
+# The strip ends at the last contact.
+
+proc ocpla::ant_single {gates contacts} {
+    variable n_y0
+    variable n_w
+    variable y_f
+    variable y_a
+    variable t_clk
+    variable p_y0
+
+    if {[llength $gates] == 0 || [llength $gates] % 2 != 0} {
+        error "gates must be pairs of pin and x"
+    }
+    if {[llength $contacts] == 0 || [llength $contacts] % 2 != 0} {
+        error "contacts must be pairs of x and net"
+    }
+    set n_top [expr {$n_y0 + $n_w}]
+    array set s [ant_fixed 0.46 1]
+    set end [lindex $contacts end-1]
+    diffusion n $s(10) $end $n_y0 $n_w
+
+    foreach {x net} $contacts {
+        dcon n $x $n_y0 $n_w
+        switch -- $net {
+            F {
+                mcon $x $y_f
+                hm1 $y_f $s(8) $x
+            }
+            A {
+                mcon $x $y_a
+                hm1 $y_a $s(10) $x
+            }
+            default { error "strip contact net must be F or A, not '$net'" }
+        }
+    }
+
+    set k 0
+    foreach {name x} $gates {
+        set y [expr {$k % 2 ? 2.55 : 1.87}]
+        fet n $x $n_y0 $n_w
+        vpoly $x $n_top $y
+        pcon $x $y
+        pin $name $x [expr {$y - 0.165}] 4.60 input
+        incr k
+    }
+
+    # CLK on a stub to the site grid; X on its column
+    hli $t_clk $s(6) $s(7)
+    pin CLK $s(6) [expr {$t_clk - 0.085}] [expr {$t_clk + 0.085}] input
+    pin X $s(2) [expr {$n_top + 0.02}] [expr {$p_y0 - 0.02}] output
+}
+
 # Pins
 
 proc ocpla::port_label {name layer x1 y1 x2 y2 class use {size 0.2}} {
