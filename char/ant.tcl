@@ -99,7 +99,6 @@ proc char::ant_sequence {spec} {
     return [list $sequence $measures]
 }
 
-
 # true if the step from $before to $after makes exactly the moves given
 proc char::moved_alone {before after moves} {
     dict for {pin level} $before {
@@ -585,13 +584,19 @@ proc char::ant_model {cell corner results area} {
         set timing [list $delay]
         set power [list $energy]
 
-        # single-rail data rising while CLK is high: slowest side state,
-        # energy less the load's CV2, mean over side states
+        # single-rail data rising while CLK is high: slowest side state;
+        # energy less the loads' CV2, shared by the outputs that rise, mean
+        # over side states
         dict for {pin sides} [data_sides $spec] {
             set delays {}
             set slopes {}
             set energies {}
             dict for {code side} $sides {
+                set rising 0
+                foreach {other other_function} [dict get $spec outputs] {
+                    incr rising [expr {[evaluate $other_function [dict merge $side [list $pin 1]]]
+                        - [evaluate $other_function [dict merge $side [list $pin 0]]]}]
+                }
                 if {[evaluate $function [dict merge $side [list $pin 0]]] != 0
                         || [evaluate $function [dict merge $side [list $pin 1]]] != 1} {
                     continue
@@ -602,7 +607,7 @@ proc char::ant_model {cell corner results area} {
                 lappend delays [matrix $values d$o $rows $columns 1e9]
                 lappend slopes [matrix $values s$o $rows $columns 1e9]
                 set e [matrix $values energy $rows $columns 1e12]
-                lappend energies [lmap row $e {lmap v $row c $load_index {expr {$v - $c * $vdd * $vdd}}}]
+                lappend energies [lmap row $e {lmap v $row c $load_index {expr {($v - $rising * $c * $vdd * $vdd) / $rising}}}]
             }
             if {[llength $delays] == 0} {
                 continue
