@@ -2,7 +2,8 @@
 
 IVERILOG ?= iverilog
 VVP ?= vvp
-PYTHON ?= python3
+# python3 where it is 3.11, else python3.11
+PYTHON ?= $(shell python3 -c 'import sys; print("python3" if sys.version_info[:2] == (3, 11) else "python3.11")' 2>/dev/null || echo python3.11)
 
 BLOCK_FUNCTION_DIR := build/block-function
 BLOCK_FUNCTION_SOURCES := block/slice2_tb.v block/slice2.v $(wildcard verilog/ocpla__*.v)

@@ -2,9 +2,9 @@
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require ocpla
 
-ocpla::begin ocpla__ant_xor2_2 6.44 {A A_N B B_N CLK VGND VNB VPB VPWR X}
+ocpla::begin ocpla__ant_xor2_2 8.74 {A A_N B B_N CLK VGND VNB VPB VPWR X}
 
 # N block right of node A: A | A | M1 | B_N | F | B | M2 | A_N | A
-ocpla::ant_single {A 4.37 B_N 4.83 B 5.29 A_N 5.75} {5.06 F 5.98 A}
+ocpla::ant_single {A 6.67 B_N 7.13 B 7.59 A_N 8.05} {7.36 F 8.28 A}
 
 ocpla::rail_pins

@@ -162,6 +162,34 @@ test fet-2 {device at 0.42 um with its endcaps} -setup reset -body {
 test fet-3 {unknown device type} -setup reset -body {
     ocpla::fet q 0.69 0.36 1.0
 } -returnCodes error -result {unknown device type 'q'}
+test fet-4 {device just under the 0.15 um length} -setup reset -body {
+    ocpla::fet n 0.69 0.36 0.42 0.145
+} -returnCodes error -result {length 0.145 um is below the 0.15 um minimum}
+test fet-5 {longer device: gate and endcaps as long} -setup reset -body {
+    ocpla::fet p 0.69 4.64 0.42 0.25
+    list [painted pmos] [lsort -unique [lmap r [painted poly] {expr {[lindex $r 2] - [lindex $r 0]}}]]
+} -result {{{113 928 163 1012}} 50}
+test fet-6 {garbled length} -setup reset -body {
+    ocpla::fet n 0.69 0.36 0.42 long
+} -returnCodes error -result {length long um is below the 0.15 um minimum}
+test pair-1 {delay pair sizes without a length} -setup reset -body {
+    ocpla::delay_pair 0.33 {wn 0.42 wp 0.42}
+} -returnCodes error -result {delay pair sizes lack l}
+test pair-2 {delay pair P device taller than its row} -setup reset -body {
+    ocpla::delay_pair 0.33 {wn 0.42 wp 1.05 l 0.15}
+} -returnCodes error -result {delay pair widths 0.42 and 1.05 do not fit their rows}
+test pair-3 {delay pair columns and both gates at the given length} -setup reset -body {
+    array set column [ocpla::delay_pair 0.33 {wn 0.5 wp 0.6 l 0.2}]
+    list [lmap k {0 1 2 3 4} {format %.3f $column($k)}] [painted nmoslvt] [painted pmos]
+} -result {{0.330 0.675 1.020 1.365 1.710} {{115 72 155 172} {253 72 293 172}} {{115 892 155 1012} {253 892 293 1012}}}
+test stage-4 {N5 one site past N4, K and the rest one site further out} -setup reset -body {
+    array set stage [ocpla::ant_fixed 2.30 1]
+    lmap h {2 3 n5 4 6 10} {format %.3f $stage($h)}
+} -result {2.990 3.335 3.795 4.140 4.830 6.210}
+test stage-5 {mirrored stage: N5 towards the N block} -setup reset -body {
+    array set stage [ocpla::ant_fixed 6.44 -1]
+    lmap h {2 3 n5 4 10} {format %.3f $stage($h)}
+} -result {5.750 5.405 4.945 4.600 2.530}
 test stage-1 {stage direction must be 1 or -1} -setup reset -body {
     ocpla::ant_fixed 1 2
 } -returnCodes error -result {direction must be 1 or -1}
@@ -175,22 +203,22 @@ test single-1 {single stage with a gate missing its x} -setup reset -body {
     ocpla::ant_single {G 4.37 P} {5.06 F}
 } -returnCodes error -result {gates must be pairs of pin and x}
 test single-2 {single stage with a strip contact on an unknown net} -setup reset -body {
-    ocpla::ant_single {G 4.37} {4.60 K}
+    ocpla::ant_single {G 6.67} {6.90 K}
 } -returnCodes error -result {strip contact net must be F or A, not 'K'}
 test single-3 {single stage with no strip contact} -setup reset -body {
     ocpla::ant_single {G 4.37} {}
 } -returnCodes error -result {contacts must be pairs of x and net}
 test single-4 {single stage with a gate just off the site grid} -setup {
     reset
-    ocpla::begin c 5.98 {C CLK G P VGND VNB VPB VPWR X}
+    ocpla::begin c 8.28 {C CLK G P VGND VNB VPB VPWR X}
 } -body {
-    ocpla::ant_single {G 4.375} {4.60 F}
+    ocpla::ant_single {G 6.675} {6.90 F}
 } -returnCodes error -match glob -result {*off the site grid}
 test single-5 {pads alternate and every pin is labelled} -setup {
     reset
-    ocpla::begin c 5.98 {C CLK G P VGND VNB VPB VPWR X}
+    ocpla::begin c 8.28 {C CLK G P VGND VNB VPB VPWR X}
 } -body {
-    ocpla::ant_single {P 4.37 C 4.83 G 5.29} {5.06 F 5.52 A}
+    ocpla::ant_single {P 6.67 C 7.13 G 7.59} {7.36 F 7.82 A}
     set pads [lmap p [painted polycont] {expr {[lindex $p 1] / 200.0}}]
     list [lsort -unique [lrange $pads end-2 end]] [lsort [lmap l $::labels {lindex $l 0}]]
 } -result {{1.785 2.465} {C CLK G P X}}

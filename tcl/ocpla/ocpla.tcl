@@ -261,16 +261,21 @@ proc ocpla::diffusion {type xa xb y0 w} {
     rect $diff [expr {$xa - $diff_end}] $y0 [expr {$xb + $diff_end}] [expr {$y0 + $w}]
 }
 
-proc ocpla::fet {type x y0 w} {
+proc ocpla::fet {type x y0 w {l 0.15}} {
     variable endcap
     lassign [fet_layers $type] diff fet
     if {$w < 0.42} {
         error "width $w um is below the 0.42 um model limit"
     }
+    if {![string is double -strict $l] || $l < 0.15} {
+        error "length $l um is below the 0.15 um minimum"
+    }
+    set half [expr {$l / 2.0}]
+    units $half
     set y1 [expr {$y0 + $w}]
-    rect $fet [expr {$x - 0.075}] $y0 [expr {$x + 0.075}] $y1
-    vpoly $x [expr {$y0 - $endcap}] $y0
-    vpoly $x $y1 [expr {$y1 + $endcap}]
+    rect $fet [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+    wire poly $half v $x [expr {$y0 - $endcap}] $y0
+    wire poly $half v $x $y1 [expr {$y1 + $endcap}]
 }
 
 proc ocpla::dcon {type x y0 w} {
@@ -284,13 +289,15 @@ proc ocpla::dcon {type x y0 w} {
 
 # ANT stage, fixed part (precharge, foot, feedback and output devices)
 #
-#   N row  h2 X | h3 N4 CLK | h4 K | h5 N2 A | h6 VGND | h7 N1 CLK | h8 F | h9 N3 K | h10 A
+#   N row  h2 X | h3 N4 CLK | J | n5 N5 CLKD | h4 K | h5 N2 A | h6 VGND | h7 N1 CLK | h8 F | h9 N3 K | h10 A
 #   P rows h0 VPWR | h1 P2 A | h2 X     h4 K | h5 P3 A | h6 VPWR | h7 P1 CLK | h8 A
 #
 # Columns h are 0.345 um apart from x0 in direction dir, so a contact and
-# its gate can each carry li1 and met1 of their own.  h2, h6 and h10 fall
-# on the site grid when x0 is a site boundary.  The N block joins at h10:
-# F on met1 at y_f, A on met1 at y_a.  CLK leaves on met1 at t_clk.
+# its gate can each carry li1 and met1 of their own; N5 stands one site
+# past N4 with J uncontacted between them, and h4 on are one site further
+# out.  h2, h6 and h10 fall on the site grid when x0 is a site boundary.
+# The N block joins at h10: F on met1 at y_f, A on met1 at y_a.  CLK
+# leaves on met1 at t_clk, and CLKD comes in on met1 at y_clkd to h3.
 
 namespace eval ocpla {
     variable step 0.345
@@ -303,6 +310,11 @@ namespace eval ocpla {
     variable t_k 1.80
     variable t_a 2.25
     variable t_clk 2.89
+    variable y_clkd 1.80
+    variable y_clkb 2.40
+
+    # delay pair: N and P widths and the length of both inverters
+    variable pair {wn 0.42 wp 0.42 l 0.15}
 }
 
 proc ocpla::ant_fixed {x0 dir} {
@@ -316,21 +328,24 @@ proc ocpla::ant_fixed {x0 dir} {
     variable t_k
     variable t_a
     variable t_clk
+    variable y_clkd
     variable height
+    variable site
 
     if {$dir ni {1 -1}} {
         error "direction must be 1 or -1"
     }
     units $x0
     for {set h 0} {$h <= 10} {incr h} {
-        set x($h) [expr {$x0 + $dir * $step * $h}]
+        set x($h) [expr {$x0 + $dir * ($step * $h + ($h >= 4 ? $site : 0))}]
     }
+    set x(n5) [expr {$x(3) + $dir * $site}]
     set n_top [expr {$n_y0 + $n_w}]
 
     # N row
     diffusion n [expr {min($x(2), $x(10))}] [expr {max($x(2), $x(10))}] $n_y0 $n_w
     foreach h {2 4 6 8 10} { dcon n $x($h) $n_y0 $n_w }
-    foreach h {3 5 7 9} { fet n $x($h) $n_y0 $n_w }
+    foreach h {3 n5 5 7 9} { fet n $x($h) $n_y0 $n_w }
 
     # P rows
     foreach {a b} {0 2 4 8} {
@@ -380,22 +395,94 @@ proc ocpla::ant_fixed {x0 dir} {
     mcon $x(7) $t_clk
     hm1 $t_clk $x(3) $x(7)
 
+    # CLKD: N5 pad, li1 over N4's gate to a met1 pad at h3
+    vpoly $x(n5) $n_top $y_clkd
+    pcon $x(n5) $y_clkd
+    hli $y_clkd $x(3) $x(n5)
+    mcon $x(3) $y_clkd
+
     return [array get x]
 }
 
-# One ANT stage from the VPWR contact at x = 0.46 um, its N block on one
-# strip to the right of node A's column.  gates {pin x ...} are input gates on
-# the site grid, each with a pin straight up, pads staggered from the first;
-# contacts {x net ...} are the strip's own contact columns, net F or A.
-# The strip ends at the last contact.
+# Delay pair CLK to CLKB to CLKD, contact columns c0 to c4 0.345 um apart
+# from c0 rightwards: CLKB | CLK gate | rails | CLKB gate | CLKD.  The N
+# devices sit at the bottom of the N row, the P devices at the top of the
+# P row.  CLK comes in on met1 at t_clk at c1, CLKD leaves on met1 at
+# y_clkd at c4.  sizes is a dict of wn, wp and l.
 
-proc ocpla::ant_single {gates contacts} {
+proc ocpla::delay_pair {c0 sizes} {
+    variable step
+    variable n_y0
+    variable p_y0
+    variable p_w
+    variable t_clk
+    variable y_clkd
+    variable y_clkb
+    variable height
+
+    foreach key {wn wp l} {
+        if {![dict exists $sizes $key]} {
+            error "delay pair sizes lack $key"
+        }
+    }
+    set wn [dict get $sizes wn]
+    set wp [dict get $sizes wp]
+    set l [dict get $sizes l]
+    units $c0
+    for {set k 0} {$k <= 4} {incr k} {
+        set c($k) [expr {$c0 + $step * $k}]
+    }
+    set p_top [expr {$p_y0 + $p_w}]
+    set p_bot [expr {$p_top - $wp}]
+    set n_top [expr {$n_y0 + $wn}]
+    if {$p_bot < $p_y0 || $wn > 1.0} {
+        error "delay pair widths $wn and $wp do not fit their rows"
+    }
+
+    # devices
+    diffusion n $c(0) $c(4) $n_y0 $wn
+    diffusion p $c(0) $c(4) $p_bot $wp
+    foreach k {0 2 4} {
+        dcon n $c($k) $n_y0 $wn
+        dcon p $c($k) $p_bot $wp
+    }
+    foreach k {1 3} {
+        fet n $c($k) $n_y0 $wn $l
+        fet p $c($k) $p_bot $wp $l
+        wire poly [expr {$l / 2.0}] v $c($k) $n_top $p_bot
+    }
+
+    # rails, outputs
+    vli $c(2) 0 $n_top
+    vli $c(2) $p_bot $height
+    vli $c(0) $n_top $p_bot
+    vli $c(4) $n_top $p_bot
+
+    # CLK in, CLKB across, CLKD out
+    pcon $c(1) $t_clk
+    mcon $c(1) $t_clk
+    pcon $c(3) $y_clkb
+    hli $y_clkb $c(0) $c(3)
+    mcon $c(4) $y_clkd
+
+    return [array get c]
+}
+
+# One ANT stage from the VPWR contact at x = 2.30 um, right of its delay
+# pair, its N block on one strip to the right of node A's column.  gates
+# {pin x ...} are input gates on the site grid, each with a pin straight up,
+# pads staggered from the first; contacts {x net ...} are the strip's own
+# contact columns, net F or A.  The strip ends at the last contact.
+
+proc ocpla::ant_single {gates contacts {sizes {}}} {
     variable n_y0
     variable n_w
     variable y_f
     variable y_a
     variable t_clk
+    variable y_clkd
     variable p_y0
+    variable pair
 
     if {[llength $gates] == 0 || [llength $gates] % 2 != 0} {
         error "gates must be pairs of pin and x"
@@ -404,7 +491,10 @@ proc ocpla::ant_single {gates contacts} {
         error "contacts must be pairs of x and net"
     }
     set n_top [expr {$n_y0 + $n_w}]
-    array set s [ant_fixed 0.46 1]
+    array set c [delay_pair 0.33 [dict merge $pair $sizes]]
+    array set s [ant_fixed 2.30 1]
+    hm1 $t_clk $c(1) $s(3)
+    hm1 $y_clkd $c(4) $s(3)
     set end [lindex $contacts end-1]
     diffusion n $s(10) $end $n_y0 $n_w
 
