@@ -172,16 +172,16 @@ test fet-5 {longer device: gate and endcaps as long} -setup reset -body {
 test fet-6 {garbled length} -setup reset -body {
     ocpla::fet n 0.69 0.36 0.42 long
 } -returnCodes error -result {length long um is below the 0.15 um minimum}
-test pair-1 {delay pair sizes without a length} -setup reset -body {
-    ocpla::delay_pair 0.33 {wn 0.42 wp 0.42}
-} -returnCodes error -result {delay pair sizes lack l}
+test pair-1 {delay pair sizes without the length of the last P} -setup reset -body {
+    ocpla::delay_pair 0.33 {wn 0.42 wp 0.42 n1 0.4 p1 0.15 n2 0.15}
+} -returnCodes error -result {delay pair sizes lack p2}
 test pair-2 {delay pair P device taller than its row} -setup reset -body {
-    ocpla::delay_pair 0.33 {wn 0.42 wp 1.05 l 0.15}
+    ocpla::delay_pair 0.33 {wn 0.42 wp 1.05 n1 0.15 p1 0.15 n2 0.15 p2 0.15}
 } -returnCodes error -result {delay pair widths 0.42 and 1.05 do not fit their rows}
-test pair-3 {delay pair columns and both gates at the given length} -setup reset -body {
-    array set column [ocpla::delay_pair 0.33 {wn 0.5 wp 0.6 l 0.2}]
+test pair-3 {delay pair columns and each gate at its own length} -setup reset -body {
+    array set column [ocpla::delay_pair 0.33 {wn 0.5 wp 0.6 n1 0.4 p1 0.15 n2 0.2 p2 0.3}]
     list [lmap k {0 1 2 3 4} {format %.3f $column($k)}] [painted nmoslvt] [painted pmos]
-} -result {{0.330 0.675 1.020 1.365 1.710} {{115 72 155 172} {253 72 293 172}} {{115 892 155 1012} {253 892 293 1012}}}
+} -result {{0.330 0.675 1.020 1.365 1.710} {{95 72 175 172} {253 72 293 172}} {{120 892 150 1012} {243 892 303 1012}}}
 test stage-4 {N5 one site past N4, K and the rest one site further out} -setup reset -body {
     array set stage [ocpla::ant_fixed 2.30 1]
     lmap h {2 3 n5 4 6 10} {format %.3f $stage($h)}

@@ -313,8 +313,9 @@ namespace eval ocpla {
     variable y_clkd 1.80
     variable y_clkb 2.40
 
-    # delay pair: N and P widths and the length of both inverters
-    variable pair {wn 0.42 wp 0.42 l 0.15}
+    # delay pair: N and P widths, and the length of each device (n1 p1 of
+    # the inverter on CLK, n2 p2 of the one that drives CLKD)
+    variable pair {wn 0.42 wp 0.42 n1 0.15 p1 0.15 n2 0.15 p2 0.15}
 }
 
 proc ocpla::ant_fixed {x0 dir} {
@@ -407,8 +408,9 @@ proc ocpla::ant_fixed {x0 dir} {
 # Delay pair CLK to CLKB to CLKD, contact columns c0 to c4 0.345 um apart
 # from c0 rightwards: CLKB | CLK gate | rails | CLKB gate | CLKD.  The N
 # devices sit at the bottom of the N row, the P devices at the top of the
-# P row.  CLK comes in on met1 at t_clk at c1, CLKD leaves on met1 at
-# y_clkd at c4.  sizes is a dict of wn, wp and l.
+# P row, each gate joined to its partner by a minimum poly line.  CLK comes
+# in on met1 at t_clk at c1, CLKD leaves on met1 at y_clkd at c4.  sizes
+# is a dict of the widths wn and wp and the lengths n1, p1, n2 and p2.
 
 proc ocpla::delay_pair {c0 sizes} {
     variable step
@@ -420,14 +422,13 @@ proc ocpla::delay_pair {c0 sizes} {
     variable y_clkb
     variable height
 
-    foreach key {wn wp l} {
+    foreach key {wn wp n1 p1 n2 p2} {
         if {![dict exists $sizes $key]} {
             error "delay pair sizes lack $key"
         }
     }
     set wn [dict get $sizes wn]
     set wp [dict get $sizes wp]
-    set l [dict get $sizes l]
     units $c0
     for {set k 0} {$k <= 4} {incr k} {
         set c($k) [expr {$c0 + $step * $k}]
@@ -446,10 +447,10 @@ proc ocpla::delay_pair {c0 sizes} {
         dcon n $c($k) $n_y0 $wn
         dcon p $c($k) $p_bot $wp
     }
-    foreach k {1 3} {
-        fet n $c($k) $n_y0 $wn $l
-        fet p $c($k) $p_bot $wp $l
-        wire poly [expr {$l / 2.0}] v $c($k) $n_top $p_bot
+    foreach k {1 3} stage {1 2} {
+        fet n $c($k) $n_y0 $wn [dict get $sizes n$stage]
+        fet p $c($k) $p_bot $wp [dict get $sizes p$stage]
+        vpoly $c($k) $n_top $p_bot
     }
 
     # rails, outputs
