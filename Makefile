@@ -21,7 +21,7 @@ LIB := $(CORNERS:%=build/lib/ocpla__%.lib)
 VERILOG := $(CHAR_CELLS:%=build/verilog/%.v)
 CHAR := $(wildcard char/*.tcl)
 
-.PHONY: all gds lef extract lib verilog lef-update lib-update test char-check review signoff pending check clean
+.PHONY: all gds lef extract lib verilog lef-update lib-update test char-check dip-check review signoff pending check clean
 .DELETE_ON_ERROR:
 
 all: gds lef lib verilog block
@@ -68,6 +68,10 @@ lib-update: lib verilog
 char-check: lib
 	$(TCLSH) tests/char_check.tcl
 
+# the dip bench against a plain deck of one held-high case
+dip-check: build/extracted/ocpla__ant_ao21_2.spice
+	$(TCLSH) tests/dip_check.tcl
+
 test: test-python
 	$(TCLSH) tests/all.tcl
 
@@ -99,11 +103,14 @@ check:
 	$(call timed,characterisation,$(MAKE) --no-print-directory lib verilog char-check)
 	$(call timed,block flow,$(MAKE) --no-print-directory block block-function block-sta)
 	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+	$(call timed,dip check,$(MAKE) --no-print-directory dip-check)
 	$(call timed,review cases,$(MAKE) --no-print-directory review)
+	$(call timed,stage bench,$(MAKE) --no-print-directory stage)
 	@$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build
 
 include block/block.mk
+include benches/stage.mk
 include block/function.mk

@@ -1,12 +1,12 @@
 * ANT stage with and without N5: dip, CLK to X delays and supply charge on the ant_ao21_2 N-block
-* ngspice -b /work/main/benches/ant_stage.sp, from a folder whose models.spice sets the corner (benches/stage.mk)
+* run by make stage (benches/stage.mk), from a folder whose models.spice sets the corner
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
 .include "models.spice"
 
 * drawn sizes
 .param stage_l=0.15 p1_w=1.0 p2_w=1.0 p3_w=1.0 n1_w=1.0 n2_w=1.0 n3_w=1.0 n4_w=1.0 n5_w=1.0 block_w=1.0
-.param pair_n1_w=0.42 pair_n1_l=0.40 pair_p1_w=0.42 pair_p1_l=0.15
-.param pair_n2_w=0.42 pair_n2_l=0.15 pair_p2_w=0.42 pair_p2_l=0.40
+.param pair_n1_w=0.42 pair_n1_l=0.30 pair_p1_w=0.42 pair_p1_l=0.15
+.param pair_n2_w=0.42 pair_n2_l=0.15 pair_p2_w=0.42 pair_p2_l=0.30
 
 * wiring from the extracted ant_gp_2 P_N stage
 .subckt wiring clk a f k x vgnd
@@ -59,8 +59,9 @@ xd1n mid clk vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w={pair_n1_w} l={pair_n1_l} a
 xd1p mid clk vpwr vpwr sky130_fd_pr__pfet_01v8 w={pair_p1_w} l={pair_p1_l} ad={0.27*pair_p1_w} pd={0.54+pair_p1_w} as={0.27*pair_p1_w} ps={0.54+pair_p1_w}
 xd2n clkd mid vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w={pair_n2_w} l={pair_n2_l} ad={0.27*pair_n2_w} pd={0.54+pair_n2_w} as={0.27*pair_n2_w} ps={0.54+pair_n2_w}
 xd2p clkd mid vpwr vpwr sky130_fd_pr__pfet_01v8 w={pair_p2_w} l={pair_p2_l} ad={0.27*pair_p2_w} pd={0.54+pair_p2_w} as={0.27*pair_p2_w} ps={0.54+pair_p2_w}
-cmid mid vgnd 0.2f
-cclkd clkd vgnd 0.4f
+* CLKB and CLKD wiring of the extracted ant_ao21_2
+cmid mid vgnd 1.4f
+cclkd clkd vgnd 1.15f
 .ends
 
 * clock and data

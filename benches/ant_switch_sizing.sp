@@ -1,5 +1,5 @@
 * ANT output switch sizing: CLKD pair per cell, then N4, N5 and N2; the last row of each table is the one drawn
-* ngspice -b /work/main/benches/ant_switch_sizing.sp, from a folder whose models.spice sets the corner
+* run by make sizing (benches/stage.mk) at ff hot and cold, tt and ss, from a folder whose models.spice sets the corner
 * (make build/stage/ff_100C_1v95/models.spice writes one; ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60 are checked too)
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
 .include "models.spice"
@@ -10,9 +10,9 @@
 * first nfet and the second pfet are long. A pair with all four devices long
 * holds CLKD high for longer after CLK falls, and J is then discharged below
 * 0 V while A precharges, which raises the dip from under 2% to 7-9% of the supply.
-.param ao_n1_w=0.42 ao_n1_l=0.40 ao_p2_w=0.42 ao_p2_l=0.40
-.param gp_n1_w=0.42 gp_n1_l=0.30 gp_p2_w=0.42 gp_p2_l=0.30
-.param xor_n1_w=0.42 xor_n1_l=0.40 xor_p2_w=0.42 xor_p2_l=0.40
+.param ao_n1_w=0.42 ao_n1_l=0.30 ao_p2_w=0.42 ao_p2_l=0.30
+.param gp_n1_w=0.42 gp_n1_l=0.20 gp_p2_w=0.42 gp_p2_l=0.20
+.param xor_n1_w=0.42 xor_n1_l=0.30 xor_p2_w=0.42 xor_p2_l=0.30
 .param wn4=1.0 wn5=1.0 wn2=1.0
 
 * wiring from the extracted ant_gp_2 P_N stage, the largest of the three cells
@@ -62,7 +62,8 @@ xn1 mid clk vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w={n1_w} l={n1_l} ad={0.27*n1_
 xp1 mid clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.113 pd=0.96 as=0.113 ps=0.96
 xn2 clkd mid vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.113 pd=0.96 as=0.113 ps=0.96
 xp2 clkd mid vpwr vpwr sky130_fd_pr__pfet_01v8 w={p2_w} l={p2_l} ad={0.27*p2_w} pd={0.54+p2_w} as={0.27*p2_w} ps={0.54+p2_w}
-cmid mid vgnd 0.2f
+* wiring of CLKB and CLKD from the extracted cells (ant_gp_2's CLKD runs to both stages)
+cmid mid vgnd 1.4f
 .ends
 
 * supplies and clock
@@ -79,7 +80,7 @@ vdatan sn 0 pwl(0 {supply} 2.5n {supply} 2.5885n 0 8.5n 0 8.5885n {supply})
 
 * ant_ao21_2 passing through P and C in series, 0.5 fF
 xaod clk ao_clkd vpwr vgnd clock_delay n1_w={ao_n1_w} n1_l={ao_n1_l} p2_w={ao_p2_w} p2_l={ao_p2_l}
-cao_clkd ao_clkd vgnd 0.4f
+cao_clkd ao_clkd vgnd 1.15f
 xao clk ao_clkd ao_a ao_f ao_x vpwr vgnd switched_stage
 xao_g ao_a lo ao_f vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.3 pd=2.6 as=0.155 ps=1.31
 xao_p ao_a s ao_m vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.3275 pd=1.655 as=0.155 ps=1.31
@@ -88,7 +89,7 @@ cao_x ao_x vgnd 0.5f
 
 * ant_gp_2, P_N passing through A and B in series, one pair for both stages, 0.5 fF
 xgpd clk gp_clkd vpwr vgnd clock_delay n1_w={gp_n1_w} n1_l={gp_n1_l} p2_w={gp_p2_w} p2_l={gp_p2_l}
-cgp_clkd gp_clkd vgnd 1.0f
+cgp_clkd gp_clkd vgnd 1.9f
 xgp clk gp_clkd gp_a gp_f gp_x vpwr vgnd switched_stage
 xgp_a gp_a hi gp_m1 vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.3275 pd=1.655 as=0.155 ps=1.31
 xgp_b gp_m1 s gp_f vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.155 pd=1.31 as=0.155 ps=1.31
@@ -102,7 +103,7 @@ cgn_x gn_x vgnd 0.5f
 
 * ant_xor2_2 passing through A and B_N in series, 0.5 fF
 xxod clk xo_clkd vpwr vgnd clock_delay n1_w={xor_n1_w} n1_l={xor_n1_l} p2_w={xor_p2_w} p2_l={xor_p2_l}
-cxo_clkd xo_clkd vgnd 0.4f
+cxo_clkd xo_clkd vgnd 1.15f
 xxo clk xo_clkd xo_a xo_f xo_x vpwr vgnd switched_stage
 xxo_a xo_a hi xo_m1 vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.3275 pd=1.655 as=0.155 ps=1.31
 xxo_bn xo_m1 s xo_f vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.155 pd=1.31 as=0.155 ps=1.31
@@ -112,14 +113,14 @@ cxo_x xo_x vgnd 0.5f
 
 * ant_ao21_2 into 12 fF and 50 fF, each with its own pair
 xa12d clk a12_clkd vpwr vgnd clock_delay n1_w={ao_n1_w} n1_l={ao_n1_l} p2_w={ao_p2_w} p2_l={ao_p2_l}
-ca12_clkd a12_clkd vgnd 0.4f
+ca12_clkd a12_clkd vgnd 1.15f
 xa12 clk a12_clkd a12_a a12_f a12_x vpwr vgnd switched_stage
 xa12_g a12_a lo a12_f vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.3 pd=2.6 as=0.155 ps=1.31
 xa12_p a12_a s a12_m vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.3275 pd=1.655 as=0.155 ps=1.31
 xa12_c a12_m s a12_f vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.155 pd=1.31 as=0.155 ps=1.31
 ca12_x a12_x vgnd 12f
 xa50d clk a50_clkd vpwr vgnd clock_delay n1_w={ao_n1_w} n1_l={ao_n1_l} p2_w={ao_p2_w} p2_l={ao_p2_l}
-ca50_clkd a50_clkd vgnd 0.4f
+ca50_clkd a50_clkd vgnd 1.15f
 xa50 clk a50_clkd a50_a a50_f a50_x vpwr vgnd switched_stage
 xa50_g a50_a lo a50_f vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.3 pd=2.6 as=0.155 ps=1.31
 xa50_p a50_a s a50_m vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.3275 pd=1.655 as=0.155 ps=1.31
@@ -179,9 +180,9 @@ let switch_drawn[2] = wn2_drawn
 
 * pair sizes swept, the same in every cell
 compose n1_ws values 0.42 0.42 0.42 0.42 0.42 0.42 0.42
-compose n1_ls values 0.15 0.25 0.30 0.40 0.40 0.40 0.40
-compose p2_ws values 0.42 0.42 0.42 0.42 0.42 0.42 1.0
-compose p2_ls values 0.15 0.25 0.30 0.40 0.15 0.25 0.15
+compose n1_ls values 0.15 0.20 0.25 0.30 0.40 0.25 0.30
+compose p2_ws values 0.42 0.42 0.42 0.42 0.42 0.42 0.42
+compose p2_ls values 0.15 0.20 0.25 0.30 0.40 0.15 0.15
 let rows = length(n1_ws) + 1
 let sizes = unitvec(12 * rows)
 let clkd_ps = unitvec(3 * rows)

@@ -41,7 +41,7 @@ XP CLK CLKD A A_N B B_N P_N VGND VNB VPB VPWR ocpla__ant_gp_2_xnor
 XG CLK CLKD A_N B_N G_N VGND VNB VPB VPWR ocpla__ant_gp_2_nand
 * delay pair shared by both stages
 MPD1 CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
-MND1 CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.42 l=0.30
-MPD2 CLKD CLKB VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.30
+MND1 CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.42 l=0.20
+MPD2 CLKD CLKB VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.20
 MND2 CLKD CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.42 l=0.15
 .ENDS ocpla__ant_gp_2

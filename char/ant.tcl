@@ -115,11 +115,12 @@ proc char::moved_alone {before after moves} {
     return 1
 }
 
-# times of one table point: phase, CLK ramp, data ramp, period, ns
+# Times of one table point: phase, CLK ramp, data ramp, period, ns.  A
+# falling output waits for CLKD, about 0.2 ns at ss, before it moves.
 proc char::ant_times {spec slew load} {
     variable data_slew
     set ramp [expr {$slew / 0.6}]
-    set phase [expr {0.3 + 2 * $ramp + 4 * [dict get $spec rdrive] * $load}]
+    set phase [expr {0.6 + 2 * $ramp + 4 * [dict get $spec rdrive] * $load}]
     return [dict create ramp $ramp phase $phase data [expr {$data_slew / 0.6}] \
         period [expr {2 * ($phase + $ramp)}]]
 }
@@ -338,7 +339,7 @@ proc char::data_table {cell corner netlist pin side} {
         set j 0
         foreach load $load_index {
             set ramp [expr {$slew / 0.6}]
-            set settle [expr {0.3 + 2 * $ramp + 4 * [dict get $spec rdrive] * $load}]
+            set settle [expr {0.6 + 2 * $ramp + 4 * [dict get $spec rdrive] * $load}]
             set move [expr {0.1 + $clock_ramp + $settle}]
             set stop [expr {$move + $ramp + $settle}]
             append deck "alter @v_$p\[pwl\] = [pwl_mixed [list 0 0 $move 0 [expr {$move + $ramp}] $vdd]]\n"

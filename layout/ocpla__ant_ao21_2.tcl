@@ -6,6 +6,6 @@ ocpla::begin ocpla__ant_ao21_2 8.28 {C CLK G P VGND VNB VPB VPWR X}
 
 # N block right of node A: A | P | M | C | F | G | A; delay pair as sized
 # in benches/ant_switch_sizing.sp
-ocpla::ant_single {P 6.67 C 7.13 G 7.59} {7.36 F 7.82 A} {n1 0.40 p2 0.40}
+ocpla::ant_single {P 6.67 C 7.13 G 7.59} {7.36 F 7.82 A} {n1 0.30 p2 0.30}
 
 ocpla::rail_pins

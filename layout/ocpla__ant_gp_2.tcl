@@ -29,7 +29,7 @@ ocpla::mcon 0.46 $y_a
 ocpla::hm1 $y_a 0.46 $p(10)
 
 # shared delay pair, sized in benches/ant_switch_sizing.sp
-array set d [ocpla::delay_pair 7.13 [dict merge $ocpla::pair {n1 0.30 p2 0.30}]]
+array set d [ocpla::delay_pair 7.13 [dict merge $ocpla::pair {n1 0.20 p2 0.20}]]
 
 # stage G_N to the right, N block A_N | B_N
 array set g [ocpla::ant_fixed 9.20 1]
