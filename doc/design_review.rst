@@ -31,7 +31,7 @@ This table lists the design's review findings and how each one is covered. R1 to
      - On ant_ao21_2, G rising after CLK rises is still followed and is stored when CLK falls, so a setup_rising table for rising data fails signoff's arcs check. A falling input is lost at the rising edge, so hold_falling is wrong for falling data as well.
      - medium
      - Rising data gets setup_falling and hold_falling, and falling data gets setup_rising and hold_rising. char/ times a move about the rising edge when any pin falls and about the falling edge when single-rail data rise. On ant_gp_2 and ant_xor2_2 every rail move has a falling rail, so each rail gets setup_rising and hold_rising for both edges.
-     - ``signoff run signoff/ocpla.toml --only arcs`` (run of 2026-12-19): every setup and hold item of ant_ao21_2 passes at both corners, setup_falling and hold_falling of G, P and C included. On ant_gp_2 they fail on the dip of F1 and on ant_xor2_2 the holds fail on the rail pairs (pending rows ``ocpla:arcs:ocpla__ant_gp_2/*/setup/*``, ``.../hold/*`` and ``ocpla:arcs:ocpla__ant_xor2_2/*/hold/*``), with no edge complaint.
+     - ``signoff run signoff/ocpla.toml --only arcs`` (run of 2026-12-19): every setup and hold item of ant_ao21_2 passes at both corners, setup_falling and hold_falling of G, P and C included. Since N5 (F1), every setup item of ant_gp_2 passes too (run of 2026-12-20 on commit 60f79ae). The hold items of ant_gp_2 and ant_xor2_2 fail on the rail pairs (pending rows ``ocpla:arcs:ocpla__ant_gp_2/*/hold/*`` and ``ocpla:arcs:ocpla__ant_xor2_2/*/hold/*``), with no edge complaint.
    * - R5. Precharge fights N3
      - After a passing evaluate K is high, and an N3 returned to VGND keeps node A low while P1 tries to precharge it. With P1 = 1 um and N3 = 0.42 um, A is still at 0.49 V after 1.8 ns of precharge at tt and the output stays at 1, and the P1/N3 ratio needed grows from 2.5 at ss 100 C to 4.0 at ss -40 C.
      - high
@@ -90,13 +90,13 @@ This table lists the design's review findings and how each one is covered. R1 to
    * - F1. A held-high ANT output dips at the start of evaluate
      - Found while characterising ant_gp_2. When an output was high and its stage passes again, CLK turns N4 on while N2 still holds K low, so the output shares its charge with K and is pulled down until node A falls and P2 turns on. With 0.5 fF of load G_N reached about 0 V at both corners, and with 12 fF it dipped 43% of the supply at tt. This is the mechanism of the paper's case 2 (Section 2.1), which relies on it to turn N3 on. signoff's arcs check failed every setup and hold item of ant_gp_2 and its ss pulse item on it, since a standing output moved by more than half its swing.
      - high
-     - N5, gated by CLKD, in series with N4 (X to J through N4 on CLK, J to K through N5 on CLKD), where CLKD is CLK through a pair of inverters inside the cell (one pair in ant_gp_2, shared by both stages). The pull-down opens only once a passing N-block has turned N2 off. N4 stays on CLK and cuts the output off as soon as CLK falls. Drawn in every ANT cell by ``ocpla::ant_fixed`` and ``ocpla::delay_pair``, and in their CDL. The cost is a slower fall: CLK to X at 53 ps and 12.2 fF went from 56 ps to DIP_FALL_TT at tt and from 82 ps to DIP_FALL_SS at ss on ant_ao21_2 (lib/, characterisation run of RUN_NAME).
-     - The dip rows ant_gp_2_dip, ant_ao21_2_dip and ant_xor2_2_dip (benches/ant_CELL_dip.sp, every ordered pair of input states at 0.5 fF): DIP_FIGURES. benches/ant_stage.sp (``make stage``) keeps the paper's stage beside ours. ``signoff run --only arcs`` passes every setup item and the ss pulse item of ant_gp_2 (RUN_NAME). tests/dip_check.tcl compares the ant_ao21_2 bench with a plain deck.
+     - N5, gated by CLKD, in series with N4 (X to J through N4 on CLK, J to K through N5 on CLKD), where CLKD is CLK through a pair of inverters inside the cell (one pair in ant_gp_2, shared by both stages). The pull-down opens only once a passing N-block has turned N2 off. N4 stays on CLK and cuts the output off as soon as CLK falls. Drawn in every ANT cell by ``ocpla::ant_fixed`` and ``ocpla::delay_pair``, and in their CDL. The cost is a slower fall: CLK to X at 53 ps and 12.2 fF went from 56.4 ps to 249.7 ps at tt and from 81.5 ps to 381.8 ps at ss on ant_ao21_2 (lib/, characterisation run for commit 60f79ae), and the rise from 150.4 to 178.4 ps at tt.
+     - The dip rows ant_gp_2_dip, ant_ao21_2_dip and ant_xor2_2_dip (benches/ant_CELL_dip.sp, every ordered pair of input states at 0.5 fF) pass at 2.28%, 2.31% and 2.30% of the supply at tt and 2.82%, 2.86% and 2.83% at ss, against about 102% before N5. benches/ant_stage.sp (``make stage``) keeps the paper's stage beside ours. ``signoff run --only arcs`` passes every setup item and the ss pulse item of ant_gp_2 (both from ``signoff run signoff/ocpla.toml`` of 2026-12-20 on commit 60f79ae). tests/dip_check.tcl compares the ant_ao21_2 bench with a plain deck.
    * - R16. The delay pair tracks the N-block poorly at the fast corner
      - A nine-input row with one input passing and a minimum delay pair at 0.5 fF: the held-high output falls to 83% of the supply at ss, 75% at tt and 52% at ff_100C_1v95, where CLKD reaches mid-supply 31 ps after CLK while node A is still at 1.2 V.
      - high
      - Each cell's pair is sized at ff_100C_1v95 in benches/ant_switch_sizing.sp (``make sizing``), so that node A of its slowest passing N-block (two devices in series) is below 0.4 V at least 10 ps before CLKD reaches half the supply. The pair's first nfet and second pfet are 0.42 um wide and 0.30 um long in ant_ao21_2 and ant_xor2_2 and 0.20 um long in ant_gp_2, whose CLKD carries two N5 gates; the other two devices are 0.42/0.15 um. The deck takes the CLKB and CLKD wiring from the extracted cells.
-     - The sizing deck at ff_100C_1v95, ff_n40C_1v95, tt and ss (SIZING_FIGURES), and the CELL_dip rows at tt and ss. Planned: the fast-corner figure on each datasheet (pending rows ``plan:view:datasheets`` and ``plan:caveat:R16_fast_corner_dip``).
+     - The sizing deck at ff_100C_1v95, ff_n40C_1v95, tt and ss (CLKD leads node A by 17.8 ps in ant_ao21_2 and ant_xor2_2 and 10.0 ps in ant_gp_2 at ff_100C_1v95, and the held-high dip at 0.5 fF is 1.3% to 1.6% at all four corners, ``make sizing`` on commit 60f79ae), and the CELL_dip rows at tt and ss. Planned: the fast-corner figure on each datasheet (pending rows ``plan:view:datasheets`` and ``plan:caveat:R16_fast_corner_dip``).
    * - R17. The rail-pair stand-in bench fails on a correct cell
      - ant_xor2_2 moving from A = 1, B = 0 to A = 1, B = 1 a tenth of the high phase before CLK falls turns a passing N-block off, so by rule 1 X stays high and a bench that demands a change fails. A bench that only passes at one point also gives no hold figure.
      - medium
@@ -105,10 +105,10 @@ This table lists the design's review findings and how each one is covered. R1 to
    * - R18. The three-device pull-down costs more as the load grows
      - With 1 um devices the fall into 50 fF becomes 259 ps against 147 ps at tt and 415 ps against 223 ps at ss. In the macro, P_N(3) and P_N(4) each feed about 20 rows (about 50 fF with wiring), so at ss and 500 MHz with 200 ps of dead time N4 cuts a falling output off at 10% to 18% of the supply.
      - medium
-     - N4, N5 and N2 stay 1.0 um in the library cells. At 12 fF a wider N5 loads CLKD and the fall gets no faster; at 50 fF 2.0 um saves about 56 ps at tt and 104 ps at ss (sizing deck). The macro's heavily loaded nets get wider devices or a buffer. Not built yet for the macro.
-     - The sizing deck's rows at 12 fF and 50 fF (SWITCH_FIGURES). Planned: the macro's fmax rows and the overlap figure (pending rows ``plan:macro:cla8`` and ``plan:bench:cla8_fmax``).
+     - N4, N5 and N2 stay 1.0 um in the library cells. At 12 fF a wider N5 loads CLKD and the fall gets no faster; at 50 fF 2.0 um saves 66 ps at tt and 121 ps at ss (sizing deck). The macro's heavily loaded nets get wider devices or a buffer. Not built yet for the macro.
+     - The sizing deck's rows at 12 fF and 50 fF (ant_ao21_2 at 1.0 um: 234 ps and 378 ps at tt, 356 ps and 589 ps at ss, against 56 ps and 155 ps, and 81 ps and 234 ps, for the paper's stage). Planned: the macro's fmax rows and the overlap figure (pending rows ``plan:macro:cla8`` and ``plan:bench:cla8_fmax``).
    * - R19. Fixed node names collide in cells with two stages or a pin named A
      - ant_gp_2 has two stages, so A, F, K and J would each occur twice in one subcircuit, and ant_gp_2, ant_xor2_2 and ant_or4_2 have an input pin named A.
      - low
      - Node names are fixed inside each stage's subcircuit. ant_gp_2 keeps its stages in ocpla__ant_gp_2_xnor (instance XP) and ocpla__ant_gp_2_nand (XG), ant_xor2_2 in ocpla__ant_xor2_2_stage (XS), each with J and a CLKD port, and the delay pair sits at the cell's top level. ant_ao21_2 has no pin named A and stays flat. The node-A fault names its stage: ant_gp_2_pn_cut_p2_gate cuts node A of stage P_N (XP) from P2's gate.
-     - signoff's lvs check of every ANT cell (RUN_NAME), and its faults check, in which ant_gp_2_pn_cut_p2_gate fails lvs.
+     - signoff's lvs check of every ANT cell (run of 2026-12-20 on commit 60f79ae), and its faults check, in which ant_gp_2_pn_cut_p2_gate fails lvs.

@@ -129,19 +129,19 @@ proc check::deck_head {title {cell ocpla__ant_gp_2} {ports "a a_n b b_n clk g_n 
 }
 
 # G_N held high through a second evaluate with A = 0 and B = 1, the last
-# state of the clock-table sequence
+# state of the clock-table sequence, at 0.5 fF where the dip is deepest
 proc check::dip {} {
     variable vdd
     set ramp [expr {0.0531329 / 0.6}]
     set text [deck_head "ant_gp_2 standing dip, plain pulse"]
     append text "va a 0 0\nva_n a_n 0 1.8\nvb b 0 1.8\nvb_n b_n 0 0\n"
     append text "vclk clk 0 pulse(0 1.8 1n ${ramp}n ${ramp}n 2n 4n)\n"
-    append text "cg g_n 0 12.1599f\ncp p_n 0 12.1599f\n"
+    append text "cg g_n 0 0.5f\ncp p_n 0 0.5f\n"
     append text ".control\ntran 1p 9n\nmeas tran low min v(g_n) from=5n to=7n\necho \"@res low \$&low\"\necho @end\n.endc\n.end\n"
     set low [dict get [run_deck dip $text low] low]
     set table [read_file build/char/tt_025C_1v80/ocpla__ant_gp_2/clock_table/log.txt]
-    if {![regexp -line {^@res low_g_n/2/3 (\S+)$} $table -> session]} {
-        error "no low_g_n/2/3 in the clock-table session"
+    if {![regexp -line {^@res low_g_n/2/0 (\S+)$} $table -> session]} {
+        error "no low_g_n/2/0 in the clock-table session"
     }
     report "ant_gp_2 G_N dip" [expr {100 * ($vdd - $low) / $vdd}] [expr {100 * ($vdd - $session) / $vdd}] 0.1 %
 }

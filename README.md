@@ -12,11 +12,11 @@ Every cell is drawn by a Magic Tcl script on one template of 5.44 um rows (`ocpl
 | ocpla__inv_4 | Y = !A | A, Y, VPWR, VGND, VPB, VNB | 1.84 x 5.44 | 10.01 |
 | ocpla__clkbuf_8 | X = A, balanced rise and fall | A, X, VPWR, VGND, VPB, VNB | 4.14 x 5.44 | 22.52 |
 | ocpla__fill_1, ocpla__fill_4 | fill, one and four sites | VPWR, VGND, VPB, VNB | 0.46 and 1.84 x 5.44 | 2.50, 10.01 |
-| ocpla__ant_gp_2 | P_N = !(A ^ B), G_N = !(A & B), evaluated while CLK is high | A, A_N, B, B_N, CLK, P_N, G_N, VPWR, VGND, VPB, VNB | 11.04 x 5.44 | 60.06 |
-| ocpla__ant_ao21_2 | X = G \| (P & C), evaluated while CLK is high | G, P, C, CLK, X, VPWR, VGND, VPB, VNB | 5.98 x 5.44 | 32.53 |
-| ocpla__ant_xor2_2 | X = A ^ B, evaluated while CLK is high | A, A_N, B, B_N, CLK, X, VPWR, VGND, VPB, VNB | 6.44 x 5.44 | 35.03 |
+| ocpla__ant_gp_2 | P_N = !(A ^ B), G_N = !(A & B), evaluated while CLK is high | A, A_N, B, B_N, CLK, P_N, G_N, VPWR, VGND, VPB, VNB | 14.72 x 5.44 | 80.08 |
+| ocpla__ant_ao21_2 | X = G \| (P & C), evaluated while CLK is high | G, P, C, CLK, X, VPWR, VGND, VPB, VNB | 8.28 x 5.44 | 45.04 |
+| ocpla__ant_xor2_2 | X = A ^ B, evaluated while CLK is high | A, A_N, B, B_N, CLK, X, VPWR, VGND, VPB, VNB | 8.74 x 5.44 | 47.55 |
 
-Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-19). clkbuf_8 is one input finger (0.55 um N, 2.1 um P) driving four output fingers (0.6 um N, 2.1 um P each), sized with benches/clkbuf_8_sizing.sp so that rise and fall match into 50 fF (schematic, tt: 124.9 / 125.8 ps, slews 58.2 / 57.2 ps). The fills carry only rails, wells, implants and the cell boundary (LEF class CORE SPACER); fill_1's nwell reaches 0.19 um past both sides, as the kit's does, to keep its 0.84 um width. The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two). Each output follows its N-block while CLK is high and holds while CLK is low, so it is a latch open on CLK high. ant_ao21_2 takes single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches and the macro) is listed in signoff/pending.
+Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-20 on commit 60f79ae). clkbuf_8 is one input finger (0.55 um N, 2.1 um P) driving four output fingers (0.6 um N, 2.1 um P each), sized with benches/clkbuf_8_sizing.sp so that rise and fall match into 50 fF (schematic, tt: 124.9 / 125.8 ps, slews 58.2 / 57.2 ps). The fills carry only rails, wells, implants and the cell boundary (LEF class CORE SPACER); fill_1's nwell reaches 0.19 um past both sides, as the kit's does, to keep its 0.84 um width. The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two). Each output follows its N-block while CLK is high and holds while CLK is low, so it is a latch open on CLK high. The stage pulls its output down through N4 on CLK and N5 on CLKD, a copy of CLK delayed by two inverters inside the cell (one pair in ant_gp_2, shared by both stages), so that a held-high output is not pulled down before a passing N-block has turned N2 off. With 0.5 fF on the output a held-high output dips by 2.3% of the supply at tt and 2.9% at ss (see below). ant_ao21_2 takes single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches and the macro) is listed in signoff/pending.
 
 ## Characterisation
 
@@ -37,11 +37,11 @@ The decks include the MOSFET files of libs.tech/combined (parameters_fet_CORNER,
 
 Known limits of the Liberty, each listed in signoff/pending or doc/design_review.rst:
 
-- A high ANT output dips at the start of every evaluate that keeps it high (finding F1). With 0.5 fF it reaches about 0 V in every ANT cell. signoff's arcs check sees it where one output switches while another should stand, so it fails every setup and hold item of ant_gp_2, and its ss pulse item.
-- The setup and hold of a rail cover that rail alone. A rail pair that moves while CLK is high has one rail rising, which the stage follows, so the rails of ant_gp_2 and ant_xor2_2 must not move from CLK rising to CLK falling. Liberty here does not carry this, since signoff accepts only rising-edge constraints on these pins, and it fails every hold item of ant_xor2_2.
+- The setup and hold of a rail cover that rail alone. A rail pair that moves while CLK is high has one rail rising, which the stage follows, so the rails of ant_gp_2 and ant_xor2_2 must not move from CLK rising to CLK falling. Liberty here does not carry this, since signoff accepts only rising-edge constraints on these pins, and it fails every hold item of ant_gp_2 and ant_xor2_2.
+- An ANT output falls only once CLKD has risen and then through three devices in series (N4, N5 and N2), so its fall from CLK is slower than its rise (249.7 against 178.4 ps for ant_ao21_2 at tt, 53 ps and 12.2 fF). N4, N5 and N2 are 1.0 um wide. The rise is also about 28 ps slower than the paper's stage, since K helps pull the output up only after CLKD has risen.
 - The low CLK pulse (precharge) is not characterised.
 
-Figures at tt from lib/ocpla__tt_025C_1v80.lib (characterisation run of 2026-12-19, after the commit that added ant_ao21_2 and ant_xor2_2; clkbuf_8 from the run after the commit that added it, which left the other cells' tables unchanged), at 53 ps input slew, beside the kit's tt Liberty at the same slew. clkbuf_8 and the kit's clkbuf_8 share one load grid, so their rows are table points. Energy is the internal energy of a rising plus a falling output. The ANT cells also spend their clock energy in every cycle (ant_gp_2 69 fJ, ant_ao21_2 73 fJ, ant_xor2_2 73 fJ). The kit's a21o_2 and xor2_2 tables are interpolated to 12.2 fF along their own load grids.
+Figures at tt from lib/ocpla__tt_025C_1v80.lib (ANT cells from the characterisation run of 2026-12-20 for commit 60f79ae; inv_4 and clkbuf_8 from earlier runs, whose tables that run left unchanged), at 53 ps input slew, beside the kit's tt Liberty at the same slew. clkbuf_8 and the kit's clkbuf_8 share one load grid, so their rows are table points. Energy is the internal energy of a rising plus a falling output. The ANT cells also spend their clock energy in every cycle (ant_gp_2 86 fJ, ant_ao21_2 83 fJ, ant_xor2_2 83 fJ). The kit's a21o_2 and xor2_2 tables are interpolated to 12.2 fF along their own load grids.
 
 | Cell | Area (um2) | Load | Delay rise / fall (ps) | Input capacitance (fF) | Energy (fJ) |
 | --- | --- | --- | --- | --- | --- |
@@ -51,19 +51,64 @@ Figures at tt from lib/ocpla__tt_025C_1v80.lib (characterisation run of 2026-12-
 | sky130_fd_sc_hd__clkbuf_8, A to X | 13.76 | 21.3 fF | 137.0 / 151.3 (slews 54.9 / 42.6) | A 3.92 | 88.8 |
 | ocpla__clkbuf_8, A to X | | 74.5 fF | 162.4 / 162.4 (slews 87.5 / 86.8) | | 93.3 |
 | sky130_fd_sc_hd__clkbuf_8, A to X | | 74.5 fF | 202.2 / 197.7 (slews 138.7 / 90.0) | | 93.7 |
-| ocpla__ant_gp_2, CLK to P_N | 60.06 | 12.2 fF | 152.1 / 56.5 | CLK 9.56, A 1.41, A_N 3.72, B 1.83, B_N 4.63 | 58.0 |
-| ocpla__ant_gp_2, CLK to G_N | | 12.2 fF | 130.1 / 56.4 | | 42.2 |
+| ocpla__ant_gp_2, CLK to P_N | 80.08 | 12.2 fF | 179.5 / 224.0 | CLK 12.08, A 1.41, A_N 4.24, B 1.83, B_N 5.16 | 62.0 |
+| ocpla__ant_gp_2, CLK to G_N | | 12.2 fF | 156.9 / 224.2 | | 50.2 |
 | sky130_fd_sc_hd__ha_2, A to SUM | 15.01 | 12.2 fF | 193.5 / 308.1 | A 3.48, B 3.28 | 32.4 |
 | sky130_fd_sc_hd__ha_2, A to COUT | | 12.2 fF | 197.6 / 206.5 | | 32.4 |
-| ocpla__ant_ao21_2, CLK to X | 32.53 | 12.2 fF | 150.4 / 56.4 | CLK 4.50, G 1.54, P 1.56, C 1.62 | 24.0 |
-| ocpla__ant_ao21_2, G to X (CLK high) | | 12.2 fF | 131.6 / none | | 30.4 (rise only) |
+| ocpla__ant_ao21_2, CLK to X | 45.04 | 12.2 fF | 178.4 / 249.7 | CLK 7.34, G 1.55, P 1.56, C 1.62 | 42.9 |
+| ocpla__ant_ao21_2, G to X (CLK high) | | 12.2 fF | 139.9 / none | | 32.0 (rise only) |
 | sky130_fd_sc_hd__a21o_2, A1 to X | 8.76 | 12.2 fF | 145.1 / 215.8 | A1 2.36, A2 2.31, B1 2.38 | 34.5 |
-| ocpla__ant_xor2_2, CLK to X | 35.03 | 12.2 fF | 150.8 / 56.3 | CLK 4.51, A 1.14, A_N 1.15, B 1.76, B_N 1.78 | 24.2 |
+| ocpla__ant_xor2_2, CLK to X | 47.55 | 12.2 fF | 178.7 / 249.7 | CLK 7.34, A 1.13, A_N 1.15, B 1.76, B_N 1.78 | 43.0 |
 | sky130_fd_sc_hd__xor2_2, A to X | 16.27 | 12.2 fF | 213.4 / 87.4 | A 8.98, B 8.17 | 31.2 |
 
 The ANT cells' delays run from CLK, with their inputs set up while CLK was low, and the kit cells' from the input named.
 
-`make char-check` compares five figures with an independent calculation: inv_4's input capacitance with its gate area times Cox plus its extracted wiring, ant_gp_2's dip with a plain pulse deck, the setup of A falling and the hold of B falling with plain transients 15 ps either side of each, and ant_ao21_2's energy of G rising while CLK is high with a plain transient.
+## Output switch and its dip
+
+In the paper's stage N4 joins the output to K as soon as CLK rises, while N2 still holds K low, so an output that was high and stays high is pulled down until node A falls (finding F1 of doc/design_review.rst). We put N5 in series with N4 (X, N4 on CLK, J, N5 on CLKD, K) and make CLKD from CLK with two inverters inside the cell. The pair is sized in benches/ant_switch_sizing.sp (`make sizing`, schematic devices with the extracted cells' CLKB and CLKD wiring) so that, at the fast corner hot (ff, 1.95 V, 100 C), node A of the slowest passing N-block (two devices in series) is below 0.4 V at least 10 ps before CLKD reaches half the supply. Only the pair's first nfet and second pfet are long. The other two stay short, so that CLKD falls soon after CLK and J keeps its charge while node A precharges.
+
+| Cell | Pair, first nfet and second pfet (W/L, um) | Other two devices (W/L, um) | CLKD lead at ff hot (ps) |
+| --- | --- | --- | --- |
+| ant_ao21_2, ant_xor2_2 | 0.42 / 0.30 | 0.42 / 0.15 | 17.8 |
+| ant_gp_2 (drives two N5) | 0.42 / 0.20 | 0.42 / 0.15 | 10.0 |
+
+The lead is the time from node A passing 0.4 V to CLKD passing half the supply. The sizing deck's held-high dip at 0.5 fF for these rows is 1.3% to 1.6% of the supply at ff_100C_1v95, ff_n40C_1v95, tt and ss (`make sizing`, 2026-12-20, commit 60f79ae). The deck's CLKD is earlier than the extracted cells'. A probe outside the repository on the extracted cells of that commit gave a lead of 26.2 ps (ant_ao21_2) and 16.1 ps (ant_gp_2) at ff hot and a held-high dip below 2% at all four corners.
+
+The dip rows bind at tt and ss with 0.5 fF on the output. Each bench (benches/ant_CELL_dip.sp, written by benches/dip_deck.tcl) walks every ordered pair of input states, one a cycle at the rated clock, and benches/dip.tcl takes the lowest point of every output that stays high over the evaluate, its falling CLK edge included.
+
+| Row | tt_025C_1v80 (%) | ss_100C_1v60 (%) | Limit (%) |
+| --- | --- | --- | --- |
+| ant_gp_2_dip | 2.28 | 2.82 | 10 |
+| ant_ao21_2_dip | 2.31 | 2.86 | 10 |
+| ant_xor2_2_dip | 2.30 | 2.83 | 10 |
+
+These are from `signoff run signoff/ocpla.toml` of 2026-12-20 on commit 60f79ae. Before N5 the same benches gave 102.5% at tt and 102.3% to 102.4% at ss (`signoff sim` on the cells of commit b6f4a04, built outside the repository), an output pulled just below ground. `make dip-check` runs the ant_ao21_2 bench and a plain two-cycle deck of C, G, P = 1, 0, 1 on the same extracted netlist and load, and fails if their dips differ by more than 20% (2.296% in both on that commit).
+
+The switch costs fall time. N4, N5 and N2 stay 1.0 um wide, since at 12 fF a wider N5 loads CLKD and gains nothing. The sizing deck's fall of ant_ao21_2 from CLK:
+
+| Stage, N4 N5 N2 width | tt, 12 fF (ps) | tt, 50 fF (ps) | ss, 12 fF (ps) | ss, 50 fF (ps) |
+| --- | --- | --- | --- | --- |
+| paper's stage, 1.0 um | 56.0 | 155.4 | 80.9 | 233.9 |
+| ours, 1.0 um (drawn) | 234.2 | 378.3 | 356.1 | 588.5 |
+| ours, 1.5 um | 229.0 | 327.4 | 344.0 | 497.2 |
+| ours, 2.0 um | 233.0 | 311.8 | 348.4 | 467.4 |
+
+benches/ant_stage.sp (`make stage`) keeps the paper's stage beside ours on ant_ao21_2's N-block, with schematic devices at the drawn sizes. Supply charge is that of one whole cycle in which the output stays high, and clock charge is what CLK delivers on its rising edge (commit 60f79ae, 2026-12-20):
+
+| Corner | Stage | Passing, load | Dip (%) | Rise (ps) | Fall (ps) | Supply (fC) | Clock (fC) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | paper's | G, 0.5 fF | 99.5 | 90.1 | 19.2 | 39.3 | 7.0 |
+| tt | paper's | P and C, 12 fF | 55.1 | 151.1 | 56.0 | 47.8 | 7.0 |
+| tt | ours | G, 0.5 fF | 1.7 | 84.3 | 178.8 | 43.4 | 9.7 |
+| tt | ours | P and C, 12 fF | 0.8 | 175.0 | 234.2 | 45.5 | 9.7 |
+| ss | paper's | G, 0.5 fF | 99.6 | 133.2 | 31.5 | 35.8 | 6.1 |
+| ss | paper's | P and C, 12 fF | 56.4 | 229.2 | 80.9 | 43.4 | 6.1 |
+| ss | ours | G, 0.5 fF | 1.6 | 127.2 | 271.5 | 39.6 | 8.5 |
+| ss | ours | P and C, 12 fF | 1.0 | 259.0 | 356.1 | 41.3 | 8.5 |
+
+`make stage` prints all eight cases of each corner. The pair adds about 40% to the charge the clock delivers, and a held-high cycle no longer recharges the load, so the supply charge of such a cycle is about the same as the paper's stage at 12 fF.
+
+`make char-check` compares five figures with an independent calculation: inv_4's input capacitance with its gate area times Cox plus its extracted wiring, ant_gp_2's dip at 0.5 fF with a plain pulse deck, the setup of A falling and the hold of B falling with plain transients 15 ps either side of each, and ant_ao21_2's energy of G rising while CLK is high with a plain transient.
 
 ## Routed block
 
@@ -83,23 +128,23 @@ block/flow.tcl runs OpenROAD. It sizes the core for 50% from the cell area on `o
 
 | Figure | Value |
 | --- | --- |
-| Core | 32.66 x 32.64 um (1066.0 um2, 6 rows) |
-| Utilisation | 58.9% of the core in cells and taps, before fill |
-| Instances | 23 cells, 20 taps, 76 fills |
-| Signal wire length | 432.0 um (met1 229.7, met2 167.8, met3 34.5) |
+| Core | 35.42 x 38.08 um (1348.8 um2, 7 rows) |
+| Utilisation | 58.1% of the core in cells and taps, before fill |
+| Instances | 23 cells, 23 taps, 85 fills |
+| Signal wire length | 456.3 um (met1 211.7, met2 196.1, met3 48.6) |
 
 | Corner | Phase | Setup slack (ns) | Closing margin (ns), at | Hold slack (ns) |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | ph1 | 0.000 | 0.771, gp1/B_N | 0.223 |
-| tt_025C_1v80 | ph2 | 0.000 | 0.954, sum0/B_N | 0.082 |
-| tt_025C_1v80 | outputs | 1.285 | 1.285, CO | 0.615 |
-| ss_100C_1v60 | ph1 | 0.000 | 0.737, sum1/B_N | 0.258 |
-| ss_100C_1v60 | ph2 | 0.000 | 0.901, sum0/B_N | 0.134 |
-| ss_100C_1v60 | outputs | 1.133 | 1.133, CO | 0.714 |
+| tt_025C_1v80 | ph1 | 0.000 | 0.662, sum1/B_N | 0.254 |
+| tt_025C_1v80 | ph2 | 0.000 | 0.855, sum0/B_N | 0.193 |
+| tt_025C_1v80 | outputs | 1.161 | 1.161, CO | 0.750 |
+| ss_100C_1v60 | ph1 | 0.000 | 0.515, sum1/B_N | 0.253 |
+| ss_100C_1v60 | ph2 | 0.000 | 0.761, sum0/B_N | 0.303 |
+| ss_100C_1v60 | outputs | 0.941 | 0.941, CO | 0.914 |
 
-The figures are from build/block/flow.txt and build/block/sta.txt of the clean-clone CI run of commit 7cffb5b (2026-12-19), in which the block flow took 11.6 s on two cores. Each kind was compared once with a separate calculation on that run. A script outside the repository read the routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
+The figures are from build/block/flow.txt and build/block/sta.txt of `make signoff` and `make block-sta` on commit 60f79ae (2026-12-20), with the wider ANT cells of the output switch. Each kind was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
 
-- ph2 is one inverter behind ph1, so both phases are high for the inverter's delay after every rising edge of CLK. In that window a ph1 output's F1 dip passes through a static inv_4 into ph2 inputs. The macro's non-overlapping generator (design review R8) is not built, and the block is not simulated at the transistor level.
+- ph2 is one inverter behind ph1, so both phases are high for the inverter's delay after every rising edge of CLK. In that window a ph1 output that changes (a rise as soon as its node A falls) passes through a static inv_4 into ph2 inputs that still evaluate. The macro's non-overlapping generator (design review R8) is not built, and the block is not simulated at the transistor level.
 - OpenSTA takes a falling operand as data for a latch that closes on the next rising edge, so it does not flag an operand that falls while CLK is high (design review C1). The 0.4 ns input delay from the falling edge is an assumption about the driver, not a result.
 - The SPEF is extracted once, with the nominal rules, and serves both corners.
 
@@ -113,7 +158,7 @@ The figures are from build/block/flow.txt and build/block/sta.txt of the clean-c
 | verilog/CELL.v | behavioural models, with specify blocks written by char/specify.tcl |
 | char/ | characteriser and specify writer |
 | lib/ | Liberty at both corners, copied from build/lib by `make lib-update` and compared with the rebuilt ones |
-| benches/ | decks of the spec rows (the tap's bench) and the clkbuf_8 sizing sweep |
+| benches/ | decks of the spec rows (the tap's and the dip benches) with their generator and reader, the clkbuf_8 and delay-pair sizing sweeps, and the ant_stage comparison |
 | block/ | slice2 netlist, its testbench, the OpenROAD, Magic and OpenSTA scripts and their make fragments |
 | model/ | reference adder model and the slice2 result check |
 | lef/ | LEF of the site and of each cell, copied from build/lef by `make lef-update` and compared with the rebuilt ones |
@@ -129,4 +174,4 @@ The project needs the `signoff` command of the chip machine, with Magic 8.3, Net
     make check          # pytest and tcltest cases, make, the characterisation checks, the block's function
                         # and timing runs, signoff run, the review decks, then the pending list
 
-`make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pending list is empty the run ends SIGNOFF OPEN, which means that everything that fails is listed in signoff/pending with its reason.
+`make stage` runs benches/ant_stage.sp at tt and ss (make check runs it too), and `make sizing` runs benches/ant_switch_sizing.sp at the four corners it names. `make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pending list is empty the run ends SIGNOFF OPEN, which means that everything that fails is listed in signoff/pending with its reason.
