@@ -172,6 +172,7 @@ The project needs the `signoff` command of the chip machine, with Magic 8.3, Net
 
     bash .ci/run        # installs what is missing, then runs make check
     make check          # pytest and tcltest cases, make, the characterisation checks, the block's function
-                        # and timing runs, signoff run, the review decks, then the pending list
+                        # and timing runs, signoff run, the dip check, the review decks, the ant_stage
+                        # bench, then the pending list
 
 `make stage` runs benches/ant_stage.sp at tt and ss (make check runs it too), and `make sizing` runs benches/ant_switch_sizing.sp at the four corners it names. `make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pending list is empty the run ends SIGNOFF OPEN, which means that everything that fails is listed in signoff/pending with its reason.
