@@ -8,7 +8,7 @@
 .param pair_n1_w=0.42 pair_n1_l=0.30 pair_p1_w=0.42 pair_p1_l=0.15
 .param pair_n2_w=0.42 pair_n2_l=0.15 pair_p2_w=0.42 pair_p2_l=0.30
 
-* wiring from the extracted ant_gp_2 P_N stage
+* wiring of the ant_gp_2 P_N stage as extracted before N5
 .subckt wiring clk a f k x vgnd
 cclkx clk x 0.073f
 cclka clk a 0.416f

@@ -1,6 +1,5 @@
 * ANT output switch sizing: CLKD pair per cell, then N4, N5 and N2; the last row of each table is the one drawn
 * run by make sizing (benches/stage.mk) at ff hot and cold, tt and ss, from a folder whose models.spice sets the corner
-* (make build/stage/ff_100C_1v95/models.spice writes one; ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60 are checked too)
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
 .include "models.spice"
 
@@ -15,7 +14,7 @@
 .param xor_n1_w=0.42 xor_n1_l=0.30 xor_p2_w=0.42 xor_p2_l=0.30
 .param wn4=1.0 wn5=1.0 wn2=1.0
 
-* wiring from the extracted ant_gp_2 P_N stage, the largest of the three cells
+* wiring of the ant_gp_2 P_N stage as extracted before N5, the largest of the three cells
 .subckt wiring clk a f k x vgnd
 cclkx clk x 0.073f
 cclka clk a 0.416f

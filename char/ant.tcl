@@ -339,7 +339,7 @@ proc char::data_table {cell corner netlist pin side} {
         set j 0
         foreach load $load_index {
             set ramp [expr {$slew / 0.6}]
-            set settle [expr {0.6 + 2 * $ramp + 4 * [dict get $spec rdrive] * $load}]
+            set settle [dict get [ant_times $spec $slew $load] phase]
             set move [expr {0.1 + $clock_ramp + $settle}]
             set stop [expr {$move + $ramp + $settle}]
             append deck "alter @v_$p\[pwl\] = [pwl_mixed [list 0 0 $move 0 [expr {$move + $ramp}] $vdd]]\n"
