@@ -21,7 +21,7 @@ LIB := $(CORNERS:%=build/lib/ocpla__%.lib)
 VERILOG := $(CHAR_CELLS:%=build/verilog/%.v)
 CHAR := $(wildcard char/*.tcl)
 
-.PHONY: all gds lef extract lib verilog lef-update lib-update test char-check dip-check review signoff pending check clean
+.PHONY: all gds lef extract lib verilog lef-update lib-update test char-check dip-check pair-hold-check review signoff pending check clean
 .DELETE_ON_ERROR:
 
 all: gds lef lib verilog block
@@ -72,6 +72,10 @@ char-check: lib
 dip-check: build/extracted/ocpla__ant_ao21_2.spice
 	$(TCLSH) tests/dip_check.tcl
 
+# the rail-pair hold bench against plain decks of its worst move and least follow
+pair-hold-check: build/extracted/ocpla__ant_xor2_2.spice
+	$(TCLSH) tests/pair_hold_check.tcl
+
 test: test-python
 	$(TCLSH) tests/all.tcl
 
@@ -104,6 +108,7 @@ check:
 	$(call timed,block flow,$(MAKE) --no-print-directory block block-function block-sta)
 	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 	$(call timed,dip check,$(MAKE) --no-print-directory dip-check)
+	$(call timed,pair hold check,$(MAKE) --no-print-directory pair-hold-check)
 	$(call timed,review cases,$(MAKE) --no-print-directory review)
 	$(call timed,stage bench,$(MAKE) --no-print-directory stage)
 	@$(MAKE) --no-print-directory pending
