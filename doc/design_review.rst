@@ -100,8 +100,8 @@ This table lists the design's review findings and how each one is covered. R1 to
    * - R17. The rail-pair stand-in bench fails on a correct cell
      - ant_xor2_2 moving from A = 1, B = 0 to A = 1, B = 1 a tenth of the high phase before CLK falls turns a passing N-block off, so by rule 1 X stays high and a bench that demands a change fails. A bench that only passes at one point also gives no hold figure.
      - medium
-     - The pair-hold bench bisects hold_ps over every state, shows sensitivity only with moves that make the N-block pass, made earlier than the characterised setup, and shows that moves which stop a passing N-block leave the output alone. Not built yet.
-     - Planned. The ant_gp_2_pair_hold and ant_xor2_2_pair_hold rows at both corners (pending rows ``plan:bench:ant_gp_2_pair_hold`` and ``plan:bench:ant_xor2_2_pair_hold``).
+     - benches/ant_gp_2_pair_hold.sp and benches/ant_xor2_2_pair_hold.sp (written by benches/pair_hold_deck.tcl) bisect the time of each of the 12 pair moves about the CLK fall, and hold_ps is the latest over all moves. The same session moves every pair in the middle of the high phase, more than twice the largest setup_falling of ant_ao21_2 before the fall. benches/pair_hold.tcl fails the bench if a move that makes an N-block pass moves the output by less than 90% of the supply (follows_pct), or one that stops a passing N-block moves it by more than 10% (stops_pct).
+     - Fixed. Rows ant_gp_2_pair_hold and ant_xor2_2_pair_hold pass at both corners (``signoff run signoff/ocpla.toml``, 2026-12-20, commit 4d84a1f): hold_ps 0, every move holding from 35 to 69 ps before the fall, follows_pct 97.78 to 101.49, stops_pct 2.36 to 2.85. ``make pair-hold-check`` compares the bench with plain decks.
    * - R18. The three-device pull-down costs more as the load grows
      - With 1 um devices the fall into 50 fF becomes 259 ps against 147 ps at tt and 415 ps against 223 ps at ss. In the macro, P_N(3) and P_N(4) each feed about 20 rows (about 50 fF with wiring), so at ss and 500 MHz with 200 ps of dead time N4 cuts a falling output off at 10% to 18% of the supply.
      - medium

@@ -3,7 +3,10 @@
 // Two ANT stages on dual-rail inputs.  Each output follows its N-block
 // function while CLK is high and holds while CLK is low, so the cell is a
 // latch open on CLK high.  The rails must be complementary (A_N = !A,
-// B_N = !B) and change only while CLK is low.
+// B_N = !B) and change only while CLK is low: a pair may move from the
+// fall of CLK (hold 0 ps at tt and ss; every move from 35 ps (tt) and 54 ps (ss)
+// before the fall holds, benches/ant_gp_2_pair_hold.sp) and must settle by
+// its setup before CLK rises.
 `timescale 1ns / 1ps
 
 module ocpla__ant_gp_2 (

@@ -2,7 +2,10 @@
 //
 // One ANT stage.  X follows the function while CLK is high and holds while
 // CLK is low, so the cell is a latch open on CLK high.  The rails must be
-// complementary (A_N = !A, B_N = !B) and change only while CLK is low.
+// complementary (A_N = !A, B_N = !B) and change only while CLK is low: a
+// pair may move from the fall of CLK (hold 0 ps at tt and ss; every move
+// from 41 ps (tt) and 69 ps (ss) before the fall holds, benches/ant_xor2_2_pair_hold.sp)
+// and must settle by its setup before CLK rises.
 `timescale 1ns / 1ps
 
 module ocpla__ant_xor2_2 (

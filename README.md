@@ -37,7 +37,7 @@ The decks include the MOSFET files of libs.tech/combined (parameters_fet_CORNER,
 
 Known limits of the Liberty, each listed in signoff/pending or doc/design_review.rst:
 
-- The setup and hold of a rail cover that rail alone. A rail pair that moves while CLK is high has one rail rising, which the stage follows, so the rails of ant_gp_2 and ant_xor2_2 must not move from CLK rising to CLK falling. Liberty here does not carry this, since signoff accepts only rising-edge constraints on these pins, and it fails every hold item of ant_gp_2 and ant_xor2_2.
+- The Liberty times each rail about the rising edge, as signoff requires, and cannot carry the rule that a rail pair moves only while CLK is low (see Rail pairs below). signoff's arcs check fails every hold item of ant_gp_2 and ant_xor2_2, and these items are 'tool:' rows of signoff/pending.
 - An ANT output falls only once CLKD has risen and then through three devices in series (N4, N5 and N2), so its fall from CLK is slower than its rise (249.7 against 178.4 ps for ant_ao21_2 at tt, 53 ps and 12.2 fF). N4, N5 and N2 are 1.0 um wide. The rise is also about 28 ps slower than the paper's stage, since K helps pull the output up only after CLKD has risen.
 - The low CLK pulse (precharge) is not characterised.
 
@@ -110,6 +110,25 @@ benches/ant_stage.sp (`make stage`) keeps the paper's stage beside ours on ant_a
 
 `make char-check` compares five figures with an independent calculation: inv_4's input capacitance with its gate area times Cox plus its extracted wiring, ant_gp_2's dip at 0.5 fF with a plain pulse deck, the setup of A falling and the hold of B falling with plain transients 15 ps either side of each, and ant_ao21_2's energy of G rising while CLK is high with a plain transient.
 
+## Rail pairs
+
+ant_gp_2 and ant_xor2_2 take each input as a rail pair (A and A_N), and a pair moves one rail up and the other down. The rising rail makes its N-block pass whenever CLK is high, and the output follows it, so a pair may move only while CLK is low. It may move from the fall of CLK through half the supply, and must settle by the setup of its falling rail before CLK rises (setup_rising in the Liberty). signoff's hold trial of a rail moves the whole pair after CLK rises, while CLK is still high, so it fails every hold item of these two cells. benches/ant_gp_2_pair_hold.sp and benches/ant_xor2_2_pair_hold.sp stand in for those items and feed the locked rows ant_gp_2_pair_hold and ant_xor2_2_pair_hold.
+
+Each bench, written by benches/pair_hold_deck.tcl, walks each ordered pair of distinct input states once, one move a cycle, at the rated clock with 0.5 fF on every output and 50 ps edges. In one ngspice session it bisects the time of every move about the CLK fall 8 times between -160 and +160 ps (1.25 ps steps). A move holds when every output stays within 10% of the supply of its stored level, from the move or the CLK fall, whichever comes first, to the next CLK rise. benches/pair_hold.tcl takes the latest of these times over all moves as hold_ps, and 0 when that time is before the fall, since the rule already lets a pair move as soon as CLK has fallen. The same session also makes every move in the middle of the high phase, 250 ps before the fall at tt and 500 ps at ss. That is more than twice the largest setup_falling of ant_ao21_2's rising inputs (108 ps at tt, 165 ps at ss). follows_pct is the least output move of the moves that make an N-block pass, and stops_pct the largest drop of those that turn a passing N-block off. The post script fails the bench if a follow is under 90% or a stop is over 10%.
+
+| Cell | Corner | hold_ps | Every move holds from (ps) | Latest move | follows_pct | stops_pct |
+| --- | --- | --- | --- | --- | --- | --- |
+| ant_gp_2 | tt_025C_1v80 | 0 | -35.00 | A B = 11 to 00 | 100.79 | 2.39 |
+| ant_gp_2 | ss_100C_1v60 | 0 | -53.75 | A B = 11 to 00 | 101.49 | 2.85 |
+| ant_xor2_2 | tt_025C_1v80 | 0 | -41.25 | A B = 00 to 10 | 97.78 | 2.36 |
+| ant_xor2_2 | ss_100C_1v60 | 0 | -68.75 | A B = 00 to 10 | 101.33 | 2.82 |
+
+These are from `signoff run signoff/ocpla.toml` of 2026-12-20 on commit 4d84a1f, against a limit of 60 ps on hold_ps. A follow above 100% ends above the supply. The largest stop is the fall of CLK coupling into a held-high output, which every cycle shows.
+
+`make pair-hold-check` runs the ant_xor2_2 bench at tt and plain three-cycle decks of its latest move on the same extracted netlist. On that commit the move 10 ps before the bisected time lifted X to 0.582 V and failed, and the move 10 ps after it and the move at hold_ps kept X below 2 mV. The least follow was 97.78% in the bench and 97.96% in the plain deck, and the check fails if the two differ by more than 2 points.
+
+The bench shows one more effect of the output switch. A held-low output with 0.5 fF is pulled below ground while CLKD falls after CLK, to -0.30 V for ant_xor2_2 and -0.22 V for P_N of ant_gp_2 at tt (-0.30 V and -0.23 V at ss). A held-high output ends up to 0.08 V above the supply. Neither changes a stored level, and a larger load reduces both.
+
 ## Routed block
 
 block/slice2.v is a 2-bit adder slice, {CO, S} = A + B + CI, that places and routes every row cell before the macro is drawn. clkbuf_8 buffers CLK into ph1 and one inv_4 inverts ph1 into ph2. The ANT stages alternate between the phases, and inv_4s make the operands' complements and invert between phases.
@@ -158,7 +177,7 @@ The figures are from build/block/flow.txt and build/block/sta.txt of `make signo
 | verilog/CELL.v | behavioural models, with specify blocks written by char/specify.tcl |
 | char/ | characteriser and specify writer |
 | lib/ | Liberty at both corners, copied from build/lib by `make lib-update` and compared with the rebuilt ones |
-| benches/ | decks of the spec rows (the tap's and the dip benches) with their generator and reader, the clkbuf_8 and delay-pair sizing sweeps, and the ant_stage comparison |
+| benches/ | decks of the spec rows (the tap's, the dip and the rail-pair hold benches) with their generators and readers, the clkbuf_8 and delay-pair sizing sweeps, and the ant_stage comparison |
 | block/ | slice2 netlist, its testbench, the OpenROAD, Magic and OpenSTA scripts and their make fragments |
 | model/ | reference adder model and the slice2 result check |
 | lef/ | LEF of the site and of each cell, copied from build/lef by `make lef-update` and compared with the rebuilt ones |
@@ -172,7 +191,7 @@ The project needs the `signoff` command of the chip machine, with Magic 8.3, Net
 
     bash .ci/run        # installs what is missing, then runs make check
     make check          # pytest and tcltest cases, make, the characterisation checks, the block's function
-                        # and timing runs, signoff run, the dip check, the review decks, the ant_stage
+                        # and timing runs, signoff run, the dip and pair hold checks, the review decks, the ant_stage
                         # bench, then the pending list
 
 `make stage` runs benches/ant_stage.sp at tt and ss (make check runs it too), and `make sizing` runs benches/ant_switch_sizing.sp at the four corners it names. `make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pending list is empty the run ends SIGNOFF OPEN, which means that everything that fails is listed in signoff/pending with its reason.
