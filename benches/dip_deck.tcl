@@ -166,18 +166,23 @@ proc dip_deck::deck {cell} {
     return $text
 }
 
-proc dip_deck::write {folder} {
-    variable cells
+# folder/CELL_SUFFIX.sp for each cell, from the proc generator
+proc dip_deck::write_decks {folder cells suffix generator} {
     file mkdir $folder
     set paths {}
-    foreach cell [dict keys $cells] {
-        set path [file join $folder ${cell}_dip.sp]
+    foreach cell $cells {
+        set path [file join $folder ${cell}_$suffix.sp]
         set f [open $path w]
-        puts -nonewline $f [deck $cell]
+        puts -nonewline $f [$generator $cell]
         close $f
         lappend paths $path
     }
     return $paths
+}
+
+proc dip_deck::write {folder} {
+    variable cells
+    return [write_decks $folder [dict keys $cells] dip dip_deck::deck]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

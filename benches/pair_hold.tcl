@@ -1,15 +1,10 @@
 # Rail-pair hold figures from run.log: hold_ps, follows_pct and stops_pct
 
+source [file join [file dirname [file normalize [info script]]] dip.tcl]
+
 namespace eval pair_hold {
     # a stored output may move by this much, in percent of the supply
     variable limit_pct 10.0
-}
-
-proc pair_hold::number {value what} {
-    if {![string is double -strict $value]} {
-        error "$what: '$value' is not a number"
-    }
-    return $value
 }
 
 proc pair_hold::level {value what} {
@@ -35,7 +30,7 @@ proc pair_hold::parse {text} {
             if {[dict exists $result vdd]} {
                 error "vdd printed twice"
             }
-            set vdd [number $value vdd]
+            set vdd [dip::number $value vdd]
             if {$vdd <= 0} {
                 error "vdd: '$vdd' is not a supply"
             }
@@ -45,8 +40,8 @@ proc pair_hold::parse {text} {
                 error "garbled line '$line'"
             }
             lassign $line - lower upper
-            number $lower "lower bound"
-            number $upper "upper bound"
+            dip::number $lower "lower bound"
+            dip::number $upper "upper bound"
             if {$lower >= $upper} {
                 error "bounds $lower and $upper are out of order"
             }
@@ -59,7 +54,7 @@ proc pair_hold::parse {text} {
             if {[dict exists $result holds $cycle]} {
                 error "hold of move $cycle printed twice"
             }
-            dict set result holds $cycle [list $from $to [number $time "hold of move $cycle"]]
+            dict set result holds $cycle [list $from $to [dip::number $time "hold of move $cycle"]]
         } elseif {[regexp {^@follow\M} $line]} {
             if {[llength $line] != 10 || ![string is integer -strict [lindex $line 1]]} {
                 error "garbled line '$line'"
@@ -69,7 +64,7 @@ proc pair_hold::parse {text} {
                 level [set $name] "$name of move $cycle"
             }
             foreach name {before after extreme} {
-                number [set $name] "$name of move $cycle"
+                dip::number [set $name] "$name of move $cycle"
             }
             dict lappend result follows [lrange $line 1 end]
         } elseif {[string match @* $line]} {
@@ -163,21 +158,11 @@ proc pair_hold::figures {text} {
         stops_pct [lindex $stop 0] stop_move [lrange $stop 1 2]]
 }
 
-proc pair_hold::read_log {path} {
-    if {![file exists $path]} {
-        error "missing $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 proc pair_hold::main {} {
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
         error "SIGNOFF_DIR is not set"
     }
-    set figures [figures [read_log [file join $::env(SIGNOFF_DIR) run.log]]]
+    set figures [figures [dip::read_log [file join $::env(SIGNOFF_DIR) run.log]]]
     dict with figures {}
     puts [format "hold_ps = %.2f" $hold_ps]
     puts [format "follows_pct = %.2f" $follows_pct]

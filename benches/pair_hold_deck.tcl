@@ -234,16 +234,7 @@ proc pair_hold_deck::deck {cell} {
 
 proc pair_hold_deck::write {folder} {
     variable cells
-    file mkdir $folder
-    set paths {}
-    foreach cell $cells {
-        set path [file join $folder ${cell}_pair_hold.sp]
-        set f [open $path w]
-        puts -nonewline $f [deck $cell]
-        close $f
-        lappend paths $path
-    }
-    return $paths
+    return [dip_deck::write_decks $folder $cells pair_hold pair_hold_deck::deck]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -23,7 +23,7 @@ proc pair_hold_check::bench {} {
     if {![regexp "${cell}_pair_hold $corner: \[^\n\]*vdd=" $output] || ![regexp {runs in (\S+)} $output -> runs]} {
         error "signoff sim gave no run: [string range $output end-400 end]"
     }
-    set text [pair_hold::read_log [file join $runs ${cell}_pair_hold $corner run.log]]
+    set text [dip::read_log [file join $runs ${cell}_pair_hold $corner run.log]]
     set figures [pair_hold::figures $text]
     set inputs [dict get $dip_deck::cells $cell inputs]
     set states [pair_hold_deck::sequence [expr {1 << [llength $inputs]}]]
@@ -82,7 +82,7 @@ proc pair_hold_check::plain {name prior held next move_ps} {
         error "$name: no result in the ngspice output"
     }
     foreach value [list $before $extreme $after] {
-        pair_hold::number $value "$name result"
+        dip::number $value "$name result"
     }
     return [list $level $before $extreme $after]
 }
