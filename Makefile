@@ -21,7 +21,7 @@ LIB := $(CORNERS:%=build/lib/ocpla__%.lib)
 VERILOG := $(CHAR_CELLS:%=build/verilog/%.v)
 CHAR := $(wildcard char/*.tcl)
 
-.PHONY: all gds lef extract lib verilog lef-update lib-update test char-check dip-check pair-hold-check review signoff pending check clean
+.PHONY: all gds lef extract lib verilog lef-update lib-update test char-check dip-check pair-hold-check margin-check review signoff pending check clean
 .DELETE_ON_ERROR:
 
 all: gds lef lib verilog block
@@ -76,6 +76,10 @@ dip-check: build/extracted/ocpla__ant_ao21_2.spice
 pair-hold-check: build/extracted/ocpla__ant_xor2_2.spice
 	$(TCLSH) tests/pair_hold_check.tcl
 
+# margin benches against leakage arithmetic and plain decks
+margin-check: build/extracted/ocpla__ant_ao21_2.spice build/extracted/ocpla__ant_gp_2.spice build/extracted/ocpla__ant_xor2_2.spice
+	$(TCLSH) tests/margin_check.tcl
+
 test: test-python
 	$(TCLSH) tests/all.tcl
 
@@ -109,6 +113,7 @@ check:
 	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 	$(call timed,dip check,$(MAKE) --no-print-directory dip-check)
 	$(call timed,pair hold check,$(MAKE) --no-print-directory pair-hold-check)
+	$(call timed,margin check,$(MAKE) --no-print-directory margin-check)
 	$(call timed,review cases,$(MAKE) --no-print-directory review)
 	$(call timed,stage bench,$(MAKE) --no-print-directory stage)
 	@$(MAKE) --no-print-directory pending

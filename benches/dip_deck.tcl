@@ -166,6 +166,43 @@ proc dip_deck::deck {cell} {
     return $text
 }
 
+# Bisection of every id at once in one session.  check sets ok<id> from
+# x<id>; sure is the bound that must hold and doubt the other.  A sure
+# bound that fails is echoed as an error, a doubt bound that holds is the
+# result, and otherwise the last holding value after steps halvings.  The
+# bounds live in shell variables, since vectors made after a transient go
+# with its plot.
+proc dip_deck::bisect {ids sure doubt steps check tag} {
+    set text ""
+    foreach id $ids {
+        append text "set sure$id = $sure\nset doubt$id = $doubt\n"
+    }
+    foreach bound {sure doubt} {
+        foreach id $ids {
+            append text "let x$id = \$${bound}$id\n"
+        }
+        append text $check
+        foreach id $ids {
+            if {$bound eq "sure"} {
+                append text "if ok$id < 0.5\necho \"@error $tag $id fails at its sure bound\"\nend\n"
+            } else {
+                append text "if ok$id > 0.5\nset sure$id = \$doubt$id\nend\n"
+            }
+        }
+        append text "destroy all\n"
+    }
+    append text "repeat $steps\n"
+    foreach id $ids {
+        append text "let x$id = (\$sure$id + \$doubt$id) / 2\n"
+    }
+    append text $check
+    foreach id $ids {
+        append text "if ok$id > 0.5\nset sure$id = \"\$&x$id\"\nelse\nset doubt$id = \"\$&x$id\"\nend\n"
+    }
+    append text "destroy all\nend\n"
+    return $text
+}
+
 # folder/CELL_SUFFIX.sp for each cell, from the proc generator
 proc dip_deck::write_decks {folder cells suffix generator} {
     file mkdir $folder

@@ -51,14 +51,14 @@ proc pair_hold_deck::rail {net levels} {
     return "alter @v$net\[pwl\] = \[ [join $points " "] \]\n"
 }
 
-# One transient with the move of cycle c at t<c> seconds about that cycle's
+# One transient with the move of cycle c at x<c> seconds about that cycle's
 # CLK fall, and the measures of every stored output from the start of the
 # move or the fall, the earlier, to the start of the next CLK rise
 proc pair_hold_deck::trial {inputs outputs table moves what} {
     set text ""
     foreach cycle $moves {
         set fall "[expr {$cycle + 1}] * \$period"
-        append text "let m$cycle = $fall + t$cycle - \$ramp / 2\n"
+        append text "let m$cycle = $fall + x$cycle - \$ramp / 2\n"
         append text "let e$cycle = m$cycle + \$ramp\n"
         append text "let w$cycle = m$cycle + ($fall - m$cycle) * (m$cycle gt $fall)\n"
         append text "let r$cycle = $fall + \$period / 2 - \$ramp / 2\n"
@@ -104,45 +104,17 @@ proc pair_hold_deck::verdicts {inputs outputs table moves} {
     return $text
 }
 
-# Bisection of every move at once.  check sets ok<cycle> from the move
-# times t<cycle>; labels gives each cycle's "from to".  The bounds live in
-# shell variables, since vectors made after a transient go with its plot.
-# An upper bound that fails is reported, and a lower bound that holds is
-# the result.
+# Bisection of every move at once, from the upper bound that must hold.
+# check sets ok<cycle> from the move times x<cycle>; labels gives each
+# cycle's "from to".
 proc pair_hold_deck::search {labels check} {
     variable lower_ps
     variable upper_ps
     variable steps
-    set cycles [dict keys $labels]
-    set text ""
-    foreach cycle $cycles {
-        append text "set lower$cycle = [expr {$lower_ps * 1e-12}]\nset upper$cycle = [expr {$upper_ps * 1e-12}]\n"
-    }
-    foreach bound {upper lower} {
-        foreach cycle $cycles {
-            append text "let t$cycle = \$${bound}$cycle\n"
-        }
-        append text $check
-        foreach cycle $cycles {
-            if {$bound eq "upper"} {
-                append text "if ok$cycle < 0.5\necho \"@error move $cycle fails at its upper bound\"\nend\n"
-            } else {
-                append text "if ok$cycle > 0.5\nset upper$cycle = \$lower$cycle\nend\n"
-            }
-        }
-        append text "destroy all\n"
-    }
-    append text "repeat $steps\n"
-    foreach cycle $cycles {
-        append text "let t$cycle = (\$lower$cycle + \$upper$cycle) / 2\n"
-    }
-    append text $check
-    foreach cycle $cycles {
-        append text "if ok$cycle > 0.5\nset upper$cycle = \"\$&t$cycle\"\nelse\nset lower$cycle = \"\$&t$cycle\"\nend\n"
-    }
-    append text "destroy all\nend\n"
+    set text [dip_deck::bisect [dict keys $labels] [expr {$upper_ps * 1e-12}] [expr {$lower_ps * 1e-12}] \
+        $steps $check move]
     dict for {cycle label} $labels {
-        append text "echo \"@hold $cycle $label \$upper$cycle\"\n"
+        append text "echo \"@hold $cycle $label \$sure$cycle\"\n"
     }
     return $text
 }
@@ -204,7 +176,7 @@ proc pair_hold_deck::deck {cell} {
 
     # follows and stops: every move in the middle of the high phase
     foreach cycle $moves {
-        append text "let t$cycle = -\$period / 4\n"
+        append text "let x$cycle = -\$period / 4\n"
     }
     append text [trial $inputs $outputs $table $moves follow]
     foreach cycle $moves {

@@ -102,12 +102,12 @@ test verdict-limits {0.181 V low and 1.619 V high fail; 0.179 V and 1.621 V hold
 
 # search, with a trial whose move c holds from a fixed time on
 test search {bisection to 1.25 ps, a lower bound that holds, an upper bound that fails} {
-    set check "let ok0 = t0 ge -30e-12\nlet ok1 = t1 ge -500e-12\nlet ok2 = t2 ge 12e-12\nlet ok3 = t3 ge 170e-12\n"
+    set check "let ok0 = x0 ge -30e-12\nlet ok1 = x1 ge -500e-12\nlet ok2 = x2 ge 12e-12\nlet ok3 = x3 ge 170e-12\n"
     control [pair_hold_deck::search {0 {00 01} 1 {01 00} 2 {00 10} 3 {10 00}} $check]
-} {{@error move 3 fails at its upper bound} {@hold 0 00 01 -3E-11} {@hold 1 01 00 -1.6E-10} {@hold 2 00 10 1.25E-11} {@hold 3 10 00 1.6E-10}}
+} {{@error move 3 fails at its sure bound} {@hold 0 00 01 -3E-11} {@hold 1 01 00 -1.6E-10} {@hold 2 00 10 1.25E-11} {@hold 3 10 00 1.6E-10}}
 test upper-fails {a log whose search failed at its upper bound fails} -body {
     figures_of upper_fails
-} -returnCodes error -result {the bench says: move 2 fails at its upper bound}
+} -returnCodes error -result {the bench says: move 2 fails at its sure bound}
 test outside {a hold outside the bounds fails} -body {
     figures_of outside
 } -returnCodes error -result {hold of move 3 (1.7E-10 s) is outside the bounds}

@@ -1,0 +1,238 @@
+# Margin bench figures from run.log: tclsh benches/margin.tcl hold|glitch|fmax
+
+source [file join [file dirname [file normalize [info script]]] dip.tcl]
+
+namespace eval margin {}
+
+proc margin::vdd {line result} {
+    if {![regexp {^vdd\s*=\s*(\S+)$} $line -> value]} {
+        error "garbled line '$line'"
+    }
+    if {[dict exists $result vdd]} {
+        error "vdd printed twice"
+    }
+    set vdd [dip::number $value vdd]
+    if {$vdd <= 0} {
+        error "vdd: '$vdd' is not a supply"
+    }
+    return $vdd
+}
+
+proc margin::count {value what} {
+    if {![string is integer -strict $value] || $value < 0} {
+        error "$what: '$value' is not a count"
+    }
+    return $value
+}
+
+# Lines of a margin deck, as a dict with vdd and the list of each kind of
+# @ line under @kind.  kinds maps each @ name to its word count; a measure
+# line "name = value" is kept under measures when it matches pattern.
+proc margin::parse {text kinds {pattern {}}} {
+    set result [dict create measures {}]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^@error\s+(.*)$} $line -> message]} {
+            error "the bench says: $message"
+        } elseif {[regexp {^vdd\s*=} $line]} {
+            dict set result vdd [vdd $line $result]
+        } elseif {[regexp {^@(\w+)} $line -> kind]} {
+            if {![dict exists $kinds $kind]} {
+                error "unknown line '$line'"
+            }
+            if {[catch {llength $line} words] || $words != [dict get $kinds $kind]} {
+                error "garbled line '$line'"
+            }
+            dict lappend result @$kind [lrange $line 1 end]
+        } elseif {$pattern ne {} && [regexp "^${pattern}\\s*=" $line]} {
+            if {![regexp "^(${pattern})\\s*=\\s*(\\S+)\$" $line -> name value]} {
+                error "garbled line '$line'"
+            }
+            if {[dict exists $result measures $name]} {
+                error "$name printed twice"
+            }
+            dict set result measures $name [dip::number $value $name]
+        }
+    }
+    if {![dict exists $result vdd]} {
+        error "no vdd in the log"
+    }
+    return $result
+}
+
+proc margin::once {log kind} {
+    if {![dict exists $log @$kind]} {
+        error "no @$kind line in the log"
+    }
+    if {[llength [dict get $log @$kind]] != 1} {
+        error "@$kind printed twice"
+    }
+    return [lindex [dict get $log @$kind] 0]
+}
+
+proc margin::lines {log kind} {
+    if {![dict exists $log @$kind]} {
+        error "no @$kind line in the log"
+    }
+    return [dict get $log @$kind]
+}
+
+# ---------------------------------------------------------------- hold
+
+# Largest drift in percent of the supply through the long low and high
+# phases, as a dict: low and high, each {percent output state from to}, the
+# first of equals.  Every output's from and to must both be there, and as
+# many of each kind as the deck's @measures line says.
+proc margin::hold {text} {
+    set log [parse $text {measures 3 state 3} {hold_(?:low|high)_\w+_\d+_(?:from|to)}]
+    set vdd [dict get $log vdd]
+    lassign [once $log measures] want_low want_high
+    set wants [dict create low [count $want_low "low measures"] high [count $want_high "high measures"]]
+    set labels [dict create]
+    foreach row [lines $log state] {
+        lassign $row state label
+        dict set labels [count $state state] $label
+    }
+
+    set ends [dict create]
+    dict for {name value} [dict get $log measures] {
+        regexp {^hold_(low|high)_(\w+)_(\d+)_(from|to)$} $name -> kind output state end
+        if {![dict exists $labels $state]} {
+            error "$name: state $state has no @state line"
+        }
+        dict set ends [list $kind $output $state] $end $value
+    }
+    set result [dict create low {} high {}]
+    set found [dict create low 0 high 0]
+    dict for {key pair} $ends {
+        lassign $key kind output state
+        foreach end {from to} {
+            if {![dict exists $pair $end]} {
+                error "hold_${kind}_${output}_${state}_$end is missing"
+            }
+        }
+        dict incr found $kind
+        set from [dict get $pair from]
+        set to [dict get $pair to]
+        set percent [expr {100.0 * abs($to - $from) / $vdd}]
+        set worst [dict get $result $kind]
+        if {$worst eq {} || $percent > [lindex $worst 0]} {
+            dict set result $kind [list $percent $output [dict get $labels $state] $from $to]
+        }
+    }
+    foreach kind {low high} {
+        if {[dict get $found $kind] != [dict get $wants $kind]} {
+            error "[dict get $found $kind] $kind drifts in the log, [dict get $wants $kind] expected"
+        }
+        if {[dict get $found $kind] == 0} {
+            error "no $kind drift in the log"
+        }
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------- glitch
+
+# Least tolerated glitch height over every pin and state, as
+# {percent count state pin sense}, the first of equals, and how many
+# glitches are tolerated at full height
+proc margin::glitch {text} {
+    set log [parse $text {bounds 3 glitches 2 glitch 6}]
+    lassign [once $log bounds] lower upper
+    dip::number $lower "lower bound"
+    dip::number $upper "upper bound"
+    if {$lower != 0 || $upper != 1} {
+        error "glitch bounds $lower and $upper are not 0 and 1"
+    }
+    set want [count [lindex [once $log glitches] 0] glitches]
+    set seen {}
+    set worst {}
+    set full 0
+    foreach row [lines $log glitch] {
+        lassign $row id state pin sense height
+        count $id "glitch id"
+        if {$id in $seen} {
+            error "glitch $id printed twice"
+        }
+        lappend seen $id
+        if {$sense ni {rise fall}} {
+            error "glitch $id: '$sense' is not rise or fall"
+        }
+        dip::number $height "height of glitch $id"
+        if {$height < 0 || $height > 1} {
+            error "height of glitch $id ($height) is outside the bounds"
+        }
+        if {$height == 1} {
+            incr full
+        }
+        if {$worst eq {} || $height < [lindex $worst 0]} {
+            set worst [list $height $state $pin $sense]
+        }
+    }
+    if {[llength $seen] != $want} {
+        error "[llength $seen] glitches in the log, $want expected"
+    }
+    lassign $worst height state pin sense
+    return [list [expr {100.0 * $height}] $full $state $pin $sense]
+}
+
+# ---------------------------------------------------------------- fmax
+
+# highest passing clock in MHz, and whether it is the search's upper bound
+proc margin::fmax {text} {
+    set log [parse $text {bounds 3 fmax 2}]
+    lassign [once $log bounds] longest shortest
+    dip::number $longest "longest period"
+    dip::number $shortest "shortest period"
+    if {$shortest <= 0 || $shortest >= $longest} {
+        error "periods $longest and $shortest are out of order"
+    }
+    set period [dip::number [lindex [once $log fmax] 0] "passing period"]
+    if {$period < $shortest || $period > $longest} {
+        error "passing period $period is outside the bounds"
+    }
+    return [list [expr {1e-6 / $period}] [expr {$period == $shortest}]]
+}
+
+proc margin::main {kind} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set text [dip::read_log [file join $::env(SIGNOFF_DIR) run.log]]
+    switch -- $kind {
+        hold {
+            set result [hold $text]
+            foreach phase {low high} {
+                lassign [dict get $result $phase] percent output state from to
+                puts [format "${phase}_drift_pct = %.4f" $percent]
+                puts [format "# %s phase: %s in state %s, %.4g V to %.4g V" $phase $output $state $from $to]
+            }
+        }
+        glitch {
+            lassign [glitch $text] percent full state pin sense
+            puts [format "tolerance_pct = %.3f" $percent]
+            puts [format "# least: %s %s in state %s; %d glitches tolerated at full height" $pin \
+                [expr {$sense eq "rise" ? "rising" : "falling"}] $state $full]
+        }
+        fmax {
+            lassign [fmax $text] mhz bound
+            puts [format "fmax_mhz = %.2f" $mhz]
+            if {$bound} {
+                puts "# the search's upper bound passed, so the cell may work faster"
+            }
+        }
+        default {
+            error "unknown bench kind '$kind'"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1 || [catch {margin::main [lindex $argv 0]} message]} {
+        if {![info exists message]} {
+            set message "usage: tclsh benches/margin.tcl hold|glitch|fmax"
+        }
+        puts stderr "margin: $message"
+        exit 1
+    }
+}
