@@ -36,7 +36,7 @@ This table lists the design's review findings and how each one is covered. R1 to
      - After a passing evaluate K is high, and an N3 returned to VGND keeps node A low while P1 tries to precharge it. With P1 = 1 um and N3 = 0.42 um, A is still at 0.49 V after 1.8 ns of precharge at tt and the output stays at 1, and the P1/N3 ratio needed grows from 2.5 at ss 100 C to 4.0 at ss -40 C.
      - high
      - N3 returns to F, above the foot, so it has no path to ground while CLK is low. This is in place in the CDL schematics of ant_gp_2, ant_ao21_2 and ant_xor2_2, and signoff's lvs check matches their layouts to them.
-     - Planned. The CELL_fmax bench of every dynamic cell, which follows each passing evaluate with a non-passing one, at tt and at ss hot and cold (-40 C). Pending rows ``plan:bench:ant_gp_2_fmax``, ``plan:bench:ant_ao21_2_fmax``, ``plan:bench:ant_xor2_2_fmax`` and ``plan:bench:ant_or4_2_fmax``. Until they run, the fix has no test.
+     - benches/ant_gp_2_fmax.sp, benches/ant_ao21_2_fmax.sp and benches/ant_xor2_2_fmax.sp, whose walk follows every passing evaluate with one that does not pass, judged by the locked fmax rows at tt and at ss at 100 C and -40 C. In the clean-clone CI of commit 08e7af0 every cell met its floor, and at ss each ran faster cold than hot (ant_ao21_2 1063.34 against 1011.85 MHz), so precharge recovery did not set fmax. ant_or4_2's bench is planned (pending row ``plan:bench:ant_or4_2_fmax``).
    * - R6. The macro benches exceed the CI budget
      - A 1,171-device stand-in of the macro took 2.2 s of CPU per cycle and 49 s to read, so one 202-vector run costs about 8.4 minutes. The 17 full runs of the first plan came to about 71 minutes on two cores.
      - high

@@ -313,6 +313,12 @@ test walk-none {a cell whose output no input switches is refused} -setup {
 } -cleanup {
     set dip_deck::cells $saved
 } -returnCodes error -result {ocpla__ant_ao21_2: no output changes with one input}
+test hold-measures {every output through each long low phase, and those whose N-block is off through each long high phase} {
+    lmap cell [dict keys $dip_deck::cells] {
+        set names [regexp -all -inline -line {^\.meas tran hold_(\w+)_from } [margin_deck::hold $cell]]
+        list $cell [lsort [lmap {- name} $names {set name}]]
+    }
+} {{ant_gp_2 {high_g_n_3 high_p_n_1 high_p_n_2 low_g_n_0 low_g_n_1 low_g_n_2 low_g_n_3 low_p_n_0 low_p_n_1 low_p_n_2 low_p_n_3}} {ant_ao21_2 {high_x_0 high_x_1 high_x_4 low_x_0 low_x_1 low_x_2 low_x_3 low_x_4 low_x_5 low_x_6 low_x_7}} {ant_xor2_2 {high_x_0 high_x_3 low_x_0 low_x_1 low_x_2 low_x_3}}}
 test glitches {every pin of every state is glitched once} {
     lmap cell [dict keys $dip_deck::cells] {
         set glitches [margin_deck::glitch_list $cell]

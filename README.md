@@ -129,6 +129,39 @@ These are from `signoff run signoff/ocpla.toml` of 2026-12-20 on commit 4d84a1f,
 
 The bench shows one more effect of the output switch. A held-low output with 0.5 fF is pulled below ground while CLKD falls after CLK, to -0.30 V for ant_xor2_2 and -0.22 V for P_N of ant_gp_2 at tt (-0.30 V and -0.23 V at ss). A held-high output ends up to 0.08 V above the supply. Neither changes a stored level, and a larger load reduces both.
 
+## Margins
+
+Each ANT cell has three margin benches, which feed its locked hold, glitch and fmax rows. benches/margin_deck.tcl writes them and benches/margin.tcl reads their logs. They run with load_ff (10 fF) on every output and 50 ps edges, and each search runs in one ngspice session.
+
+- CELL_hold evaluates each input state through a 100 ns high phase and then holds it through a 100 ns low phase, with the inputs left at the state. An output's drift is how far it moves from the end of a phase of rated length to the end of the long one, in percent of the supply. low_drift_pct is the largest over every output and state, and high_drift_pct the largest over the outputs whose N-block is off.
+- CELL_glitch pulses every data pin in every state towards its other level in the middle of an evaluate, 100 ps wide at half height, after a clean evaluate of the same state. It bisects the height of every pulse 8 times between zero and the full supply (0.39% steps), and keeps the largest at which every output stays within 10% of the supply of its level from the start of the pulse to the end of the CLK fall. tolerance_pct is the least of these. A falling pulse on a high pin cannot move an output, since node A is not precharged during evaluate, so those pulses hold at full height.
+- CELL_fmax runs a fixed walk of input states, one a cycle. For each output it takes every pair of states one input apart in which that output changes, in both directions, as closed walks. Every step then switches the output, and every passing evaluate is followed by one that does not pass, which tests precharge recovery (design review R5). The bench bisects the clock period 8 times between 1/rated_mhz and an eighth of it. A period passes when every output is within 10% of the supply of its level at the start of each CLK fall and at the start of the next rise. signoff runs it at ss at 100 C and at -40 C.
+
+| Cell | Corner | low_drift_pct | high_drift_pct | tolerance_pct | Least glitch | fmax_mhz |
+| --- | --- | --- | --- | --- | --- | --- |
+| ant_gp_2 | tt_025C_1v80 | 0.2896 | 0.0255 | 62.500 | A_N rising, A B = 11 | 1656.96 |
+| ant_gp_2 | ss_100C_1v60 | 0.6901 | 0.0015 | 76.562 | A_N rising, A B = 11 | 1087.05 (100 C), 1137.78 (-40 C) |
+| ant_ao21_2 | tt_025C_1v80 | 0.3665 | 0.0429 | 62.109 | G rising, C G P = 100 | 1535.23 |
+| ant_ao21_2 | ss_100C_1v60 | 0.5456 | 0.0073 | 76.562 | G rising, C G P = 000 | 1011.85 (100 C), 1063.34 (-40 C) |
+| ant_xor2_2 | tt_025C_1v80 | 0.3670 | 0.0425 | 66.797 | B rising, A B = 00 | 1535.23 |
+| ant_xor2_2 | ss_100C_1v60 | 0.5456 | 0.0065 | 83.984 | B rising, A B = 00 | 1011.85 (100 C), 1063.34 (-40 C) |
+
+These are from the signoff run of the clean-clone CI of commit 08e7af0 (2026-12-20). The limits are a drift of at most 10%, a tolerance of at least 20%, and an fmax of at least 1500 MHz at tt and 750 MHz at ss.
+
+A falling output sets fmax in every cell. It falls through N4, N5 and N2 once CLKD has risen, and these are drawn alike in ant_ao21_2 and ant_xor2_2, which therefore have the same fmax. At 1.05 times fmax at tt, every sample that fails in the plain decks is a falling output at the end of its evaluate, at 0.22 to 0.27 V (ant_xor2_2 in `make margin-check`, ant_ao21_2 and ant_gp_2 in a probe outside the repository on 2026-12-20). ant_ao21_2 and ant_xor2_2 clear the tt floor by only 2.3%. At about this load a wider N5 loads CLKD and the fall gets no faster (design review R18), so that margin is the stage's own. At ss every cell runs faster cold than hot, so precharge recovery does not set fmax now that N3 returns to F.
+
+A held-low output starts its low phase about 0.1 V below ground, since N4 and N5 inject charge as CLK and CLKD fall, and J is left lower still (-0.28 V for ant_ao21_2 at ss). Through the low phase N4 passes part of P2's leakage on to J. At tt the output therefore falls further (ant_ao21_2 from -0.120 to -0.127 V), and at ss it rises by about half of what P2 alone would give. The rows bind at load_ff. A probe outside the repository, with 0.5 fF in place of 10 fF in the committed hold decks (2026-12-20), gave a low_drift_pct of 8.29 for ant_ao21_2 and 8.07 for ant_gp_2 at ss (2.81 and 2.44 at tt), from a held-low output that starts at -0.32 V.
+
+The glitch bench pulses one pin at a time, at one width, in the middle of the evaluate only, and the hold bench leaves the inputs still during the long phases.
+
+`make margin-check` compares one figure of each kind with a second calculation:
+
+| Figure | Bench | Second calculation |
+| --- | --- | --- |
+| low_drift_pct, ant_ao21_2 at ss, X held low in C G P = 000 | 0.5456% | The leakage into X, held at the bench's mean level by a source, averaged over a plain transient of one evaluate and the long low phase, is 0.978 nA. Times 99 ns over 10.64 fF (the load and 0.64 fF of extracted wiring on X), that gives 0.569%. The operating point's 2.03 nA, which leaves out J, would give 1.18%. The check fails outside 0.7 to 1.43 times the bench. |
+| tolerance_pct, ant_gp_2 at tt, A_N rising in A B = 11 | 62.500% | Plain decks one search step either side: at 62.109% G_N peaks at 0.154 V and holds, at 62.891% it reaches 0.209 V and fails. |
+| fmax_mhz, ant_xor2_2 at tt | 1535.23 MHz | Plain decks of the same walk pass at 0.95 times fmax (1458.5 MHz) and fail at 1.05 times (1612.0 MHz). |
+
 ## Routed block
 
 block/slice2.v is a 2-bit adder slice, {CO, S} = A + B + CI, that places and routes every row cell before the macro is drawn. clkbuf_8 buffers CLK into ph1 and one inv_4 inverts ph1 into ph2. The ANT stages alternate between the phases, and inv_4s make the operands' complements and invert between phases.
@@ -191,7 +224,7 @@ The project needs the `signoff` command of the chip machine, with Magic 8.3, Net
 
     bash .ci/run        # installs what is missing, then runs make check
     make check          # pytest and tcltest cases, make, the characterisation checks, the block's function
-                        # and timing runs, signoff run, the dip and pair hold checks, the review decks, the ant_stage
-                        # bench, then the pending list
+                        # and timing runs, signoff run, the dip, pair hold and margin checks, the review decks,
+                        # the ant_stage bench, then the pending list
 
 `make stage` runs benches/ant_stage.sp at tt and ss (make check runs it too), and `make sizing` runs benches/ant_switch_sizing.sp at the four corners it names. `make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pending list is empty the run ends SIGNOFF OPEN, which means that everything that fails is listed in signoff/pending with its reason.
