@@ -9,6 +9,21 @@ proc dip::number {value what} {
     return $value
 }
 
+# supply from a "vdd = 1.8" line; seen says one came before
+proc dip::supply {line seen} {
+    if {![regexp {^vdd\s*=\s*(\S+)$} $line -> value]} {
+        error "garbled line '$line'"
+    }
+    if {$seen} {
+        error "vdd printed twice"
+    }
+    set vdd [number $value vdd]
+    if {$vdd <= 0} {
+        error "vdd: '$vdd' is not a supply"
+    }
+    return $vdd
+}
+
 # supply and lowest levels that a dip deck printed, as {vdd lows}, where
 # ngspice prints a measure as "low_x_5 = 1.79e+00 at= 5.52e-09"
 proc dip::parse {text} {
@@ -17,16 +32,7 @@ proc dip::parse {text} {
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[regexp {^vdd\s*=} $line]} {
-            if {![regexp {^vdd\s*=\s*(\S+)$} $line -> value]} {
-                error "garbled line '$line'"
-            }
-            if {$vdd ne {}} {
-                error "vdd printed twice"
-            }
-            set vdd [number $value vdd]
-            if {$vdd <= 0} {
-                error "vdd: '$vdd' is not a supply"
-            }
+            set vdd [supply $line [expr {$vdd ne {}}]]
         } elseif {[regexp {^low_\w+\s*=} $line]} {
             if {![regexp {^(low_\w+_\d+)\s*=\s*(\S+)(?:\s+at=\s*\S+)?$} $line -> name value]} {
                 error "garbled line '$line'"
@@ -71,6 +77,19 @@ proc dip::read_log {path} {
     set text [read $f]
     close $f
     return $text
+}
+
+# Writes a plain deck to folder/name.sp and runs it; ngspice's output
+proc dip::simulate {folder name text} {
+    file mkdir $folder
+    set path [file join $folder $name.sp]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    if {[catch {exec ngspice -b $path 2>@1} output]} {
+        error "$name: ngspice failed: [string range $output end-400 end]"
+    }
+    return $output
 }
 
 proc dip::main {} {

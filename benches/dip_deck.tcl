@@ -34,6 +34,26 @@ proc dip_deck::ports {cell} {
     return [string trim $ports]
 }
 
+# cell instance, every pin on its own net, and a load on each output
+proc dip_deck::instance {cell load} {
+    set nets {}
+    foreach port [dip_deck::ports $cell] {
+        if {$port in {VPWR VPB}} {
+            lappend nets vpwr
+        } elseif {$port in {VGND VNB}} {
+            lappend nets 0
+        } else {
+            lappend nets [string tolower $port]
+        }
+    }
+    set text "xdut [join $nets " "] ocpla__$cell\n"
+    foreach output [dict keys [dict get $dip_deck::cells $cell outputs]] {
+        set net [string tolower $output]
+        append text "c$net $net 0 $load\n"
+    }
+    return $text
+}
+
 # States of the clock cycles.  A De Bruijn sequence of order 2 over count
 # symbols (its Lyndon words a, and a b for every b above a, in order), closed
 # by its first symbol, so that every ordered pair of states follows exactly

@@ -4,20 +4,6 @@ source [file join [file dirname [file normalize [info script]]] dip.tcl]
 
 namespace eval margin {}
 
-proc margin::vdd {line result} {
-    if {![regexp {^vdd\s*=\s*(\S+)$} $line -> value]} {
-        error "garbled line '$line'"
-    }
-    if {[dict exists $result vdd]} {
-        error "vdd printed twice"
-    }
-    set vdd [dip::number $value vdd]
-    if {$vdd <= 0} {
-        error "vdd: '$vdd' is not a supply"
-    }
-    return $vdd
-}
-
 proc margin::count {value what} {
     if {![string is integer -strict $value] || $value < 0} {
         error "$what: '$value' is not a count"
@@ -35,7 +21,7 @@ proc margin::parse {text kinds {pattern {}}} {
         if {[regexp {^@error\s+(.*)$} $line -> message]} {
             error "the bench says: $message"
         } elseif {[regexp {^vdd\s*=} $line]} {
-            dict set result vdd [vdd $line $result]
+            dict set result vdd [dip::supply $line [dict exists $result vdd]]
         } elseif {[regexp {^@(\w+)} $line -> kind]} {
             if {![dict exists $kinds $kind]} {
                 error "unknown line '$line'"

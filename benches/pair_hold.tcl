@@ -24,17 +24,7 @@ proc pair_hold::parse {text} {
         if {[regexp {^@error\s+(.*)$} $line -> message]} {
             error "the bench says: $message"
         } elseif {[regexp {^vdd\s*=} $line]} {
-            if {![regexp {^vdd\s*=\s*(\S+)$} $line -> value]} {
-                error "garbled line '$line'"
-            }
-            if {[dict exists $result vdd]} {
-                error "vdd printed twice"
-            }
-            set vdd [dip::number $value vdd]
-            if {$vdd <= 0} {
-                error "vdd: '$vdd' is not a supply"
-            }
-            dict set result vdd $vdd
+            dict set result vdd [dip::supply $line [dict exists $result vdd]]
         } elseif {[regexp {^@bounds\M} $line]} {
             if {[llength $line] != 3} {
                 error "garbled line '$line'"

@@ -126,7 +126,7 @@ proc pair_hold_deck::deck {cell} {
     variable upper_ps
     set inputs [dict get $dip_deck::cells $cell inputs]
     set outputs [dict get $dip_deck::cells $cell outputs]
-    set ports [check_rails $cell $inputs]
+    check_rails $cell $inputs
     set states [sequence [expr {1 << [llength $inputs]}]]
     set table [lmap state $states {dip_deck::values $inputs $state}]
     set moves [lsearch -all [lrange $states 0 end-1] *]
@@ -147,25 +147,11 @@ proc pair_hold_deck::deck {cell} {
     # supply, clock, rails and loads
     append text "vvpwr vpwr 0 {vdd}\n"
     append text "vclk clk 0 pulse(0 {vdd} {period / 2 - ramp / 2} {ramp} {ramp} {period / 2 - ramp} {period})\n"
-    set nets {}
-    foreach port $ports {
-        if {$port in {VPWR VPB}} {
-            lappend nets vpwr
-        } elseif {$port in {VGND VNB}} {
-            lappend nets 0
-        } else {
-            lappend nets [string tolower $port]
-        }
-    }
     foreach input $inputs {
         set net [string tolower $input]
         append text "v$net $net 0 pwl(0 0 1 0)\nv${net}_n ${net}_n 0 pwl(0 0 1 0)\n"
     }
-    append text "\nxdut [join $nets " "] ocpla__$cell\n"
-    foreach {name function} $outputs {
-        set net [string tolower $name]
-        append text "c$net $net 0 ${load_ff}f\n"
-    }
+    append text "\n[dip_deck::instance $cell ${load_ff}f]"
 
     append text "\n.control\nset num_threads=1\n"
     append text "set vdd = \"\$&supply\"\nset period = \"\$&cycle\"\n"

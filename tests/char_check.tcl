@@ -8,6 +8,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char specify.tcl]
 source [file join $root char run.tcl]
+source [file join $root benches dip.tcl]
 
 namespace eval check {
     variable vdd 1.8
@@ -108,15 +109,7 @@ proc check::liberty_constraint {library cell pin type group index} {
 
 # run a deck and read its "@res name value" lines with the characteriser's reader
 proc check::run_deck {name text expect} {
-    set dir [file join build char_check]
-    file mkdir $dir
-    set path [file join $dir $name.sp]
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
-        error "$name: ngspice failed: [string range $output end-400 end]"
-    }
+    set output [dip::simulate [file join build char_check] $name $text]
     if {[catch {char::parse $output $expect} found]} {
         error "$name: $found"
     }

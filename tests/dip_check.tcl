@@ -31,15 +31,7 @@ proc dip_check::plain {} {
     append text "meas tran low min v(x) from=1.475n to=2.025n\n"
     append text "echo \"@res first \$&first\"\necho \"@res low \$&low\"\n.endc\n.end\n"
 
-    set folder [file join build dip_check]
-    file mkdir $folder
-    set path [file join $folder ant_ao21_2_plain.sp]
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
-        error "plain deck: ngspice failed: [string range $output end-400 end]"
-    }
+    set output [dip::simulate [file join build dip_check] ant_ao21_2_plain $text]
     foreach name {first low} {
         if {![regexp -line "^@res $name (\\S+)\$" $output -> $name]} {
             error "plain deck: no $name in the ngspice output"

@@ -50,15 +50,7 @@ proc margin_check::run {name corner cell body} {
     append text ".lib \"$pdk/sky130A/libs.tech/combined/sky130.lib.spice\" [corner $corner process]\n"
     append text ".temp [corner $corner temp]\n.include \"[netlist $cell]\"\n"
     append text "vpwr vpwr 0 [corner $corner vdd]\n$body.end\n"
-    set folder [file join build margin_check]
-    file mkdir $folder
-    set path [file join $folder $name.sp]
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
-        error "$name: ngspice failed: [string range $output end-400 end]"
-    }
+    set output [dip::simulate [file join build margin_check] $name $text]
     set result [dict create]
     foreach line [split $output \n] {
         if {[regexp {^@(\w+) (\S+)$} $line -> key value]} {

@@ -69,15 +69,7 @@ proc pair_hold_check::plain {name prior held next move_ps} {
     append text "meas tran after find v(x) at=2.475n\n"
     append text "echo \"@res \$&before \$&extreme \$&after\"\n.endc\n.end\n"
 
-    set folder [file join build pair_hold_check]
-    file mkdir $folder
-    set path [file join $folder $name.sp]
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
-        error "$name: ngspice failed: [string range $output end-400 end]"
-    }
+    set output [dip::simulate [file join build pair_hold_check] $name $text]
     if {![regexp -line {^@res (\S+) (\S+) (\S+)$} $output -> before extreme after]} {
         error "$name: no result in the ngspice output"
     }
