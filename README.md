@@ -135,7 +135,7 @@ Each ANT cell has three margin benches, which feed its locked hold, glitch and f
 
 - CELL_hold evaluates each input state through a 100 ns high phase and then holds it through a 100 ns low phase, with the inputs left at the state. An output's drift is how far it moves from the end of a phase of rated length to the end of the long one, in percent of the supply. low_drift_pct is the largest over every output and state, and high_drift_pct the largest over the outputs whose N-block is off.
 - CELL_glitch pulses every data pin in every state towards its other level in the middle of an evaluate, 100 ps wide at half height, after a clean evaluate of the same state. It bisects the height of every pulse 8 times between zero and the full supply (0.39% steps), and keeps the largest at which every output stays within 10% of the supply of its level from the start of the pulse to the end of the CLK fall. tolerance_pct is the least of these. A falling pulse on a high pin cannot move an output, since node A is not precharged during evaluate, so those pulses hold at full height.
-- CELL_fmax runs a fixed walk of input states, one a cycle. For each output it takes every pair of states one input apart in which that output changes, in both directions, as closed walks. Every step then switches the output, and every passing evaluate is followed by one that does not pass, which tests precharge recovery (design review R5). The bench bisects the clock period 8 times between 1/rated_mhz and an eighth of it. A period passes when every output is within 10% of the supply of its level at the start of each CLK fall and at the start of the next rise. signoff runs it at ss at 100 C and at -40 C.
+- CELL_fmax runs a fixed walk of input states, one a cycle. For each output it takes every pair of states one input apart in which that output changes, in both directions, as closed walks. Every step then switches the output, and every passing evaluate is followed by one that does not pass, which tests precharge recovery (design review R5). The outputs of ant_gp_2 cannot alternate together, since A B = 00 makes both N-blocks pass and no state turns both off, so each walk alternates its own output. The bench bisects the clock period 8 times between 1/rated_mhz and an eighth of it. A period passes when every output is within 10% of the supply of its level at the start of each CLK fall and at the start of the next rise. signoff runs it at ss at 100 C and at -40 C.
 
 | Cell | Corner | low_drift_pct | high_drift_pct | tolerance_pct | Least glitch | fmax_mhz |
 | --- | --- | --- | --- | --- | --- | --- |
