@@ -61,12 +61,10 @@ proc margin_deck::title {cell kind lines} {
 # state a normal low phase that sets it, a long high phase, a long low
 # phase and a normal high phase.
 proc margin_deck::hold_phases {count} {
-    set phases {}
-    set halves 0
+    set phases {{0 0 0 0 0} {1 1 0 0 0}}
+    set halves 2
     set highs 0
     set lows 0
-    lappend phases [list 0 0 0 0 0] [list 1 1 0 0 0]
-    set halves 2
     for {set state 0} {$state < $count} {incr state} {
         lappend phases [list 0 $halves $highs $lows $state]
         incr halves
