@@ -148,7 +148,7 @@ Each ANT cell has three margin benches, which feed its locked hold, glitch and f
 
 These are from the signoff run of the clean-clone CI of commit 08e7af0 (2026-12-20). The limits are a drift of at most 10%, a tolerance of at least 20%, and an fmax of at least 1500 MHz at tt and 750 MHz at ss.
 
-At tt a falling output sets fmax in every cell. It falls through N4, N5 and N2 once CLKD has risen, and these and the delay pair are drawn alike in ant_ao21_2 and ant_xor2_2, which have the same fmax at both corners. ant_gp_2, whose delay pair has 0.20 um lengths where theirs has 0.30 um, is the fastest. At 1.05 times fmax at tt, every sample that fails in the plain decks is a falling output at the end of its evaluate, at 0.22 to 0.27 V (ant_xor2_2 in `make margin-check`, ant_ao21_2 and ant_gp_2 in a probe outside the repository on 2026-12-20). ant_ao21_2 and ant_xor2_2 clear the tt floor by only 2.3%. At about this load a wider N5 loads CLKD and the fall gets no faster (design review R18), so that margin is the stage's own. At ss every cell runs faster cold than hot, although precharge recovery is slowest cold, so with N3 returned to F recovery does not set fmax.
+A falling output sets fmax in every cell. It falls through N4, N5 and N2 once CLKD has risen, and these and the delay pair are drawn alike in ant_ao21_2 and ant_xor2_2, which have the same fmax at both corners. ant_gp_2, whose delay pair has 0.20 um lengths where theirs has 0.30 um, is the fastest. At 1.05 times fmax, every sample that fails in plain decks of the walk is a falling output at the end of its evaluate, at 0.22 to 0.27 V at tt and 0.21 to 0.23 V at ss at 100 C. The same decks pass at 0.95 times. These are ant_xor2_2 at tt in `make margin-check`, and the other five in probes outside the repository on 2026-12-20. ant_ao21_2 and ant_xor2_2 clear the tt floor by only 2.3%. At about this load a wider N5 loads CLKD and the fall gets no faster (design review R18), so that margin is the stage's own. At ss every cell runs faster cold than hot, although precharge recovery is slowest cold, so with N3 returned to F recovery does not set fmax.
 
 A held-low output starts its low phase about 0.1 V below ground once CLK and CLKD have fallen, and J, between N4 and N5, is left lower still (-0.28 V for ant_ao21_2 at ss). Through the low phase N4 passes part of P2's leakage on to J. At tt the output therefore falls further (ant_ao21_2 from -0.120 to -0.127 V), and at ss it rises by about half of what P2 alone would give. The rows bind at load_ff. A probe outside the repository, with 0.5 fF in place of 10 fF in the committed hold decks (2026-12-20), gave a low_drift_pct of 8.29 for ant_ao21_2 and 8.07 for ant_gp_2 at ss (2.81 and 2.44 at tt), from a held-low output that starts at -0.32 V.
 
