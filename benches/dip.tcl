@@ -24,6 +24,65 @@ proc dip::supply {line seen} {
     return $vdd
 }
 
+proc dip::count {value what} {
+    if {![string is integer -strict $value] || $value < 0} {
+        error "$what: '$value' is not a count"
+    }
+    return $value
+}
+
+# Lines of a searched deck's log, as a dict with vdd and the list of each
+# kind of @ line under @kind.  kinds maps each @ name to its word count; a measure
+# line "name = value" is kept under measures when it matches pattern.
+proc dip::log {text kinds {pattern {}}} {
+    set result [dict create measures {}]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^@error\s+(.*)$} $line -> message]} {
+            error "the bench says: $message"
+        } elseif {[regexp {^vdd\s*=} $line]} {
+            dict set result vdd [supply $line [dict exists $result vdd]]
+        } elseif {[regexp {^@(\w+)} $line -> kind]} {
+            if {![dict exists $kinds $kind]} {
+                error "unknown line '$line'"
+            }
+            if {[catch {llength $line} words] || $words != [dict get $kinds $kind]} {
+                error "garbled line '$line'"
+            }
+            dict lappend result @$kind [lrange $line 1 end]
+        } elseif {$pattern ne {} && [regexp "^${pattern}\\s*=" $line]} {
+            if {![regexp "^(${pattern})\\s*=\\s*(\\S+)\$" $line -> name value]} {
+                error "garbled line '$line'"
+            }
+            if {[dict exists $result measures $name]} {
+                error "$name printed twice"
+            }
+            dict set result measures $name [number $value $name]
+        }
+    }
+    if {![dict exists $result vdd]} {
+        error "no vdd in the log"
+    }
+    return $result
+}
+
+proc dip::once {log kind} {
+    if {![dict exists $log @$kind]} {
+        error "no @$kind line in the log"
+    }
+    if {[llength [dict get $log @$kind]] != 1} {
+        error "@$kind printed twice"
+    }
+    return [lindex [dict get $log @$kind] 0]
+}
+
+proc dip::lines {log kind} {
+    if {![dict exists $log @$kind]} {
+        error "no @$kind line in the log"
+    }
+    return [dict get $log @$kind]
+}
+
 # supply and lowest levels that a dip deck printed, as {vdd lows}, where
 # ngspice prints a measure as "low_x_5 = 1.79e+00 at= 5.52e-09"
 proc dip::parse {text} {

@@ -223,6 +223,14 @@ proc dip_deck::bisect {ids sure doubt steps check tag} {
     return $text
 }
 
+# verdict term: a measured output within 10% of the supply of its level
+proc dip_deck::within {vector level} {
+    if {$level} {
+        return "($vector gt 0.9 * \$vdd)"
+    }
+    return "($vector lt 0.1 * \$vdd)"
+}
+
 # folder/CELL_SUFFIX.sp for each cell, from the proc generator
 proc dip_deck::write_decks {folder cells suffix generator} {
     file mkdir $folder

@@ -4,65 +4,6 @@ source [file join [file dirname [file normalize [info script]]] dip.tcl]
 
 namespace eval margin {}
 
-proc margin::count {value what} {
-    if {![string is integer -strict $value] || $value < 0} {
-        error "$what: '$value' is not a count"
-    }
-    return $value
-}
-
-# Lines of a margin deck, as a dict with vdd and the list of each kind of
-# @ line under @kind.  kinds maps each @ name to its word count; a measure
-# line "name = value" is kept under measures when it matches pattern.
-proc margin::parse {text kinds {pattern {}}} {
-    set result [dict create measures {}]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^@error\s+(.*)$} $line -> message]} {
-            error "the bench says: $message"
-        } elseif {[regexp {^vdd\s*=} $line]} {
-            dict set result vdd [dip::supply $line [dict exists $result vdd]]
-        } elseif {[regexp {^@(\w+)} $line -> kind]} {
-            if {![dict exists $kinds $kind]} {
-                error "unknown line '$line'"
-            }
-            if {[catch {llength $line} words] || $words != [dict get $kinds $kind]} {
-                error "garbled line '$line'"
-            }
-            dict lappend result @$kind [lrange $line 1 end]
-        } elseif {$pattern ne {} && [regexp "^${pattern}\\s*=" $line]} {
-            if {![regexp "^(${pattern})\\s*=\\s*(\\S+)\$" $line -> name value]} {
-                error "garbled line '$line'"
-            }
-            if {[dict exists $result measures $name]} {
-                error "$name printed twice"
-            }
-            dict set result measures $name [dip::number $value $name]
-        }
-    }
-    if {![dict exists $result vdd]} {
-        error "no vdd in the log"
-    }
-    return $result
-}
-
-proc margin::once {log kind} {
-    if {![dict exists $log @$kind]} {
-        error "no @$kind line in the log"
-    }
-    if {[llength [dict get $log @$kind]] != 1} {
-        error "@$kind printed twice"
-    }
-    return [lindex [dict get $log @$kind] 0]
-}
-
-proc margin::lines {log kind} {
-    if {![dict exists $log @$kind]} {
-        error "no @$kind line in the log"
-    }
-    return [dict get $log @$kind]
-}
-
 # ---------------------------------------------------------------- hold
 
 # Largest drift in percent of the supply through the long low and high
@@ -70,14 +11,14 @@ proc margin::lines {log kind} {
 # first of equals.  Every output's from and to must both be there, and as
 # many of each kind as the deck's @measures line says.
 proc margin::hold {text} {
-    set log [parse $text {measures 3 state 3} {hold_(?:low|high)_\w+_\d+_(?:from|to)}]
+    set log [dip::log $text {measures 3 state 3} {hold_(?:low|high)_\w+_\d+_(?:from|to)}]
     set vdd [dict get $log vdd]
-    lassign [once $log measures] want_low want_high
-    set wants [dict create low [count $want_low "low measures"] high [count $want_high "high measures"]]
+    lassign [dip::once $log measures] want_low want_high
+    set wants [dict create low [dip::count $want_low "low measures"] high [dip::count $want_high "high measures"]]
     set labels [dict create]
-    foreach row [lines $log state] {
+    foreach row [dip::lines $log state] {
         lassign $row state label
-        dict set labels [count $state state] $label
+        dict set labels [dip::count $state state] $label
     }
 
     set ends [dict create]
@@ -123,20 +64,20 @@ proc margin::hold {text} {
 # {percent count state pin sense}, the first of equals, and how many
 # glitches are tolerated at full height
 proc margin::glitch {text} {
-    set log [parse $text {bounds 3 glitches 2 glitch 6}]
-    lassign [once $log bounds] lower upper
+    set log [dip::log $text {bounds 3 glitches 2 glitch 6}]
+    lassign [dip::once $log bounds] lower upper
     dip::number $lower "lower bound"
     dip::number $upper "upper bound"
     if {$lower != 0 || $upper != 1} {
         error "glitch bounds $lower and $upper are not 0 and 1"
     }
-    set want [count [lindex [once $log glitches] 0] glitches]
+    set want [dip::count [lindex [dip::once $log glitches] 0] glitches]
     set seen {}
     set worst {}
     set full 0
-    foreach row [lines $log glitch] {
+    foreach row [dip::lines $log glitch] {
         lassign $row id state pin sense height
-        count $id "glitch id"
+        dip::count $id "glitch id"
         if {$id in $seen} {
             error "glitch $id printed twice"
         }
@@ -166,14 +107,14 @@ proc margin::glitch {text} {
 
 # highest passing clock in MHz, and whether it is the search's upper bound
 proc margin::fmax {text} {
-    set log [parse $text {bounds 3 fmax 2}]
-    lassign [once $log bounds] longest shortest
+    set log [dip::log $text {bounds 3 fmax 2}]
+    lassign [dip::once $log bounds] longest shortest
     dip::number $longest "longest period"
     dip::number $shortest "shortest period"
     if {$shortest <= 0 || $shortest >= $longest} {
         error "periods $longest and $shortest are out of order"
     }
-    set period [dip::number [lindex [once $log fmax] 0] "passing period"]
+    set period [dip::number [lindex [dip::once $log fmax] 0] "passing period"]
     if {$period < $shortest || $period > $longest} {
         error "passing period $period is outside the bounds"
     }

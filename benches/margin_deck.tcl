@@ -176,14 +176,6 @@ proc margin_deck::hold {cell} {
 
 # ---------------------------------------------------------------- shared
 
-# verdict term: a measured output within 10% of the supply of its level
-proc margin_deck::within {vector level} {
-    if {$level} {
-        return "($vector gt 0.9 * \$vdd)"
-    }
-    return "($vector lt 0.1 * \$vdd)"
-}
-
 # alter text of one source from {time level} points, vector names
 proc margin_deck::source {net points} {
     set values {}
@@ -272,7 +264,7 @@ proc margin_deck::glitch_trial {cell glitches} {
             set net [string tolower $output]
             set level [level $cell $output [lindex $glitch 0]]
             append text "meas tran v${net}_$g [expr {$level ? "min" : "max"}] v($net) from=\$&g${g}a to=\$&end$g\n"
-            lappend terms [within v${net}_$g $level]
+            lappend terms [dip_deck::within v${net}_$g $level]
         }
         append text "let ok$g = [join $terms " * "]\n"
     }
@@ -423,7 +415,6 @@ proc margin_deck::group {arcs start} {
 # 10% of the supply of its level at the end of each evaluate after the
 # lead-in and at the end of the low phase that follows
 proc margin_deck::fmax_trial {cell states} {
-    variable ramp_ps
     set outputs [dict keys [dict get $dip_deck::cells $cell outputs]]
     set text "let per = x0\nlet ramp = \$ramp\nlet zero = 0\nlet rail0 = 0\nlet rail1 = \$vdd\n"
     append text "let delay = per / 2 - ramp / 2\nlet width = per / 2 - ramp\n"
@@ -445,7 +436,7 @@ proc margin_deck::fmax_trial {cell states} {
             set net [string tolower $output]
             foreach at {s h} {
                 append text "meas tran ${at}_${net}_$cycle find v($net) at=\$&$at$cycle\n"
-                lappend terms [within ${at}_${net}_$cycle [level $cell $output $state]]
+                lappend terms [dip_deck::within ${at}_${net}_$cycle [level $cell $output $state]]
             }
         }
     }
@@ -454,7 +445,6 @@ proc margin_deck::fmax_trial {cell states} {
 }
 
 proc margin_deck::fmax {cell} {
-    variable ramp_ps
     variable steps
     variable fmax_ratio
     set states [fmax_walk $cell]

@@ -18,53 +18,48 @@ proc pair_hold::level {value what} {
 # holds {cycle {from to time}} and follows, a list of
 # {cycle from to output level_from level_to before after extreme}
 proc pair_hold::parse {text} {
-    set result [dict create holds {} follows {}]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^@error\s+(.*)$} $line -> message]} {
-            error "the bench says: $message"
-        } elseif {[regexp {^vdd\s*=} $line]} {
-            dict set result vdd [dip::supply $line [dict exists $result vdd]]
-        } elseif {[regexp {^@bounds\M} $line]} {
-            if {[llength $line] != 3} {
-                error "garbled line '$line'"
+    set log [dip::log $text {bounds 3 hold 5 follow 10}]
+    set result [dict create vdd [dict get $log vdd] holds {} follows {}]
+    foreach kind {bounds hold follow} {
+        if {![dict exists $log @$kind]} {
+            continue
+        }
+        foreach row [dict get $log @$kind] {
+            if {$kind ne "bounds" && ![string is integer -strict [lindex $row 0]]} {
+                error "garbled line '@$kind $row'"
             }
-            lassign $line - lower upper
-            dip::number $lower "lower bound"
-            dip::number $upper "upper bound"
-            if {$lower >= $upper} {
-                error "bounds $lower and $upper are out of order"
+            switch -- $kind {
+                bounds {
+                    lassign $row lower upper
+                    dip::number $lower "lower bound"
+                    dip::number $upper "upper bound"
+                    if {$lower >= $upper} {
+                        error "bounds $lower and $upper are out of order"
+                    }
+                    dict set result bounds [list $lower $upper]
+                }
+                hold {
+                    lassign $row cycle from to time
+                    if {[dict exists $result holds $cycle]} {
+                        error "hold of move $cycle printed twice"
+                    }
+                    dict set result holds $cycle [list $from $to [dip::number $time "hold of move $cycle"]]
+                }
+                follow {
+                    lassign $row cycle from to output level_from level_to before after extreme
+                    foreach name {level_from level_to} {
+                        level [set $name] "$name of move $cycle"
+                    }
+                    foreach name {before after extreme} {
+                        dip::number [set $name] "$name of move $cycle"
+                    }
+                    dict lappend result follows $row
+                }
             }
-            dict set result bounds [list $lower $upper]
-        } elseif {[regexp {^@hold\M} $line]} {
-            if {[llength $line] != 5 || ![string is integer -strict [lindex $line 1]]} {
-                error "garbled line '$line'"
-            }
-            lassign $line - cycle from to time
-            if {[dict exists $result holds $cycle]} {
-                error "hold of move $cycle printed twice"
-            }
-            dict set result holds $cycle [list $from $to [dip::number $time "hold of move $cycle"]]
-        } elseif {[regexp {^@follow\M} $line]} {
-            if {[llength $line] != 10 || ![string is integer -strict [lindex $line 1]]} {
-                error "garbled line '$line'"
-            }
-            lassign $line - cycle from to output level_from level_to before after extreme
-            foreach name {level_from level_to} {
-                level [set $name] "$name of move $cycle"
-            }
-            foreach name {before after extreme} {
-                dip::number [set $name] "$name of move $cycle"
-            }
-            dict lappend result follows [lrange $line 1 end]
-        } elseif {[string match @* $line]} {
-            error "unknown line '$line'"
         }
     }
-    foreach key {vdd bounds} {
-        if {![dict exists $result $key]} {
-            error "no $key in the log"
-        }
+    if {![dict exists $result bounds]} {
+        error "no bounds in the log"
     }
     if {[dict size [dict get $result holds]] == 0} {
         error "no @hold line in the log"

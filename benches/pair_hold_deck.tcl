@@ -93,11 +93,7 @@ proc pair_hold_deck::verdicts {inputs outputs table moves} {
         set terms {}
         foreach {name function} $outputs {
             set net [string tolower $name]
-            if {[dip_deck::output $function $inputs [lindex $table $cycle]]} {
-                lappend terms "(hold_${net}_$cycle gt 0.9 * \$vdd)"
-            } else {
-                lappend terms "(hold_${net}_$cycle lt 0.1 * \$vdd)"
-            }
+            lappend terms [dip_deck::within hold_${net}_$cycle [dip_deck::output $function $inputs [lindex $table $cycle]]]
         }
         append text "let ok$cycle = [join $terms " * "]\n"
     }

@@ -245,7 +245,7 @@ test post-kind {an unknown bench kind fails} {
 test within {the verdict of a level 0.001 V either side of 10% of the supply} {
     set text "set vdd = 1.8\n"
     foreach {name value level} {a 0.179 0 b 0.181 0 c 1.621 1 d 1.619 1} {
-        append text "let $name = $value\nlet ok = [margin_deck::within $name $level]\necho \"@$name \$&ok\"\n"
+        append text "let $name = $value\nlet ok = [dip_deck::within $name $level]\necho \"@$name \$&ok\"\n"
     }
     control $text
 } {{@a 1} {@b 0} {@c 1} {@d 0}}

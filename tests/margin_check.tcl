@@ -60,14 +60,6 @@ proc margin_check::run {name corner cell body} {
     return $result
 }
 
-# instance of a cell with every data pin on its own net, outputs loaded
-proc margin_check::instance {cell} {
-    set nets [lmap port [dip_deck::ports $cell] {
-        expr {$port in {VPWR VPB} ? "vpwr" : ($port in {VGND VNB} ? "0" : [string tolower $port])}
-    }]
-    return "xdut [join $nets " "] ocpla__$cell\n"
-}
-
 # ---------------------------------------------------------------- hold
 
 # capacitance on a net in the extracted netlist, in farads
@@ -96,6 +88,7 @@ proc margin_check::wiring {cell net} {
 proc margin_check::leakage {cell corner state output level} {
     variable low_phase_ns
     variable ramp_ps
+    variable load_ff
     set vdd [corner $corner vdd]
     set period [expr {1e3 / [corner $corner rated_mhz]}]
     set ramp [expr {$ramp_ps * 1e-3}]
@@ -103,7 +96,7 @@ proc margin_check::leakage {cell corner state output level} {
     foreach input [dict get $dip_deck::cells $cell inputs] value [split $state ""] {
         append sources "v[string tolower $input] [string tolower $input] 0 [expr {$value * $vdd}]\n"
     }
-    append sources "v$output $output 0 $level\n[instance $cell]"
+    append sources "v$output $output 0 $level\n[dip_deck::instance $cell ${load_ff}f]"
 
     set body "vclk clk 0 0\n$sources.control\nset num_threads=1\nop\n"
     append body "let current = i(v$output)\necho \"@current \$&current\"\n.endc\n"
@@ -180,10 +173,7 @@ proc margin_check::glitch_plain {name cell corner state pin fraction} {
             append body "v[string tolower $name] [string tolower $name] 0 $base\n"
         }
     }
-    append body [instance $cell]
-    foreach output $outputs {
-        append body "c[string tolower $output] [string tolower $output] 0 ${load_ff}f\n"
-    }
+    append body [dip_deck::instance $cell ${load_ff}f]
     append body ".control\nset num_threads=1\ntran 1p [expr {2.25 * $period}]n 0 5p\n"
     set end [expr {2 * $period + $ramp / 2}]
     foreach output $outputs {
@@ -261,10 +251,7 @@ proc margin_check::fmax_plain {name cell corner mhz} {
         set net [string tolower [lindex $entry 0]]
         append body "v$net $net 0 pwl([join [lmap {t v} $points {format "%.5fn %.4f" $t $v}] " "])\n"
     }
-    append body [instance $cell]
-    foreach output $outputs {
-        append body "c[string tolower $output] [string tolower $output] 0 ${load_ff}f\n"
-    }
+    append body [dip_deck::instance $cell ${load_ff}f]
     append body ".control\nset num_threads=1\ntran 1p [expr {([llength $states] + 0.5) * $period}]n 0 5p\n"
     foreach cycle [lrange [lsearch -all $states *] 1 end] {
         foreach output $outputs {
