@@ -125,11 +125,12 @@ proc dip_deck::deck {cell} {
     }
     append text "\n.param period = {1e-6 / rated_mhz}\n"
     append text ".param ramp = ${ramp_ps}p\n"
+    append text ".param clk_ramp = {dip_clk_slew_ps * 1e-12 / 0.6}\n"
     append text ".csparam supply = {vdd}\n\n"
 
-    # supply and clock
+    # supply, and CLK at dip_clk_slew_ps from 20% to 80%
     append text "vvpwr vpwr 0 {vdd}\n"
-    append text "vclk clk 0 pulse(0 {vdd} {period / 2 - ramp / 2} {ramp} {ramp} {period / 2 - ramp} {period})\n\n"
+    append text "vclk clk 0 pulse(0 {vdd} {period / 2 - clk_ramp / 2} {clk_ramp} {clk_ramp} {period / 2 - clk_ramp} {period})\n\n"
 
     # inputs
     set ports [ports $cell]
@@ -174,7 +175,7 @@ proc dip_deck::deck {cell} {
             set level [output $function $inputs [lindex $table $cycle]]
             if {$level && $previous eq "1" && $cycle >= 2} {
                 append text ".meas tran low_${net}_$cycle min v($net)"
-                append text " from={[expr {$cycle + 0.5}] * period - ramp / 2} to={[expr {$cycle + 1}] * period + ramp / 2}\n"
+                append text " from={[expr {$cycle + 0.5}] * period - clk_ramp / 2} to={[expr {$cycle + 1}] * period + clk_ramp / 2}\n"
             }
             set previous $level
         }

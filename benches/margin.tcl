@@ -1,6 +1,6 @@
 # Margin bench figures from run.log: tclsh benches/margin.tcl hold|glitch|fmax
 
-source [file join [file dirname [file normalize [info script]]] dip.tcl]
+source [file join [file dirname [file normalize [info script]]] bench_log.tcl]
 
 namespace eval margin {}
 
@@ -11,14 +11,14 @@ namespace eval margin {}
 # first of equals.  Every output's from and to must both be there, and as
 # many of each kind as the deck's @measures line says.
 proc margin::hold {text} {
-    set log [dip::log $text {measures 3 state 3} {hold_(?:low|high)_\w+_\d+_(?:from|to)}]
+    set log [bench_log::log $text {measures 3 state 3} {hold_(?:low|high)_\w+_\d+_(?:from|to)}]
     set vdd [dict get $log vdd]
-    lassign [dip::once $log measures] want_low want_high
-    set wants [dict create low [dip::count $want_low "low measures"] high [dip::count $want_high "high measures"]]
+    lassign [bench_log::once $log measures] want_low want_high
+    set wants [dict create low [bench_log::count $want_low "low measures"] high [bench_log::count $want_high "high measures"]]
     set labels [dict create]
-    foreach row [dip::lines $log state] {
+    foreach row [bench_log::lines $log state] {
         lassign $row state label
-        dict set labels [dip::count $state state] $label
+        dict set labels [bench_log::count $state state] $label
     }
 
     set ends [dict create]
@@ -64,20 +64,20 @@ proc margin::hold {text} {
 # {percent count state pin sense}, the first of equals, and how many
 # glitches are tolerated at full height
 proc margin::glitch {text} {
-    set log [dip::log $text {bounds 3 glitches 2 glitch 6}]
-    lassign [dip::once $log bounds] lower upper
-    dip::number $lower "lower bound"
-    dip::number $upper "upper bound"
+    set log [bench_log::log $text {bounds 3 glitches 2 glitch 6}]
+    lassign [bench_log::once $log bounds] lower upper
+    bench_log::number $lower "lower bound"
+    bench_log::number $upper "upper bound"
     if {$lower != 0 || $upper != 1} {
         error "glitch bounds $lower and $upper are not 0 and 1"
     }
-    set want [dip::count [lindex [dip::once $log glitches] 0] glitches]
+    set want [bench_log::count [lindex [bench_log::once $log glitches] 0] glitches]
     set seen {}
     set worst {}
     set full 0
-    foreach row [dip::lines $log glitch] {
+    foreach row [bench_log::lines $log glitch] {
         lassign $row id state pin sense height
-        dip::count $id "glitch id"
+        bench_log::count $id "glitch id"
         if {$id in $seen} {
             error "glitch $id printed twice"
         }
@@ -85,7 +85,7 @@ proc margin::glitch {text} {
         if {$sense ni {rise fall}} {
             error "glitch $id: '$sense' is not rise or fall"
         }
-        dip::number $height "height of glitch $id"
+        bench_log::number $height "height of glitch $id"
         if {$height < 0 || $height > 1} {
             error "height of glitch $id ($height) is outside the bounds"
         }
@@ -107,14 +107,14 @@ proc margin::glitch {text} {
 
 # highest passing clock in MHz, and whether it is the search's upper bound
 proc margin::fmax {text} {
-    set log [dip::log $text {bounds 3 fmax 2}]
-    lassign [dip::once $log bounds] longest shortest
-    dip::number $longest "longest period"
-    dip::number $shortest "shortest period"
+    set log [bench_log::log $text {bounds 3 fmax 2}]
+    lassign [bench_log::once $log bounds] longest shortest
+    bench_log::number $longest "longest period"
+    bench_log::number $shortest "shortest period"
     if {$shortest <= 0 || $shortest >= $longest} {
         error "periods $longest and $shortest are out of order"
     }
-    set period [dip::number [lindex [dip::once $log fmax] 0] "passing period"]
+    set period [bench_log::number [lindex [bench_log::once $log fmax] 0] "passing period"]
     if {$period < $shortest || $period > $longest} {
         error "passing period $period is outside the bounds"
     }
@@ -125,7 +125,7 @@ proc margin::main {kind} {
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
         error "SIGNOFF_DIR is not set"
     }
-    set text [dip::read_log [file join $::env(SIGNOFF_DIR) run.log]]
+    set text [bench_log::read_log [file join $::env(SIGNOFF_DIR) run.log]]
     switch -- $kind {
         hold {
             set result [hold $text]

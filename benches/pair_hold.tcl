@@ -1,6 +1,6 @@
 # Rail-pair hold figures from run.log: hold_ps, follows_pct and stops_pct
 
-source [file join [file dirname [file normalize [info script]]] dip.tcl]
+source [file join [file dirname [file normalize [info script]]] bench_log.tcl]
 
 namespace eval pair_hold {
     # a stored output may move by this much, in percent of the supply
@@ -18,7 +18,7 @@ proc pair_hold::level {value what} {
 # holds {cycle {from to time}} and follows, a list of
 # {cycle from to output level_from level_to before after extreme}
 proc pair_hold::parse {text} {
-    set log [dip::log $text {bounds 3 hold 5 follow 10}]
+    set log [bench_log::log $text {bounds 3 hold 5 follow 10}]
     set result [dict create vdd [dict get $log vdd] holds {} follows {}]
     foreach kind {bounds hold follow} {
         if {![dict exists $log @$kind]} {
@@ -31,8 +31,8 @@ proc pair_hold::parse {text} {
             switch -- $kind {
                 bounds {
                     lassign $row lower upper
-                    dip::number $lower "lower bound"
-                    dip::number $upper "upper bound"
+                    bench_log::number $lower "lower bound"
+                    bench_log::number $upper "upper bound"
                     if {$lower >= $upper} {
                         error "bounds $lower and $upper are out of order"
                     }
@@ -43,7 +43,7 @@ proc pair_hold::parse {text} {
                     if {[dict exists $result holds $cycle]} {
                         error "hold of move $cycle printed twice"
                     }
-                    dict set result holds $cycle [list $from $to [dip::number $time "hold of move $cycle"]]
+                    dict set result holds $cycle [list $from $to [bench_log::number $time "hold of move $cycle"]]
                 }
                 follow {
                     lassign $row cycle from to output level_from level_to before after extreme
@@ -51,7 +51,7 @@ proc pair_hold::parse {text} {
                         level [set $name] "$name of move $cycle"
                     }
                     foreach name {before after extreme} {
-                        dip::number [set $name] "$name of move $cycle"
+                        bench_log::number [set $name] "$name of move $cycle"
                     }
                     dict lappend result follows $row
                 }
@@ -147,7 +147,7 @@ proc pair_hold::main {} {
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
         error "SIGNOFF_DIR is not set"
     }
-    set figures [figures [dip::read_log [file join $::env(SIGNOFF_DIR) run.log]]]
+    set figures [figures [bench_log::read_log [file join $::env(SIGNOFF_DIR) run.log]]]
     dict with figures {}
     puts [format "hold_ps = %.2f" $hold_ps]
     puts [format "follows_pct = %.2f" $follows_pct]

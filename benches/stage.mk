@@ -26,15 +26,13 @@ stage: $(STAGE_CORNERS:%=build/stage/%/models.spice) benches/ant_stage.sp benche
 	done
 	$(TCLSH) benches/stage.tcl $(STAGE_CORNERS:%=build/stage/%/ngspice.log)
 
-# delay pair and switch sizing at the four corners it names; printed, not gated
+# delay pair and output device sizing at the four corners the reader names;
+# printed, not gated
 SIZING_CORNERS := ff_100C_1v95 ff_n40C_1v95 tt_025C_1v80 ss_100C_1v60
 
 .PHONY: sizing
-sizing: $(SIZING_CORNERS:%=build/stage/%/models.spice) benches/ant_switch_sizing.sp
+sizing: $(SIZING_CORNERS:%=build/stage/%/models.spice) benches/ant_switch_sizing.sp benches/sizing.tcl
 	@for corner in $(SIZING_CORNERS); do \
 		(cd build/stage/$$corner && $(NGSPICE) -b $(CURDIR)/benches/ant_switch_sizing.sp > sizing.log 2>&1) & \
 	done; wait
-	@for corner in $(SIZING_CORNERS); do \
-		grep -q '^ant_ao21_2 pair' build/stage/$$corner/sizing.log || { tail -20 build/stage/$$corner/sizing.log; exit 1; }; \
-		echo "== $$corner"; grep -E '^(corner:|ant_|n1_w|stage |paper |switched |[0-9])' build/stage/$$corner/sizing.log; \
-	done
+	$(TCLSH) benches/sizing.tcl build/stage

@@ -6,6 +6,7 @@ namespace eval char {
     variable failures {}
     variable queue {}
     variable results {}
+    variable sessions {}
 }
 
 # Each job is one ngspice session: a dict of name, cell, corner, deck and expect.
@@ -100,6 +101,17 @@ proc char::read_jobs {jobs rundir} {
     return $results
 }
 
+# wall time of one session, as "NAME CORNER CELL 12.3 s"
+proc char::session_text {session} {
+    lassign $session name corner cell milliseconds
+    return [format "%s %s %s %.1f s" $name $corner $cell [expr {$milliseconds / 1000.0}]]
+}
+
+# sessions {name corner cell milliseconds} longest first, at most count of them
+proc char::longest {sessions {count 10}} {
+    return [lrange [lsort -integer -decreasing -index 3 $sessions] 0 [expr {$count - 1}]]
+}
+
 # run every job, at most $workers at once, each in its own folder
 proc char::run_jobs {jobs workers rundir} {
     variable starts
@@ -108,6 +120,7 @@ proc char::run_jobs {jobs workers rundir} {
     variable queue $jobs
     variable results {}
     variable done 0
+    variable sessions {}
 
     set here [pwd]
     while {[llength $queue] > 0 || $running > 0} {
@@ -120,14 +133,22 @@ proc char::run_jobs {jobs workers rundir} {
             puts -nonewline $f [dict get $job deck]
             close $f
             cd $dir
+            set started [clock milliseconds]
             set channel [launch $dir]
             cd $here
             dict incr starts "[dict get $job cell]/[dict get $job corner]"
             fconfigure $channel -blocking 0
-            fileevent $channel readable [list char::collect $channel $job $dir {}]
+            fileevent $channel readable [list char::collect $channel $job $dir {} $started]
             incr running
         }
         vwait char::done
+    }
+
+    if {[llength $sessions] > 0} {
+        puts "char: longest sessions"
+        foreach session [longest $sessions] {
+            puts "  [session_text $session]"
+        }
     }
     if {[llength $failures] > 0} {
         error "characterisation failed:\n[join $failures \n]"
@@ -135,18 +156,23 @@ proc char::run_jobs {jobs workers rundir} {
     return $results
 }
 
-proc char::collect {channel job dir text} {
+proc char::collect {channel job dir text started} {
     variable running
     variable failures
     variable results
     variable done
+    variable sessions
     append text [read $channel]
     if {![eof $channel]} {
-        fileevent $channel readable [list char::collect $channel $job $dir $text]
+        fileevent $channel readable [list char::collect $channel $job $dir $text $started]
         return
     }
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message]
+    set session [list [dict get $job name] [dict get $job corner] [dict get $job cell] \
+        [expr {[clock milliseconds] - $started}]]
+    lappend sessions $session
+    puts "char: session [session_text $session]"
     set f [open [file join $dir log.txt] w]
     puts -nonewline $f $text
     close $f

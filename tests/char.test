@@ -271,7 +271,8 @@ test starts-run {run_jobs starts ngspice once for each session} -setup {
     rename char::launch {}
     rename char::launch_real char::launch
     file delete -force [file join [temporaryDirectory] char_run]
-} -result {ocpla__inv_4/tt_025C_1v80 3 ocpla__ant_gp_2/ss_100C_1v60 1}
+} -match glob -result {ocpla__inv_4/tt_025C_1v80 3 ocpla__ant_gp_2/ss_100C_1v60 1} \
+    -output "*char: session ocpla__ant_gp_2/j ss_100C_1v60 ocpla__ant_gp_2 *.* s\nchar: longest sessions\n  *"
 test starts-failure {a session whose result is missing fails the run} -setup {
     rename char::launch char::launch_real
     set canned [makeFile "@res a 1\n@end" char_canned.txt]
@@ -284,7 +285,24 @@ test starts-failure {a session whose result is missing fails the run} -setup {
     rename char::launch {}
     rename char::launch_real char::launch
     file delete -force [file join [temporaryDirectory] char_run]
-} -returnCodes error -match glob -result {*c/j (tt_025C_1v80): no result b*}
+} -returnCodes error -match glob -result {*c/j (tt_025C_1v80): no result b*} \
+    -output "char: session c/j tt_025C_1v80 c *.* s\nchar: longest sessions\n  c/j tt_025C_1v80 c *.* s\n"
+test longest-order {a short list is kept whole, longest first} {
+    char::longest {{a tt a_cell 300} {b tt b_cell 1200} {c ss c_cell 700}}
+} {{b tt b_cell 1200} {c ss c_cell 700} {a tt a_cell 300}}
+test longest-reversed {the order given makes no difference} {
+    char::longest {{c ss c_cell 700} {b tt b_cell 1200} {a tt a_cell 300}}
+} {{b tt b_cell 1200} {c ss c_cell 700} {a tt a_cell 300}}
+test longest-ten {only the ten longest of twelve are kept} {
+    set sessions {}
+    foreach milliseconds {5 12 1 9 3 11 7 2 10 4 8 6} {
+        lappend sessions [list j$milliseconds tt c $milliseconds]
+    }
+    lmap session [char::longest $sessions] {lindex $session 3}
+} {12 11 10 9 8 7 6 5 4 3}
+test session-text {a session's wall time in seconds} {
+    char::session_text {ocpla__inv_4/j tt_025C_1v80 ocpla__inv_4 12345}
+} {ocpla__inv_4/j tt_025C_1v80 ocpla__inv_4 12.3 s}
 test reuse-missing {reusing a run with a missing log fails} -body {
     char::read_jobs [list [char::job c/none c tt_025C_1v80 "* deck\n" {a}]] [file join [temporaryDirectory] char_none]
 } -returnCodes error -match glob -result {no log *}

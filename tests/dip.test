@@ -8,7 +8,7 @@ source [file join $root benches dip.tcl]
 source [file join $root benches dip_deck.tcl]
 
 proc case {name} {
-    return [dip::read_log [file join $::root tests cases dip_$name.txt]]
+    return [bench_log::read_log [file join $::root tests cases dip_$name.txt]]
 }
 
 proc contents {path} {
@@ -54,7 +54,7 @@ test echoed {a low echoed without its time} {
 
 # refusals
 test missing-log {a missing log fails} -body {
-    dip::read_log [file join $root tests cases dip_none.txt]
+    bench_log::read_log [file join $root tests cases dip_none.txt]
 } -returnCodes error -match glob -result {missing */dip_none.txt}
 test empty {a log with no low fails} -body {
     worst_of empty

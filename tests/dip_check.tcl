@@ -24,7 +24,10 @@ proc dip_check::plain {} {
     append text ".include \"$netlist\"\n"
     append text "vpwr vpwr 0 $vdd\nxdut c clk g p 0 0 vpwr vpwr x ocpla__ant_ao21_2\n"
     append text "vc c 0 $vdd\nvg g 0 0\nvp p 0 $vdd\n"
-    append text "vclk clk 0 pulse(0 $vdd 0.475n 50p 50p 0.45n 1n)\n"
+    # CLK at dip_clk_slew_ps (10 ps) from 20% to 80%, as in the bench
+    set ramp [expr {10.0 / 0.6}]
+    append text [format "vclk clk 0 pulse(0 %s %.4fp %.4fp %.4fp %.4fp 1n)\n" \
+        $vdd [expr {500 - $ramp / 2}] $ramp $ramp [expr {500 - $ramp}]]
     append text "cx x 0 0.5f\n"
     append text ".control\nset num_threads=1\ntran 1p 2.25n\n"
     append text "meas tran first find v(x) at=0.95n\n"
@@ -36,7 +39,7 @@ proc dip_check::plain {} {
         if {![regexp -line "^@res $name (\\S+)\$" $output -> $name]} {
             error "plain deck: no $name in the ngspice output"
         }
-        dip::number [set $name] "plain deck $name"
+        bench_log::number [set $name] "plain deck $name"
     }
     if {$first < 0.9 * $vdd} {
         error "plain deck: X is not high after the first evaluate ($first V)"
@@ -61,7 +64,7 @@ proc dip_check::bench {} {
     if {![regexp "ant_ao21_2_dip $corner: \[^\n\]*dip_pct=" $output] || ![regexp {runs in (\S+)} $output -> runs]} {
         error "signoff sim gave no dip_pct: [string range $output end-400 end]"
     }
-    lassign [dip::parse [dip::read_log [file join $runs ant_ao21_2_dip $corner run.log]]] vdd lows
+    lassign [dip::parse [bench_log::read_log [file join $runs ant_ao21_2_dip $corner run.log]]] vdd lows
     if {![dict exists $lows low_x_$cycle]} {
         error "the bench measured no low_x_$cycle"
     }

@@ -9,7 +9,7 @@ source [file join $root benches margin.tcl]
 source [file join $root benches margin_deck.tcl]
 
 proc case {name} {
-    return [dip::read_log [file join $::root tests cases margin_$name.txt]]
+    return [bench_log::read_log [file join $::root tests cases margin_$name.txt]]
 }
 
 # a case with lines replaced, each pair a regexp and its replacement

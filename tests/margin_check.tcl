@@ -5,6 +5,7 @@
 # transients at 0.95 and 1.05 times it
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches dip.tcl]
 source [file join $root benches margin.tcl]
 source [file join $root benches margin_deck.tcl]
 
@@ -32,7 +33,7 @@ proc margin_check::bench {bench corner} {
     if {![regexp "$bench $corner: \[^\n\]*vdd=" $output] || ![regexp {runs in (\S+)} $output -> runs]} {
         error "signoff sim gave no run of $bench: [string range $output end-400 end]"
     }
-    return [dip::read_log [file join $runs $bench $corner run.log]]
+    return [bench_log::read_log [file join $runs $bench $corner run.log]]
 }
 
 proc margin_check::netlist {cell} {
@@ -54,7 +55,7 @@ proc margin_check::run {name corner cell body} {
     set result [dict create]
     foreach line [split $output \n] {
         if {[regexp {^@(\w+) (\S+)$} $line -> key value]} {
-            dict set result $key [dip::number $value "$name $key"]
+            dict set result $key [bench_log::number $value "$name $key"]
         }
     }
     return $result
@@ -71,7 +72,7 @@ proc margin_check::wiring {cell net} {
     set found 0
     foreach line [split $text \n] {
         if {[regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> one two value] && $net in [list $one $two]} {
-            set total [expr {$total + [dip::number $value "capacitor on $net"]}]
+            set total [expr {$total + [bench_log::number $value "capacitor on $net"]}]
             incr found
         }
     }

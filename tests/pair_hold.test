@@ -8,7 +8,7 @@ source [file join $root benches pair_hold.tcl]
 source [file join $root benches pair_hold_deck.tcl]
 
 proc case {name} {
-    return [dip::read_log [file join $::root tests cases pair_hold_$name.txt]]
+    return [bench_log::read_log [file join $::root tests cases pair_hold_$name.txt]]
 }
 
 proc figures_of {name} {
@@ -114,7 +114,7 @@ test outside {a hold outside the bounds fails} -body {
 
 # refusals
 test missing-log {a missing log fails} -body {
-    dip::read_log [file join $root tests cases pair_hold_none.txt]
+    bench_log::read_log [file join $root tests cases pair_hold_none.txt]
 } -returnCodes error -match glob -result {missing */pair_hold_none.txt}
 test empty {an empty log fails} -body {
     figures_of empty

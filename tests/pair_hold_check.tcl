@@ -3,6 +3,7 @@
 # follow
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches dip.tcl]
 source [file join $root benches pair_hold.tcl]
 source [file join $root benches pair_hold_deck.tcl]
 
@@ -23,7 +24,7 @@ proc pair_hold_check::bench {} {
     if {![regexp "${cell}_pair_hold $corner: \[^\n\]*vdd=" $output] || ![regexp {runs in (\S+)} $output -> runs]} {
         error "signoff sim gave no run: [string range $output end-400 end]"
     }
-    set text [dip::read_log [file join $runs ${cell}_pair_hold $corner run.log]]
+    set text [bench_log::read_log [file join $runs ${cell}_pair_hold $corner run.log]]
     set figures [pair_hold::figures $text]
     set inputs [dict get $dip_deck::cells $cell inputs]
     set states [pair_hold_deck::sequence [expr {1 << [llength $inputs]}]]
@@ -74,7 +75,7 @@ proc pair_hold_check::plain {name prior held next move_ps} {
         error "$name: no result in the ngspice output"
     }
     foreach value [list $before $extreme $after] {
-        dip::number $value "$name result"
+        bench_log::number $value "$name result"
     }
     return [list $level $before $extreme $after]
 }

@@ -316,9 +316,14 @@ namespace eval ocpla {
     # delay pair: N and P widths, and the length of each device (n1 p1 of
     # the inverter on CLK, n2 p2 of the one that drives CLKD)
     variable pair {wn 0.42 wp 0.42 n1 0.15 p1 0.15 n2 0.15 p2 0.15}
+
+    # output devices: n for N4, N5 and N2, p for P2
+    variable outputs {n 1.0 p 1.0}
+    variable n_w_max 1.35
+    variable p_w_max 1.8
 }
 
-proc ocpla::ant_fixed {x0 dir} {
+proc ocpla::ant_fixed {x0 dir {widths {}}} {
     variable step
     variable n_y0
     variable n_w
@@ -332,9 +337,24 @@ proc ocpla::ant_fixed {x0 dir} {
     variable y_clkd
     variable height
     variable site
+    variable outputs
+    variable n_w_max
+    variable p_w_max
 
     if {$dir ni {1 -1}} {
         error "direction must be 1 or -1"
+    }
+    set widths [dict merge $outputs $widths]
+    if {[dict size $widths] != 2} {
+        error "output widths must be n and p, not '[dict keys $widths]'"
+    }
+    set wn [dict get $widths n]
+    set wp [dict get $widths p]
+    foreach {w low high} [list $wn $n_w $n_w_max $wp $p_w $p_w_max] {
+        if {![string is double -strict $w] || $w < $low || $w > $high} {
+            error "output width '$w' is outside $low to $high um"
+        }
+        units $w
     }
     units $x0
     for {set h 0} {$h <= 10} {incr h} {
@@ -342,18 +362,25 @@ proc ocpla::ant_fixed {x0 dir} {
     }
     set x(n5) [expr {$x(3) + $dir * $site}]
     set n_top [expr {$n_y0 + $n_w}]
+    set out_top [expr {$n_y0 + $wn}]
+    set p_top [expr {$p_y0 + $p_w}]
+    set p2_bottom [expr {$p_top - $wp}]
 
-    # N row
-    diffusion n [expr {min($x(2), $x(10))}] [expr {max($x(2), $x(10))}] $n_y0 $n_w
-    foreach h {2 4 6 8 10} { dcon n $x($h) $n_y0 $n_w }
-    foreach h {3 n5 5 7 9} { fet n $x($h) $n_y0 $n_w }
+    # N row, taller from X to VGND for N4, N5 and N2
+    diffusion n [expr {min($x(2), $x(6))}] [expr {max($x(2), $x(6))}] $n_y0 $wn
+    diffusion n [expr {min($x(6), $x(10))}] [expr {max($x(6), $x(10))}] $n_y0 $n_w
+    foreach h {2 4 6} { dcon n $x($h) $n_y0 $wn }
+    foreach h {8 10} { dcon n $x($h) $n_y0 $n_w }
+    foreach h {3 n5 5} { fet n $x($h) $n_y0 $wn }
+    foreach h {7 9} { fet n $x($h) $n_y0 $n_w }
 
-    # P rows
-    foreach {a b} {0 2 4 8} {
-        diffusion p [expr {min($x($a), $x($b))}] [expr {max($x($a), $x($b))}] $p_y0 $p_w
-    }
-    foreach h {0 2 4 6 8} { dcon p $x($h) $p_y0 $p_w }
-    foreach h {1 5 7} { fet p $x($h) $p_y0 $p_w }
+    # P rows, P2 reaching down from the top of the row
+    diffusion p [expr {min($x(0), $x(2))}] [expr {max($x(0), $x(2))}] $p2_bottom $wp
+    diffusion p [expr {min($x(4), $x(8))}] [expr {max($x(4), $x(8))}] $p_y0 $p_w
+    foreach h {0 2} { dcon p $x($h) $p2_bottom $wp }
+    foreach h {4 6 8} { dcon p $x($h) $p_y0 $p_w }
+    fet p $x(1) $p2_bottom $wp
+    foreach h {5 7} { fet p $x($h) $p_y0 $p_w }
 
     # rails
     vli $x(6) 0 $n_top
@@ -365,11 +392,11 @@ proc ocpla::ant_fixed {x0 dir} {
     vli $x(4) $n_top $p_y0
 
     # gates: A and CLK columns run through, the others end at their pads
-    vpoly $x(5) $n_top $p_y0
+    vpoly $x(5) $out_top $p_y0
     vpoly $x(7) $n_top $p_y0
-    vpoly $x(3) $n_top $t_clk
+    vpoly $x(3) $out_top $t_clk
     vpoly $x(9) $n_top $t_k
-    vpoly $x(1) $t_a $p_y0
+    vpoly $x(1) $t_a $p2_bottom
     pcon $x(3) $t_clk
     pcon $x(7) $t_clk
     pcon $x(5) $t_a
@@ -396,9 +423,12 @@ proc ocpla::ant_fixed {x0 dir} {
     mcon $x(7) $t_clk
     hm1 $t_clk $x(3) $x(7)
 
-    # CLKD: N5 pad, li1 over N4's gate to a met1 pad at h3
-    vpoly $x(n5) $n_top $y_clkd
-    pcon $x(n5) $y_clkd
+    # CLKD: N5 pad, li1 over N4's gate to a met1 pad at h3.  A tall N5
+    # takes its pad higher, clear of the diffusion, on the same li1.
+    set pad_y [expr {max($y_clkd, $out_top + 0.275)}]
+    vpoly $x(n5) $out_top $pad_y
+    pcon $x(n5) $pad_y
+    vli $x(n5) [expr {$y_clkd - 0.085}] $pad_y
     hli $y_clkd $x(3) $x(n5)
     mcon $x(3) $y_clkd
 
@@ -475,7 +505,7 @@ proc ocpla::delay_pair {c0 sizes} {
 # pads staggered from the first; contacts {x net ...} are the strip's own
 # contact columns, net F or A.  The strip ends at the last contact.
 
-proc ocpla::ant_single {gates contacts {sizes {}}} {
+proc ocpla::ant_single {gates contacts {sizes {}} {widths {}}} {
     variable n_y0
     variable n_w
     variable y_f
@@ -493,7 +523,7 @@ proc ocpla::ant_single {gates contacts {sizes {}}} {
     }
     set n_top [expr {$n_y0 + $n_w}]
     array set c [delay_pair 0.33 [dict merge $pair $sizes]]
-    array set s [ant_fixed 2.30 1]
+    array set s [ant_fixed 2.30 1 $widths]
     hm1 $t_clk $c(1) $s(3)
     hm1 $y_clkd $c(4) $s(3)
     set end [lindex $contacts end-1]

@@ -1,0 +1,97 @@
+# sizing deck reader and its rules
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches sizing.tcl]
+
+proc sizing_text {} {
+    return [bench_log::read_log [file join $::root tests cases sizing_good.txt]]
+}
+
+# the case log at every corner, text edited by map
+proc sizing_folder {{map {}}} {
+    set folder [file join [tcltest::temporaryDirectory] sizing]
+    file delete -force $folder
+    foreach corner $sizing::corners {
+        file mkdir [file join $folder $corner]
+        set f [open [file join $folder $corner sizing.log] w]
+        puts -nonewline $f [string map $map [sizing_text]]
+        close $f
+    }
+    return $folder
+}
+
+test sizing-parse-1 {every row of the case log} -body {
+    set log [sizing::parse [sizing_text]]
+    list [dict get $log vdd] [dict get $log pair ant_ao21_2 sweep 0.250] \
+        [dict get $log width ant_xor2_2 drawn 1.200/1.000]
+} -result {1.95 {0.25 5.2 6.1 7 151.1 165.2} {1.2 1 5.8 151.0 155.1 281.0 280.1}}
+test sizing-parse-2 {a garbled figure fails} -body {
+    sizing::parse [string map {"9.5 10.2 7" "9.5 1O.2 7"} [sizing_text]]
+} -returnCodes error -match glob -result {*'1O.2' is not a number}
+test sizing-parse-3 {a row one figure short fails} -body {
+    sizing::parse [string map {"9.5 10.2 7 150.1 160.2" "9.5 10.2 7 150.1"} [sizing_text]]
+} -returnCodes error -match glob -result {garbled line*}
+test sizing-parse-4 {a log that did not end fails} -body {
+    sizing::parse [string map {"@end" ""} [sizing_text]]
+} -returnCodes error -result {no @end line in the log}
+test sizing-parse-5 {a missing drawn row fails} -body {
+    sizing::parse [string map {"@pair ant_gp_2 drawn 0.2 5.1 6.0 3 160.1 170.2\n" ""} [sizing_text]]
+} -returnCodes error -result {ant_gp_2: no drawn pair row}
+test sizing-parse-6 {a repeated row fails} -body {
+    sizing::parse [string map {"@pair ant_gp_2 sweep 0.25" "@pair ant_gp_2 sweep 0.2"} [sizing_text]]
+} -returnCodes error -result {ant_gp_2: sweep length 0.2 printed twice}
+test sizing-parse-7 {an error echoed by the deck fails} -body {
+    sizing::parse "@error measure failed\n[sizing_text]"
+} -returnCodes error -match glob -result {the bench says: measure failed}
+test sizing-parse-8 {a sample past the 40 drawn fails} -body {
+    sizing::parse [string map {"9.5 10.2 7" "9.5 10.2 41"} [sizing_text]]
+} -returnCodes error -result {ant_ao21_2: sample 41 is past the 40 drawn}
+
+test sizing-length-1 {the shorter of two lengths within the limit} -body {
+    sizing::pick_length {{0.20 9.5 9.9} {0.25 6.0 6.1}} 10
+} -result 0.20
+test sizing-length-2 {the same, given the other way round} -body {
+    sizing::pick_length {{0.25 6.0 6.1} {0.20 9.5 9.9}} 10
+} -result 0.20
+test sizing-length-3 {just over the limit at the hot corner is refused} -body {
+    sizing::pick_length {{0.20 10.01 5.0} {0.25 6.0 6.1}} 10
+} -result 0.25
+test sizing-length-4 {just over the limit at the cold corner is refused} -body {
+    sizing::pick_length {{0.25 6.0 6.1} {0.20 5.0 10.01}} 10
+} -result 0.25
+test sizing-length-5 {no length within the limit fails} -body {
+    sizing::pick_length {{0.20 10.01 5.0} {0.25 5.0 10.5}} 10
+} -returnCodes error -result {no length keeps its worst sample within 10% at both fast corners}
+
+test sizing-widths-1 {the least larger of rise and fall} -body {
+    sizing::pick_widths {{1.0 1.0 150 170} {1.2 1.0 152 160} {1.2 1.4 140 161}}
+} -result {1.2 1.0}
+test sizing-widths-2 {the same, given the other way round} -body {
+    sizing::pick_widths {{1.2 1.4 140 161} {1.2 1.0 152 160} {1.0 1.0 150 170}}
+} -result {1.2 1.0}
+test sizing-widths-3 {a rise that is the larger counts} -body {
+    sizing::pick_widths {{1.0 1.0 175 150} {1.0 1.4 160 165}}
+} -result {1.0 1.4}
+test sizing-widths-4 {a tie goes to the narrower N} -body {
+    sizing::pick_widths {{1.2 1.0 150 160} {1.0 1.2 160 150}}
+} -result {1.0 1.2}
+
+test sizing-report-1 {drawn rows that follow the rules pass} -body {
+    sizing::main [sizing_folder]
+} -match glob -output {*ant_ao21_2: delay pair*rule: 0.25 um*drawn*rule: n 1.20 p 1.00*} -result {}
+test sizing-report-2 {a drawn length that is not the rule's fails} -body {
+    sizing::main [sizing_folder {"@pair ant_ao21_2 drawn 0.25 5.2 6.1 7 151.1 165.2" "@pair ant_ao21_2 drawn 0.2 9.5 10.2 7 150.1 160.2"}]
+} -returnCodes error -match glob -output * -result {ant_ao21_2: drawn pair length 0.2 um is not the rule's 0.25 um}
+test sizing-report-3 {drawn widths that are not the rule's fail} -body {
+    sizing::main [sizing_folder {"@width ant_gp_2 drawn 1.2 1 5.8 162.1 170.2 291.1 290.2" "@width ant_gp_2 drawn 1 1 5.0 161.1 175.2 290.1 310.2"}]
+} -returnCodes error -match glob -output * -result {ant_gp_2: drawn widths 1 1 are not the rule's 1.2 1}
+test sizing-report-4 {a missing corner log fails} -body {
+    set folder [sizing_folder]
+    file delete [file join $folder ss_100C_1v60 sizing.log]
+    sizing::main $folder
+} -returnCodes error -match glob -result {*ss_100C_1v60/sizing.log: missing*}
+
+file delete -force [file join [tcltest::temporaryDirectory] sizing]
+cleanupTests
