@@ -5,9 +5,9 @@
 .include "models.spice"
 
 * drawn sizes: first nfet of the pair (length), N4 N5 N2 (width), P2 (width)
-.param ao_l=0.25 gp_l=0.25 xo_l=0.25
-.param ao_wn=1.0 gp_wn=1.0 xo_wn=1.0
-.param ao_wp=1.0 gp_wp=1.0 xo_wp=1.0
+.param ao_l=0.24 gp_l=0.15 xo_l=0.22
+.param ao_wn=1.35 gp_wn=1.35 xo_wn=1.35
+.param ao_wp=1.0 gp_wp=1.2 xo_wp=1.0
 
 * wiring of the ant_gp_2 P_N stage as extracted before N5, the largest of the three cells
 .subckt wiring clk a f k x vgnd

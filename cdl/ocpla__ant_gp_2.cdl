@@ -8,11 +8,11 @@
 *.PININFO CLK:I CLKD:I D0:I D0N:I D1:I D1N:I X:O VGND:B VNB:B VPB:B VPWR:B
 MP1 A CLK VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=1.0 l=0.15
 MN1 F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
-MP2 X A VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=1.0 l=0.15
+MP2 X A VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=1.2 l=0.15
 MP3 K A VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=1.0 l=0.15
-MN2 K A VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
-MN4 X CLK J VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
-MN5 J CLKD K VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
+MN2 K A VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.35 l=0.15
+MN4 X CLK J VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.35 l=0.15
+MN5 J CLKD K VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.35 l=0.15
 MN3 A K F VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
 MNA A D0 M1 VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
 MNB M1 D1 F VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
@@ -25,11 +25,11 @@ MNAN M2 D0N A VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
 *.PININFO CLK:I CLKD:I D0N:I D1N:I X:O VGND:B VNB:B VPB:B VPWR:B
 MP1 A CLK VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=1.0 l=0.15
 MN1 F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
-MP2 X A VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=1.0 l=0.15
+MP2 X A VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=1.2 l=0.15
 MP3 K A VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=1.0 l=0.15
-MN2 K A VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
-MN4 X CLK J VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
-MN5 J CLKD K VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
+MN2 K A VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.35 l=0.15
+MN4 X CLK J VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.35 l=0.15
+MN5 J CLKD K VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.35 l=0.15
 MN3 A K F VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
 MNAN A D0N F VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
 MNBN A D1N F VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
@@ -41,7 +41,7 @@ XP CLK CLKD A A_N B B_N P_N VGND VNB VPB VPWR ocpla__ant_gp_2_xnor
 XG CLK CLKD A_N B_N G_N VGND VNB VPB VPWR ocpla__ant_gp_2_nand
 * delay pair shared by both stages
 MPD1 CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
-MND1 CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.42 l=0.20
-MPD2 CLKD CLKB VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.20
+MND1 CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.42 l=0.15
+MPD2 CLKD CLKB VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
 MND2 CLKD CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.42 l=0.15
 .ENDS ocpla__ant_gp_2

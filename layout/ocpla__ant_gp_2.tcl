@@ -19,7 +19,7 @@ set pin_top 4.60
 # delay pair that both share between them; their N blocks sit at the two ends.
 
 # stage P_N to the left, N block (A & B) | (B_N & A_N)
-array set p [ocpla::ant_fixed 6.44 -1]
+array set p [ocpla::ant_fixed 6.44 -1 {n 1.35 p 1.2}]
 ocpla::diffusion n 0.46 $p(10) $n_y0 $n_w
 foreach x {2.07 1.61 1.15 0.69} { ocpla::fet n $x $n_y0 $n_w }
 foreach x {1.38 0.46} { ocpla::dcon n $x $n_y0 $n_w }
@@ -28,11 +28,12 @@ ocpla::hm1 $y_f 1.38 $p(8)
 ocpla::mcon 0.46 $y_a
 ocpla::hm1 $y_a 0.46 $p(10)
 
-# shared delay pair, sized in benches/ant_switch_sizing.sp
-array set d [ocpla::delay_pair 7.13 [dict merge $ocpla::pair {n1 0.20 p2 0.20}]]
+# shared delay pair, sized in benches/ant_switch_sizing.sp with both
+# stages' output widths
+array set d [ocpla::delay_pair 7.13 [dict merge $ocpla::pair {n1 0.15}]]
 
 # stage G_N to the right, N block A_N | B_N
-array set g [ocpla::ant_fixed 9.20 1]
+array set g [ocpla::ant_fixed 9.20 1 {n 1.35 p 1.2}]
 ocpla::diffusion n $g(10) 14.26 $n_y0 $n_w
 foreach x {13.57 14.03} { ocpla::fet n $x $n_y0 $n_w }
 foreach x {13.80 14.26} { ocpla::dcon n $x $n_y0 $n_w }

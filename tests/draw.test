@@ -199,6 +199,25 @@ test stage-2 {stage origin off the 5 nm grid} -setup reset -body {
 test stage-3 {stage with its origin missing} -setup reset -body {
     ocpla::ant_fixed 1
 } -returnCodes error -match glob -result {wrong # args*}
+test widths-1 {output widths at their limits: P2 reaches down, N5's pad rises clear} -setup reset -body {
+    ocpla::ant_fixed 2.30 1 {n 1.35 p 1.8}
+    set tall [lmap p [painted nmoslvt] {expr {([lindex $p 3] - [lindex $p 1]) / 200.0}}]
+    set p2 [lindex [painted pmos] 0]
+    set pads [lmap p [painted polycont] {expr {([lindex $p 1] + [lindex $p 3]) / 400.0}}]
+    list $tall [expr {[lindex $p2 1] / 200.0}] [lindex $pads end]
+} -result {{1.35 1.35 1.35 1.0 1.0} 3.26 1.985}
+test widths-2 {N just past its limit is refused} -setup reset -body {
+    ocpla::ant_fixed 2.30 1 {n 1.355}
+} -returnCodes error -result {output width '1.355' is outside 1.0 to 1.35 um}
+test widths-3 {P2 just past its limit is refused} -setup reset -body {
+    ocpla::ant_fixed 2.30 1 {p 1.805}
+} -returnCodes error -result {output width '1.805' is outside 1.0 to 1.8 um}
+test widths-4 {narrower than the template's row is refused} -setup reset -body {
+    ocpla::ant_fixed 2.30 1 {n 0.95}
+} -returnCodes error -result {output width '0.95' is outside 1.0 to 1.35 um}
+test widths-5 {garbled and unknown widths are refused} -setup reset -body {
+    list [catch {ocpla::ant_fixed 2.30 1 {n wide}} a] $a [catch {ocpla::ant_fixed 2.30 1 {n 1.2 k 1.0}} b] $b
+} -result {1 {output width 'wide' is outside 1.0 to 1.35 um} 1 {output widths must be n and p, not 'n p k'}}
 test single-1 {single stage with a gate missing its x} -setup reset -body {
     ocpla::ant_single {G 4.37 P} {5.06 F}
 } -returnCodes error -result {gates must be pairs of pin and x}

@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char specify.tcl]
 source [file join $root char run.tcl]
+source [file join $root benches bench_log.tcl]
 
 namespace eval fall_check {
     variable cell ocpla__ant_ao21_2
@@ -12,16 +13,6 @@ namespace eval fall_check {
     variable slew 0.0531329
     variable load 0.0121599
     variable share 0.05
-}
-
-proc fall_check::read_text {path} {
-    if {![file exists $path]} {
-        error "missing $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
 }
 
 # groups of a Liberty tree by name and first argument
@@ -248,11 +239,11 @@ proc fall_check::main {} {
     set library lib/ocpla__$corner.lib
     set netlist [file normalize build/extracted/$cell.spice]
 
-    set text [read_text $library]
+    set text [bench_log::read_log $library]
     if {[catch {lookup [table $text $cell X CLK] $slew $load} stated]} {
         error "$library: $stated"
     }
-    set instance [instance [read_text $netlist] $cell]
+    set instance [instance [bench_log::read_log $netlist] $cell]
 
     set found [simulate build/fall_check/ant_ao21_2 [deck $netlist $instance $slew $load] {before fall after}]
     if {[dict get $found before] < 0.9 * $vdd} {

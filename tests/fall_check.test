@@ -7,7 +7,7 @@ source [file join $root char cells.tcl]
 source [file join $root tests fall_check.tcl]
 
 proc case {name} {
-    return [fall_check::read_text [file join $::root tests cases fall_check_$name.lib]]
+    return [bench_log::read_log [file join $::root tests cases fall_check_$name.lib]]
 }
 
 # the good case with the first match of a pattern replaced
@@ -47,7 +47,7 @@ proc written {values} {
 }
 
 test committed {the committed cell_fall of ant_ao21_2 is on the characteriser's ANT grid} {
-    set table [fall_check::table [fall_check::read_text [file join $root lib ocpla__tt_025C_1v80.lib]] ocpla__ant_ao21_2 X CLK]
+    set table [fall_check::table [bench_log::read_log [file join $root lib ocpla__tt_025C_1v80.lib]] ocpla__ant_ao21_2 X CLK]
     list [expr {[written [lindex $table 0]] eq [written $char::slews]}] \
         [expr {[written [lindex $table 1]] eq [written [dict get $char::loads ant]]}] \
         [lsearch -exact -real [lindex $table 0] $fall_check::slew] [lsearch -exact -real [lindex $table 1] $fall_check::load]

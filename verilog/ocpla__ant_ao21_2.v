@@ -24,16 +24,16 @@ module ocpla__ant_ao21_2 (
             X = G | (P & C);
     // specify block written by char/specify.tcl from ocpla__tt_025C_1v80.lib
     specify
-    $width(posedge CLK, 0.216);
-    (CLK => X) = (0.178, 0.250);
-    (G => X) = 0.140;
-    (P => X) = 0.152;
-    (C => X) = 0.157;
-    $setuphold(posedge CLK, negedge G, -0.057, 0.073);
-    $setuphold(negedge CLK, posedge G, 0.080, -0.038);
-    $setuphold(posedge CLK, negedge P, -0.069, 0.080);
-    $setuphold(negedge CLK, posedge P, 0.088, -0.046);
-    $setuphold(posedge CLK, negedge C, -0.065, 0.073);
-    $setuphold(negedge CLK, posedge C, 0.092, -0.053);
+    $width(posedge CLK, 0.152);
+    (CLK => X) = (0.163, 0.171);
+    (G => X) = 0.146;
+    (P => X) = 0.159;
+    (C => X) = 0.164;
+    $setuphold(posedge CLK, negedge G, -0.061, 0.073);
+    $setuphold(negedge CLK, posedge G, 0.084, -0.042);
+    $setuphold(posedge CLK, negedge P, -0.073, 0.084);
+    $setuphold(negedge CLK, posedge P, 0.092, -0.053);
+    $setuphold(posedge CLK, negedge C, -0.069, 0.076);
+    $setuphold(negedge CLK, posedge C, 0.095, -0.057);
     endspecify
 endmodule

@@ -31,16 +31,16 @@ module ocpla__ant_gp_2 (
         end
     // specify block written by char/specify.tcl from ocpla__tt_025C_1v80.lib
     specify
-    $width(posedge CLK, 0.186);
-    (CLK => P_N) = (0.180, 0.224);
-    (CLK => G_N) = (0.157, 0.224);
-    $setuphold(posedge CLK, posedge A, -0.057, 0.080);
-    $setuphold(posedge CLK, negedge A, -0.073, 0.088);
-    $setuphold(posedge CLK, posedge A_N, -0.073, 0.088);
-    $setuphold(posedge CLK, negedge A_N, -0.057, 0.080);
-    $setuphold(posedge CLK, posedge B, -0.057, 0.076);
-    $setuphold(posedge CLK, negedge B, -0.065, 0.076);
-    $setuphold(posedge CLK, posedge B_N, -0.065, 0.076);
-    $setuphold(posedge CLK, negedge B_N, -0.057, 0.076);
+    $width(posedge CLK, 0.161);
+    (CLK => P_N) = (0.170, 0.181);
+    (CLK => G_N) = (0.147, 0.184);
+    $setuphold(posedge CLK, posedge A, -0.061, 0.084);
+    $setuphold(posedge CLK, negedge A, -0.076, 0.092);
+    $setuphold(posedge CLK, posedge A_N, -0.076, 0.092);
+    $setuphold(posedge CLK, negedge A_N, -0.061, 0.084);
+    $setuphold(posedge CLK, posedge B, -0.061, 0.080);
+    $setuphold(posedge CLK, negedge B, -0.069, 0.080);
+    $setuphold(posedge CLK, posedge B_N, -0.069, 0.080);
+    $setuphold(posedge CLK, negedge B_N, -0.061, 0.080);
     endspecify
 endmodule

@@ -27,15 +27,15 @@ module ocpla__ant_xor2_2 (
             X = (A & B_N) | (A_N & B);
     // specify block written by char/specify.tcl from ocpla__tt_025C_1v80.lib
     specify
-    $width(posedge CLK, 0.216);
-    (CLK => X) = (0.179, 0.250);
-    $setuphold(posedge CLK, posedge A, -0.073, 0.080);
-    $setuphold(posedge CLK, negedge A, -0.073, 0.088);
-    $setuphold(posedge CLK, posedge A_N, -0.073, 0.088);
-    $setuphold(posedge CLK, negedge A_N, -0.073, 0.080);
-    $setuphold(posedge CLK, posedge B, -0.065, 0.076);
-    $setuphold(posedge CLK, negedge B, -0.065, 0.073);
-    $setuphold(posedge CLK, posedge B_N, -0.065, 0.073);
-    $setuphold(posedge CLK, negedge B_N, -0.065, 0.076);
+    $width(posedge CLK, 0.148);
+    (CLK => X) = (0.162, 0.168);
+    $setuphold(posedge CLK, posedge A, -0.076, 0.084);
+    $setuphold(posedge CLK, negedge A, -0.076, 0.092);
+    $setuphold(posedge CLK, posedge A_N, -0.076, 0.092);
+    $setuphold(posedge CLK, negedge A_N, -0.076, 0.084);
+    $setuphold(posedge CLK, posedge B, -0.069, 0.080);
+    $setuphold(posedge CLK, negedge B, -0.069, 0.080);
+    $setuphold(posedge CLK, posedge B_N, -0.069, 0.080);
+    $setuphold(posedge CLK, negedge B_N, -0.069, 0.080);
     endspecify
 endmodule
