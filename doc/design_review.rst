@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the design's review findings and how each one is covered. R1 to R11 are the findings on the first plan, C1 to C4 are cases found by reading the plan again, none of which was simulated, F1 was found by characterisation, and R16 to R19 came from the review of F1's fix, the delayed output switch. The second round's R12 to R15 are not in the table yet. Where a cell names a test or run that is not built yet, it says planned and gives the row of the pending list that tracks it.
+This table lists the design's review findings and how each one is covered. R1 to R11 are the findings on the first plan, C1 to C4 are cases found by reading the plan again, none of which was simulated, F1 was found by characterisation, R16 to R19 came from the review of F1's fix, the delayed output switch, and R22 from the review of the pair sized by its dip. The second round's R12 to R15 and the fourth round's R20 and R21 are not in the table yet. Where a cell names a test or run that is not built yet, it says planned and gives the row of the pending list that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -90,13 +90,13 @@ This table lists the design's review findings and how each one is covered. R1 to
    * - F1. A held-high ANT output dips at the start of evaluate
      - Found while characterising ant_gp_2. When an output was high and its stage passes again, CLK turns N4 on while N2 still holds K low, so the output shares its charge with K and is pulled down until node A falls and P2 turns on. With 0.5 fF of load G_N reached about 0 V at both corners, and with 12 fF it dipped 43% of the supply at tt. This is the mechanism of the paper's case 2 (Section 2.1), which relies on it to turn N3 on. signoff's arcs check failed every setup and hold item of ant_gp_2 and its ss pulse item on it, since a standing output moved by more than half its swing.
      - high
-     - N5, gated by CLKD, in series with N4 (X to J through N4 on CLK, J to K through N5 on CLKD), where CLKD is CLK through a pair of inverters inside the cell (one pair in ant_gp_2, shared by both stages). The pull-down opens only once a passing N-block has turned N2 off. N4 stays on CLK and cuts the output off as soon as CLK falls. Drawn in every ANT cell by ``ocpla::ant_fixed`` and ``ocpla::delay_pair``, and in their CDL. The cost is a slower fall: CLK to X at 53 ps and 12.2 fF went from 56.4 ps to 249.7 ps at tt and from 81.5 ps to 381.8 ps at ss on ant_ao21_2 (lib/, characterisation run for commit 60f79ae), and the rise from 150.4 to 178.4 ps at tt.
-     - The dip rows ant_gp_2_dip, ant_ao21_2_dip and ant_xor2_2_dip (benches/ant_CELL_dip.sp, every ordered pair of input states at 0.5 fF) pass at 2.28%, 2.31% and 2.30% of the supply at tt and 2.82%, 2.86% and 2.83% at ss, against about 102% before N5. benches/ant_stage.sp (``make stage``) keeps the paper's stage beside ours. ``signoff run --only arcs`` passes every setup item and the ss pulse item of ant_gp_2 (both from ``signoff run signoff/ocpla.toml`` of 2026-12-20 on commit 60f79ae). tests/dip_check.tcl compares the ant_ao21_2 bench with a plain deck.
+     - N5, gated by CLKD, in series with N4 (X to J through N4 on CLK, J to K through N5 on CLKD), where CLKD is CLK through a pair of inverters inside the cell (one pair in ant_gp_2, shared by both stages). The pull-down opens only once a passing N-block has turned N2 off. N4 stays on CLK and cuts the output off as soon as CLK falls. Drawn in every ANT cell by ``ocpla::ant_fixed`` and ``ocpla::delay_pair``, and in their CDL. The cost is a slower fall: CLK to X at 53 ps and 12.2 fF went from 56.4 ps to 249.7 ps at tt and from 81.5 ps to 381.8 ps at ss on ant_ao21_2 as first drawn (lib/, characterisation run for commit 60f79ae), and the rise from 150.4 to 178.4 ps at tt. With the pair sized by its dip and the output devices widened (R16, R18, R22) the fall is 170.7 ps at tt and 264.9 ps at ss, and the rise 163.0 ps at tt (characterisation run for commit a9b746c).
+     - The dip rows ant_gp_2_dip, ant_ao21_2_dip and ant_xor2_2_dip (benches/ant_CELL_dip.sp, every ordered pair of input states at 0.5 fF) passed at 2.28%, 2.31% and 2.30% of the supply at tt and 2.82%, 2.86% and 2.83% at ss with a 53 ps CLK edge on commit 60f79ae, against about 102% before N5. With the 10 ps edge of dip_clk_slew_ps and the resized cells they pass at 6.17%, 7.17% and 7.10% at tt and 6.89%, 7.90% and 7.80% at ss (``make signoff`` on the cells of commit a9b746c). benches/ant_stage.sp (``make stage``) keeps the paper's stage beside ours. ``signoff run --only arcs`` passes every setup item and the ss pulse item of ant_gp_2 (both from ``signoff run signoff/ocpla.toml`` of 2026-12-20 on commit 60f79ae). tests/dip_check.tcl compares the ant_ao21_2 bench with a plain deck.
    * - R16. The delay pair tracks the N-block poorly at the fast corner
      - A nine-input row with one input passing and a minimum delay pair at 0.5 fF: the held-high output falls to 83% of the supply at ss, 75% at tt and 52% at ff_100C_1v95, where CLKD reaches mid-supply 31 ps after CLK while node A is still at 1.2 V.
      - high
-     - Each cell's pair is sized at ff_100C_1v95 in benches/ant_switch_sizing.sp (``make sizing``), so that node A of its slowest passing N-block (two devices in series) is below 0.4 V at least 10 ps before CLKD reaches half the supply. The pair's first nfet and second pfet are 0.42 um wide and 0.30 um long in ant_ao21_2 and ant_xor2_2 and 0.20 um long in ant_gp_2, whose CLKD carries two N5 gates; the other two devices are 0.42/0.15 um. The deck takes the CLKB and CLKD wiring from the extracted cells.
-     - The sizing deck at ff_100C_1v95, ff_n40C_1v95, tt and ss (CLKD leads node A by 17.8 ps in ant_ao21_2 and ant_xor2_2 and 10.0 ps in ant_gp_2 at ff_100C_1v95, and the held-high dip at 0.5 fF is 1.3% to 1.6% at all four corners, ``make sizing`` on commit 60f79ae), and the CELL_dip rows at tt and ss. Planned: the fast-corner figure on each datasheet (pending rows ``plan:view:datasheets`` and ``plan:caveat:R16_fast_corner_dip``).
+     - Each cell's pair is sized at both fast corners by the dip it leaves (R22): benches/ant_switch_sizing.sp (``make sizing``) sweeps the length of the pair's first nfet on each cell's slowest passing N-block (two devices in series), and the drawn length is the shortest whose held-high dip stays within 10% at ff_100C_1v95 and ff_n40C_1v95 in all of 40 mismatch samples. Only that nfet is long; the first pfet and the second inverter are 0.42/0.15 um, so that CLKD rises sharply and falls soon after CLK. The drawn lengths are 0.24 um in ant_ao21_2, 0.22 um in ant_xor2_2 and 0.15 um in ant_gp_2, whose CLKD carries two N5 gates. The earlier rule (node A below 0.4 V 10 ps before CLKD at ff hot, with both pair devices that set the delay 0.30 um long) is gone, since it cost more fall time than it bought. The deck takes the CLKB and CLKD wiring from the extracted cells.
+     - The sizing deck at ff_100C_1v95, ff_n40C_1v95, tt and ss (drawn rows of ``make sizing`` on commit a9b746c: worst of 40 samples 9.00%, 9.91% and 5.73% at ff_100C_1v95 and 7.00%, 6.99% and 5.77% at ff_n40C_1v95 for ant_ao21_2, ant_xor2_2 and ant_gp_2), and the CELL_dip rows at tt and ss with a 10 ps CLK edge. Planned: the fast-corner figure on each datasheet (pending rows ``plan:view:datasheets`` and ``plan:caveat:R16_fast_corner_dip``).
    * - R17. The rail-pair stand-in bench fails on a correct cell
      - ant_xor2_2 moving from A = 1, B = 0 to A = 1, B = 1 a tenth of the high phase before CLK falls turns a passing N-block off, so by rule 1 X stays high and a bench that demands a change fails. A bench that only passes at one point also gives no hold figure.
      - medium
@@ -105,10 +105,15 @@ This table lists the design's review findings and how each one is covered. R1 to
    * - R18. The three-device pull-down costs more as the load grows
      - With 1 um devices the fall into 50 fF becomes 259 ps against 147 ps at tt and 415 ps against 223 ps at ss. In the macro, P_N(3) and P_N(4) each feed about 20 rows (about 50 fF with wiring), so at ss and 500 MHz with 200 ps of dead time N4 cuts a falling output off at 10% to 18% of the supply.
      - medium
-     - N4, N5 and N2 stay 1.0 um in the library cells. At 12 fF a wider N5 loads CLKD and the fall gets no faster; at 50 fF 2.0 um saves 66 ps at tt and 121 ps at ss (sizing deck). The macro's heavily loaded nets get wider devices or a buffer. Not built yet for the macro.
-     - The sizing deck's rows at 12 fF and 50 fF (ant_ao21_2 at 1.0 um: 234 ps and 378 ps at tt, 356 ps and 589 ps at ss, against 56 ps and 155 ps, and 81 ps and 234 ps, for the paper's stage). Planned: the macro's fmax rows and the overlap figure (pending rows ``plan:macro:cla8`` and ``plan:bench:cla8_fmax``).
+     - The library cells' N4, N5, N2 and P2 are sized into 12 fF at tt by the second sweep of benches/ant_switch_sizing.sp, which takes the widths with the least larger of rise and fall that fit the cell's present width in sites (N4, N5 and N2 up to 1.35 um, P2 up to 1.8 um). It chose N4, N5 and N2 at 1.35 um in every cell, and P2 at 1.0 um in ant_ao21_2 and ant_xor2_2 and 1.2 um in ant_gp_2. With the sharper CLKD of the resized pair, a wider N5 no longer costs fall time at 12 fF. The deck prints the 50 fF figures beside each row for the macro, whose heavily loaded nets get wider devices or a buffer. Not built yet for the macro.
+     - The sizing deck's width rows at 12 fF and 50 fF (``make sizing`` on commit a9b746c, ant_ao21_2 at tt: 158.6 ps rise and 160.6 ps fall into 12 fF, 279.5 ps and 263.0 ps into 50 fF, against 155.8, 169.7, 283.9 and 310.2 ps with 1.0 um devices; the paper's stage falls in 45.5 ps into 12 fF in ``make stage``). Planned: the macro's fmax rows and the overlap figure (pending rows ``plan:macro:cla8`` and ``plan:bench:cla8_fmax``).
    * - R19. Fixed node names collide in cells with two stages or a pin named A
      - ant_gp_2 has two stages, so A, F, K and J would each occur twice in one subcircuit, and ant_gp_2, ant_xor2_2 and ant_or4_2 have an input pin named A.
      - low
      - Node names are fixed inside each stage's subcircuit. ant_gp_2 keeps its stages in ocpla__ant_gp_2_xnor (instance XP) and ocpla__ant_gp_2_nand (XG), ant_xor2_2 in ocpla__ant_xor2_2_stage (XS), each with J and a CLKD port, and the delay pair sits at the cell's top level. ant_ao21_2 has no pin named A and stays flat. The node-A fault names its stage: ant_gp_2_pn_cut_p2_gate cuts node A of stage P_N (XP) from P2's gate.
      - signoff's lvs check of every ANT cell (run of 2026-12-20 on commit 60f79ae), and its faults check, in which ant_gp_2_pn_cut_p2_gate fails lvs.
+   * - R22. The pair was sized at a gentle clock edge, without mismatch
+     - ant_ao21_2's stage with 0.5 fF at ff_100C_1v95: a 0.25 um pair dips 1.6% with a 53 ps CLK edge but 5.1% with 15 ps, and 0.22 um dips 7.8%. Over 40 local-mismatch samples at 0.24 um, 13 exceed 3% and the worst reaches 4.5%. With 4 um output devices a 0.25 um pair dips 11.7% at 53 ps and 14.9% at 15 ps.
+     - medium
+     - The sizing deck runs its dips with a 10 ps CLK edge (20% to 80%, the smallest slew of the Liberty tables) and draws 40 local-mismatch samples with the seeds 1 to 40, the same samples at every length. The drawn pair is the shortest whose worst sample stays within 10% at both fast corners, at the cell's drawn output widths. The dip benches take their CLK edge from the locked corner parameter dip_clk_slew_ps (10 ps). benches/sizing.tcl fails ``make sizing`` when a drawn size is not the rule's.
+     - ``make sizing`` (the figures of R16; ant_xor2_2's 9.91% is within the deck's few tenths of a point of numerical spread of the limit), the CELL_dip rows at tt and ss with the 10 ps edge, and ``make dip-check``, whose plain deck uses the same edge. Planned: the edge and the worst sample on each datasheet (pending row ``plan:view:datasheets``).

@@ -16,7 +16,7 @@ Every cell is drawn by a Magic Tcl script on one template of 5.44 um rows (`ocpl
 | ocpla__ant_ao21_2 | X = G \| (P & C), evaluated while CLK is high | G, P, C, CLK, X, VPWR, VGND, VPB, VNB | 8.28 x 5.44 | 45.04 |
 | ocpla__ant_xor2_2 | X = A ^ B, evaluated while CLK is high | A, A_N, B, B_N, CLK, X, VPWR, VGND, VPB, VNB | 8.74 x 5.44 | 47.55 |
 
-Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-20 on commit 60f79ae). clkbuf_8 is one input finger (0.55 um N, 2.1 um P) driving four output fingers (0.6 um N, 2.1 um P each), sized with benches/clkbuf_8_sizing.sp so that rise and fall match into 50 fF (schematic, tt: 124.9 / 125.8 ps, slews 58.2 / 57.2 ps). The fills carry only rails, wells, implants and the cell boundary (LEF class CORE SPACER); fill_1's nwell reaches 0.19 um past both sides, as the kit's does, to keep its 0.84 um width. The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two). Each output follows its N-block while CLK is high and holds while CLK is low, so it is a latch open on CLK high. The stage pulls its output down through N4 on CLK and N5 on CLKD, a copy of CLK delayed by two inverters inside the cell (one pair in ant_gp_2, shared by both stages), so that a held-high output is not pulled down before a passing N-block has turned N2 off. With 0.5 fF on the output a held-high output dips by 2.3% of the supply at tt and 2.9% at ss (see below). ant_ao21_2 takes single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches and the macro) is listed in signoff/pending.
+Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-20 on commit 60f79ae). clkbuf_8 is one input finger (0.55 um N, 2.1 um P) driving four output fingers (0.6 um N, 2.1 um P each), sized with benches/clkbuf_8_sizing.sp so that rise and fall match into 50 fF (schematic, tt: 124.9 / 125.8 ps, slews 58.2 / 57.2 ps). The fills carry only rails, wells, implants and the cell boundary (LEF class CORE SPACER); fill_1's nwell reaches 0.19 um past both sides, as the kit's does, to keep its 0.84 um width. The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two). Each output follows its N-block while CLK is high and holds while CLK is low, so it is a latch open on CLK high. The stage pulls its output down through N4 on CLK and N5 on CLKD, a copy of CLK delayed by two inverters inside the cell (one pair in ant_gp_2, shared by both stages), so that a held-high output is not pulled down before a passing N-block has turned N2 off. With 0.5 fF on the output and a 10 ps CLK edge, a held-high output dips by at most 7.2% of the supply at tt and 7.9% at ss (see below). ant_ao21_2 takes single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches and the macro) is listed in signoff/pending.
 
 ## Characterisation
 
@@ -33,15 +33,17 @@ Setup and hold are searched at three CLK slews, with the data at the same slew a
 
 An output's internal energy is that of the evaluate phase in which it switches, less the CV2 of its load. The precharge that follows is in the CLK pin's own energy, which every cycle spends.
 
+Each session prints its wall time as it ends, and the run closes with the ten longest. The CLK-to-output table sessions of the ANT cells are the longest (57 s for ant_gp_2 at tt with four workers, in the run of 2026-12-20 for commit a9b746c).
+
 The decks include the MOSFET files of libs.tech/combined (parameters_fet_CORNER, parameters_res_nom, parameters_cap_nom, models_global, models_fet) rather than sky130.lib.spice, which takes about 7 s to read its other device families. A probe outside the repository gave the same CLK-to-P_N delay of ant_gp_2 at ss with both (2026-12-19), and the decks of `make char-check` read the full library.
 
 Known limits of the Liberty, each listed in signoff/pending or doc/design_review.rst:
 
 - The Liberty times each rail about the rising edge, as signoff requires, and cannot carry the rule that a rail pair moves only while CLK is low (see Rail pairs below). signoff's arcs check fails every hold item of ant_gp_2 and ant_xor2_2, and these items are 'tool:' rows of signoff/pending.
-- An ANT output falls only once CLKD has risen and then through three devices in series (N4, N5 and N2), so its fall from CLK is slower than its rise (249.7 against 178.4 ps for ant_ao21_2 at tt, 53 ps and 12.2 fF). N4, N5 and N2 are 1.0 um wide. The rise is also about 28 ps slower than the paper's stage, since K helps pull the output up only after CLKD has risen.
+- An ANT output falls only once CLKD has risen and then through three devices in series (N4, N5 and N2), so its fall from CLK is still slower than its rise (170.7 against 163.0 ps for ant_ao21_2 at tt, 53 ps and 12.2 fF), and far slower than the paper's stage (45.5 ps in `make stage`). N4, N5 and N2 are 1.35 um wide.
 - The low CLK pulse (precharge) is not characterised.
 
-Figures at tt from lib/ocpla__tt_025C_1v80.lib (ANT cells from the characterisation run of 2026-12-20 for commit 60f79ae; inv_4 and clkbuf_8 from earlier runs, whose tables that run left unchanged), at 53 ps input slew, beside the kit's tt Liberty at the same slew. clkbuf_8 and the kit's clkbuf_8 share one load grid, so their rows are table points. Energy is the internal energy of a rising plus a falling output. The ANT cells also spend their clock energy in every cycle (ant_gp_2 86 fJ, ant_ao21_2 83 fJ, ant_xor2_2 83 fJ). The kit's a21o_2 and xor2_2 tables are interpolated to 12.2 fF along their own load grids.
+Figures at tt from lib/ocpla__tt_025C_1v80.lib (ANT cells from the characterisation run of 2026-12-20 for commit a9b746c; inv_4 and clkbuf_8 from earlier runs, whose tables that run left unchanged), at 53 ps input slew, beside the kit's tt Liberty at the same slew. clkbuf_8 and the kit's clkbuf_8 share one load grid, so their rows are table points. Energy is the internal energy of a rising plus a falling output. The ANT cells also spend their clock energy in every cycle (ant_gp_2 91 fJ, ant_ao21_2 86 fJ, ant_xor2_2 86 fJ). The kit's a21o_2 and xor2_2 tables are interpolated to 12.2 fF along their own load grids.
 
 | Cell | Area (um2) | Load | Delay rise / fall (ps) | Input capacitance (fF) | Energy (fJ) |
 | --- | --- | --- | --- | --- | --- |
@@ -51,64 +53,77 @@ Figures at tt from lib/ocpla__tt_025C_1v80.lib (ANT cells from the characterisat
 | sky130_fd_sc_hd__clkbuf_8, A to X | 13.76 | 21.3 fF | 137.0 / 151.3 (slews 54.9 / 42.6) | A 3.92 | 88.8 |
 | ocpla__clkbuf_8, A to X | | 74.5 fF | 162.4 / 162.4 (slews 87.5 / 86.8) | | 93.3 |
 | sky130_fd_sc_hd__clkbuf_8, A to X | | 74.5 fF | 202.2 / 197.7 (slews 138.7 / 90.0) | | 93.7 |
-| ocpla__ant_gp_2, CLK to P_N | 80.08 | 12.2 fF | 179.5 / 224.0 | CLK 12.08, A 1.41, A_N 4.24, B 1.83, B_N 5.16 | 62.0 |
-| ocpla__ant_gp_2, CLK to G_N | | 12.2 fF | 156.9 / 224.2 | | 50.2 |
+| ocpla__ant_gp_2, CLK to P_N | 80.08 | 12.2 fF | 170.5 / 180.9 | CLK 12.51, A 1.41, A_N 4.25, B 1.82, B_N 5.16 | 69.3 |
+| ocpla__ant_gp_2, CLK to G_N | | 12.2 fF | 147.5 / 183.8 | | 56.6 |
 | sky130_fd_sc_hd__ha_2, A to SUM | 15.01 | 12.2 fF | 193.5 / 308.1 | A 3.48, B 3.28 | 32.4 |
 | sky130_fd_sc_hd__ha_2, A to COUT | | 12.2 fF | 197.6 / 206.5 | | 32.4 |
-| ocpla__ant_ao21_2, CLK to X | 45.04 | 12.2 fF | 178.4 / 249.7 | CLK 7.34, G 1.55, P 1.56, C 1.62 | 42.9 |
-| ocpla__ant_ao21_2, G to X (CLK high) | | 12.2 fF | 139.9 / none | | 32.0 (rise only) |
+| ocpla__ant_ao21_2, CLK to X | 45.04 | 12.2 fF | 163.0 / 170.7 | CLK 7.31, G 1.55, P 1.56, C 1.62 | 45.6 |
+| ocpla__ant_ao21_2, G to X (CLK high) | | 12.2 fF | 146.0 / none | | 35.8 (rise only) |
 | sky130_fd_sc_hd__a21o_2, A1 to X | 8.76 | 12.2 fF | 145.1 / 215.8 | A1 2.36, A2 2.31, B1 2.38 | 34.5 |
-| ocpla__ant_xor2_2, CLK to X | 47.55 | 12.2 fF | 178.7 / 249.7 | CLK 7.34, A 1.13, A_N 1.15, B 1.76, B_N 1.78 | 43.0 |
+| ocpla__ant_xor2_2, CLK to X | 47.55 | 12.2 fF | 162.1 / 168.1 | CLK 7.25, A 1.13, A_N 1.15, B 1.76, B_N 1.78 | 45.7 |
 | sky130_fd_sc_hd__xor2_2, A to X | 16.27 | 12.2 fF | 213.4 / 87.4 | A 8.98, B 8.17 | 31.2 |
 
 The ANT cells' delays run from CLK, with their inputs set up while CLK was low, and the kit cells' from the input named.
 
 ## Output switch and its dip
 
-In the paper's stage N4 joins the output to K as soon as CLK rises, while N2 still holds K low, so an output that was high and stays high is pulled down until node A falls (finding F1 of doc/design_review.rst). We put N5 in series with N4 (X, N4 on CLK, J, N5 on CLKD, K) and make CLKD from CLK with two inverters inside the cell. The pair is sized in benches/ant_switch_sizing.sp (`make sizing`, schematic devices with the extracted cells' CLKB and CLKD wiring) so that, at the fast corner hot (ff, 1.95 V, 100 C), node A of the slowest passing N-block (two devices in series) is below 0.4 V at least 10 ps before CLKD reaches half the supply. Only the pair's first nfet and second pfet are long. The other two stay short, so that CLKD falls soon after CLK and J keeps its charge while node A precharges.
+In the paper's stage N4 joins the output to K as soon as CLK rises, while N2 still holds K low, so an output that was high and stays high is pulled down until node A falls (finding F1 of doc/design_review.rst). We put N5 in series with N4 (X, N4 on CLK, J, N5 on CLKD, K) and make CLKD from CLK with two inverters inside the cell. The switch may pull a held-high output down only once a passing N-block has turned N2 off, so the pair's delay is a trade between the dip it leaves and the fall time it costs.
 
-| Cell | Pair, first nfet and second pfet (W/L, um) | Other two devices (W/L, um) | CLKD lead at ff hot (ps) |
-| --- | --- | --- | --- |
-| ant_ao21_2, ant_xor2_2 | 0.42 / 0.30 | 0.42 / 0.15 | 17.8 |
-| ant_gp_2 (drives two N5) | 0.42 / 0.20 | 0.42 / 0.15 | 10.0 |
+benches/ant_switch_sizing.sp (`make sizing`) sizes the pair by its dip. It runs each cell's slowest passing N-block (two devices in series) on schematic devices with the extracted cells' CLKB and CLKD wiring, and sweeps the length of the pair's first nfet. The first pfet and the second inverter stay at 0.42/0.15 um, so that CLKD rises sharply and falls soon after CLK. For each length it gives the held-high dip at 0.5 fF with a 10 ps CLK edge (20% to 80%, the smallest slew of the Liberty tables) at ff_100C_1v95 and ff_n40C_1v95, nominal and as the worst of 40 local-mismatch samples (seeds 1 to 40, the same samples at every length), and the rise and fall into 12 fF at tt and ss with a 53 ps edge. The drawn length is the shortest whose worst sample stays within 10% at both fast corners. A second sweep, at the drawn pair, sets the width of N4, N5 and N2 together and that of P2 by the least larger of rise and fall into 12 fF at tt. It stops at the widths that fit the cell's present width in sites (1.35 um and 1.8 um, with N5's gate contact moved up over a wide N5), and prints the 50 fF figures beside each row for the macro. benches/sizing.tcl reads the four logs, prints both tables with the drawn rows last, and fails if a drawn size is not the one its rule picks.
 
-The lead is the time from node A passing 0.4 V to CLKD passing half the supply. The sizing deck's held-high dip at 0.5 fF for these rows is 1.3% to 1.6% of the supply at ff_100C_1v95, ff_n40C_1v95, tt and ss (`make sizing`, 2026-12-20, commit 60f79ae). The deck's CLKD is earlier than the extracted cells'. A probe outside the repository on the extracted cells of that commit gave a lead of 26.2 ps (ant_ao21_2) and 16.1 ps (ant_gp_2) at ff hot and a held-high dip below 2% at all four corners.
+| Cell | Pair's first nfet (W/L, um) | N4, N5, N2 (um) | P2 (um) | ff hot dip, nominal / worst (%) | ff cold dip, nominal / worst (%) | tt rise / fall, 12 fF (ps) | ss rise / fall, 12 fF (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ant_ao21_2 | 0.42 / 0.24 | 1.35 | 1.0 | 6.56 / 9.00 | 6.81 / 7.00 | 158.6 / 160.6 | 241.5 / 247.0 |
+| ant_xor2_2 | 0.42 / 0.22 | 1.35 | 1.0 | 8.13 / 9.91 | 6.83 / 6.99 | 158.0 / 158.1 | 240.6 / 243.4 |
+| ant_gp_2 (two N5 on CLKD) | 0.42 / 0.15 | 1.35 | 1.2 | 5.60 / 5.73 | 5.58 / 5.77 | 166.4 / 171.2 | 248.5 / 262.6 |
 
-The dip rows bind at tt and ss with 0.5 fF on the output. Each bench (benches/ant_CELL_dip.sp, written by benches/dip_deck.tcl) walks every ordered pair of input states, one a cycle at the rated clock, and benches/dip.tcl takes the lowest point of every output that stays high over the evaluate, its falling CLK edge included.
+These are the drawn rows of `make sizing` on commit a9b746c (2026-12-20). The hot corner sets every length. ant_ao21_2 and ant_xor2_2 have the same stage and N-block in the deck and differ only in their samples: at 0.22 um the worst of ant_ao21_2's is 10.91% and that of ant_xor2_2's 9.59%, so the rule gives them different pairs. The same length gave slightly different dips in the sweep run and in the drawn run (ant_xor2_2 at 0.22 um 9.59% and 9.91%, ant_ao21_2 at 0.24 um 8.67% and 9.00%), although the cells do not interact, so the deck's dips carry a few tenths of a point of numerical spread. ant_xor2_2's drawn pair is therefore within that spread of the limit. ant_gp_2's two stages load CLKD with two N5 gates, and its dip stays under 6% even at the shortest length.
+
+The pair was first drawn by a threshold on node A, with both of the devices that set its delay 0.30 um long (and 0.20 um in ant_gp_2). That cost most of the fall time, because the long second pfet made CLKD rise slowly. On the extracted cells, CLK to X into 12.2 fF at 53 ps (lib/):
+
+| Cell, output | tt rise / fall before (ps) | tt rise / fall now (ps) | ss rise / fall before (ps) | ss rise / fall now (ps) |
+| --- | --- | --- | --- | --- |
+| ant_ao21_2, X | 178.4 / 249.7 | 163.0 / 170.7 | 263.5 / 381.8 | 249.7 / 264.9 |
+| ant_xor2_2, X | 178.7 / 249.7 | 162.1 / 168.1 | 264.0 / 381.9 | 248.4 / 260.9 |
+| ant_gp_2, P_N | 179.5 / 224.0 | 170.5 / 180.9 | 265.5 / 346.1 | 255.3 / 279.9 |
+| ant_gp_2, G_N | 156.9 / 224.2 | 147.5 / 183.8 | 223.8 / 346.5 | 212.7 / 284.9 |
+
+"Before" is lib/ on commit 7e491a3 and "now" the characterisation run of 2026-12-20 for commit a9b746c. The wider N4, N5 and N2 slow the rise a little, since they hold the output down harder until node A falls, and the width rule makes that up with a wider P2 where the rise would otherwise be the larger figure (ant_gp_2).
+
+The dip rows bind at tt and ss with 0.5 fF on the output and CLK edges of dip_clk_slew_ps (10 ps from 20% to 80%). Each bench (benches/ant_CELL_dip.sp, written by benches/dip_deck.tcl) walks every ordered pair of input states, one a cycle at the rated clock, and benches/dip.tcl takes the lowest point of every output that stays high over the evaluate, its falling CLK edge included.
 
 | Row | tt_025C_1v80 (%) | ss_100C_1v60 (%) | Limit (%) |
 | --- | --- | --- | --- |
-| ant_gp_2_dip | 2.28 | 2.82 | 10 |
-| ant_ao21_2_dip | 2.31 | 2.86 | 10 |
-| ant_xor2_2_dip | 2.30 | 2.83 | 10 |
+| ant_gp_2_dip | 6.17 | 6.89 | 10 |
+| ant_ao21_2_dip | 7.17 | 7.90 | 10 |
+| ant_xor2_2_dip | 7.10 | 7.80 | 10 |
 
-These are from `signoff run signoff/ocpla.toml` of 2026-12-20 on commit 60f79ae. Before N5 the same benches gave 102.5% at tt and 102.3% to 102.4% at ss (`signoff sim` on the cells of commit b6f4a04, built outside the repository), an output pulled just below ground. `make dip-check` runs the ant_ao21_2 bench and a plain two-cycle deck of C, G, P = 1, 0, 1 on the same extracted netlist and load, and fails if their dips differ by more than 20% (2.296% in both on that commit).
+These are from `make signoff` of 2026-12-20 on the cells of commit a9b746c. With a 53 ps edge the cells as first drawn gave 2.28% to 2.31% at tt and 2.82% to 2.86% at ss (commit 60f79ae), and before N5 the same benches gave 102.5% at tt and 102.3% to 102.4% at ss (`signoff sim` on the cells of commit b6f4a04, built outside the repository), an output pulled just below ground. With a sharp edge the dip is mostly charge sharing: J loses part of its charge while node A precharges before CLKD has fallen, and the output shares its charge with J when CLK rises again. `make dip-check` runs the ant_ao21_2 bench and a plain two-cycle deck of C, G, P = 1, 0, 1 with the same 10 ps edge on the same extracted netlist and load, and fails if their dips differ by more than 20% (7.096% and 7.112% on the cells of commit a9b746c).
 
-The switch costs fall time. N4, N5 and N2 stay 1.0 um wide, since at 12 fF a wider N5 loads CLKD and gains nothing. The sizing deck's fall of ant_ao21_2 from CLK:
+The width sweep shows what the output devices buy into a heavier load. ant_ao21_2 at its drawn pair, from the same run:
 
-| Stage, N4 N5 N2 width | tt, 12 fF (ps) | tt, 50 fF (ps) | ss, 12 fF (ps) | ss, 50 fF (ps) |
-| --- | --- | --- | --- | --- |
-| paper's stage, 1.0 um | 56.0 | 155.4 | 80.9 | 233.9 |
-| ours, 1.0 um (drawn) | 234.2 | 378.3 | 356.1 | 588.5 |
-| ours, 1.5 um | 229.0 | 327.4 | 344.0 | 497.2 |
-| ours, 2.0 um | 233.0 | 311.8 | 348.4 | 467.4 |
+| N4, N5, N2 / P2 (um) | tt 12 fF rise / fall (ps) | tt 50 fF rise / fall (ps) | ss 50 fF rise / fall (ps) |
+| --- | --- | --- | --- |
+| 1.0 / 1.0 | 155.8 / 169.7 | 283.9 / 310.2 | 401.5 / 491.9 |
+| 1.35 / 1.0 (drawn) | 158.6 / 160.6 | 279.5 / 263.0 | 409.5 / 410.3 |
+| 1.35 / 1.8 | 142.2 / 163.2 | 227.0 / 266.2 | 332.0 / 415.7 |
 
-benches/ant_stage.sp (`make stage`) keeps the paper's stage beside ours on ant_ao21_2's N-block, with schematic devices at the drawn sizes. Supply charge is that of one whole cycle in which the output stays high, and clock charge is what CLK delivers on its rising edge (commit 60f79ae, 2026-12-20):
+benches/ant_stage.sp (`make stage`) keeps the paper's stage beside ours on ant_ao21_2's N-block, with schematic devices at ant_ao21_2's drawn sizes and a 53 ps CLK edge. Supply charge is that of one whole cycle in which the output stays high, and clock charge is what CLK delivers on its rising edge (run of 2026-12-20 on commit a9b746c):
 
 | Corner | Stage | Passing, load | Dip (%) | Rise (ps) | Fall (ps) | Supply (fC) | Clock (fC) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | paper's | G, 0.5 fF | 99.5 | 90.1 | 19.2 | 39.3 | 7.0 |
-| tt | paper's | P and C, 12 fF | 55.1 | 151.1 | 56.0 | 47.8 | 7.0 |
-| tt | ours | G, 0.5 fF | 1.7 | 84.3 | 178.8 | 43.4 | 9.7 |
-| tt | ours | P and C, 12 fF | 0.8 | 175.0 | 234.2 | 45.5 | 9.7 |
-| ss | paper's | G, 0.5 fF | 99.6 | 133.2 | 31.5 | 35.8 | 6.1 |
-| ss | paper's | P and C, 12 fF | 56.4 | 229.2 | 80.9 | 43.4 | 6.1 |
-| ss | ours | G, 0.5 fF | 1.6 | 127.2 | 271.5 | 39.6 | 8.5 |
-| ss | ours | P and C, 12 fF | 1.0 | 259.0 | 356.1 | 41.3 | 8.5 |
+| tt | paper's | G, 0.5 fF | 101.0 | 96.4 | 15.4 | 42.8 | 7.3 |
+| tt | paper's | P and C, 12 fF | 70.8 | 156.8 | 45.5 | 55.4 | 7.3 |
+| tt | ours | G, 0.5 fF | 1.6 | 87.6 | 123.0 | 44.8 | 9.8 |
+| tt | ours | P and C, 12 fF | 1.1 | 158.0 | 160.3 | 47.1 | 9.8 |
+| ss | paper's | G, 0.5 fF | 101.5 | 142.5 | 27.2 | 39.1 | 6.4 |
+| ss | paper's | P and C, 12 fF | 72.8 | 237.3 | 64.1 | 50.4 | 6.4 |
+| ss | ours | G, 0.5 fF | 2.0 | 132.8 | 190.0 | 40.8 | 8.6 |
+| ss | ours | P and C, 12 fF | 1.3 | 241.4 | 246.9 | 42.7 | 8.6 |
 
-`make stage` prints all eight cases of each corner. The pair adds about 40% to the charge the clock delivers, and a held-high cycle no longer recharges the load, so the supply charge of such a cycle is about the same as the paper's stage at 12 fF.
+`make stage` prints all eight cases of each corner. The pair adds about a third to the charge the clock delivers, and a held-high cycle no longer recharges the load, so the supply charge of such a cycle is below the paper's stage at 12 fF.
 
-`make char-check` compares five figures with an independent calculation: inv_4's input capacitance with its gate area times Cox plus its extracted wiring, ant_gp_2's dip at 0.5 fF with a plain pulse deck, the setup of A falling and the hold of B falling with plain transients 15 ps either side of each, and ant_ao21_2's energy of G rising while CLK is high with a plain transient.
+`make fall-check` (in make check) compares the CLK-to-X fall of ant_ao21_2 at 53 ps and 12.2 fF at tt in lib/ with a plain ngspice deck of the extracted cell in the same state, and fails if they differ by more than 5% (170.7 ps against 170.2 ps on the cells of commit a9b746c). `make char-check` compares five figures with an independent calculation: inv_4's input capacitance with its gate area times Cox plus its extracted wiring, ant_gp_2's dip at 0.5 fF with a plain pulse deck, the setup of A falling and the hold of B falling with plain transients 15 ps either side of each, and ant_ao21_2's energy of G rising while CLK is high with a plain transient.
 
 ## Rail pairs
 
@@ -118,16 +133,16 @@ Each bench, written by benches/pair_hold_deck.tcl, walks each ordered pair of di
 
 | Cell | Corner | hold_ps | Every move holds from (ps) | Latest move | follows_pct | stops_pct |
 | --- | --- | --- | --- | --- | --- | --- |
-| ant_gp_2 | tt_025C_1v80 | 0 | -35.00 | A B = 11 to 00 | 100.79 | 2.39 |
-| ant_gp_2 | ss_100C_1v60 | 0 | -53.75 | A B = 11 to 00 | 101.49 | 2.85 |
-| ant_xor2_2 | tt_025C_1v80 | 0 | -41.25 | A B = 00 to 10 | 97.78 | 2.36 |
-| ant_xor2_2 | ss_100C_1v60 | 0 | -68.75 | A B = 00 to 10 | 101.33 | 2.82 |
+| ant_gp_2 | tt_025C_1v80 | 0 | -37.50 | A B = 11 to 00 | 102.52 | 2.45 |
+| ant_gp_2 | ss_100C_1v60 | 0 | -56.25 | A B = 11 to 00 | 102.41 | 2.95 |
+| ant_xor2_2 | tt_025C_1v80 | 0 | -45.00 | A B = 00 to 10 | 102.62 | 2.80 |
+| ant_xor2_2 | ss_100C_1v60 | 0 | -76.25 | A B = 00 to 10 | 102.02 | 3.43 |
 
-These are from `signoff run signoff/ocpla.toml` of 2026-12-20 on commit 4d84a1f, against a limit of 60 ps on hold_ps. A follow above 100% ends above the supply. The largest stop is the fall of CLK coupling into a held-high output, which every cycle shows.
+These are from `make signoff` of 2026-12-20 on the cells of commit a9b746c, against a limit of 60 ps on hold_ps. A follow above 100% ends above the supply. The largest stop is the fall of CLK coupling into a held-high output, which every cycle shows.
 
-`make pair-hold-check` runs the ant_xor2_2 bench at tt and plain three-cycle decks of its latest move on the same extracted netlist. On that commit the move 10 ps before the bisected time lifted X to 0.582 V and failed, and the move 10 ps after it and the move at hold_ps kept X below 2 mV. The least follow was 97.78% in the bench and 97.96% in the plain deck, and the check fails if the two differ by more than 2 points.
+`make pair-hold-check` runs the ant_xor2_2 bench at tt and plain three-cycle decks of its latest move on the same extracted netlist. On the cells of commit a9b746c the move 10 ps before the bisected time (-55 ps) lifted X to 0.526 V and failed, and the move 10 ps after it and the move at hold_ps kept X below 1 mV. The least follow was 102.62% in the bench and in the plain deck, and the check fails if the two differ by more than 2 points.
 
-The bench shows one more effect of the output switch. A held-low output with 0.5 fF is pulled below ground while CLKD falls after CLK, to -0.30 V for ant_xor2_2 and -0.22 V for P_N of ant_gp_2 at tt (-0.30 V and -0.23 V at ss). A held-high output ends up to 0.08 V above the supply. Neither changes a stored level, and a larger load reduces both.
+The bench shows one more effect of the output switch. On the cells of commit 4d84a1f a held-low output with 0.5 fF was pulled below ground while CLKD fell after CLK, to -0.30 V for ant_xor2_2 and -0.22 V for P_N of ant_gp_2 at tt (-0.30 V and -0.23 V at ss). This was not measured again on the resized cells. A held-high output ends up to 0.08 V above the supply. Neither changes a stored level, and a larger load reduces both.
 
 ## Margins
 
@@ -139,28 +154,28 @@ Each ANT cell has three margin benches, which feed its locked hold, glitch and f
 
 | Cell | Corner | low_drift_pct | high_drift_pct | tolerance_pct | Least glitch | fmax_mhz |
 | --- | --- | --- | --- | --- | --- | --- |
-| ant_gp_2 | tt_025C_1v80 | 0.2896 | 0.0255 | 62.500 | A_N rising, A B = 11 | 1656.96 |
-| ant_gp_2 | ss_100C_1v60 | 0.6901 | 0.0015 | 76.562 | A_N rising, A B = 11 | 1087.05 (100 C), 1137.78 (-40 C) |
-| ant_ao21_2 | tt_025C_1v80 | 0.3665 | 0.0429 | 62.109 | G rising, C G P = 100 | 1535.23 |
-| ant_ao21_2 | ss_100C_1v60 | 0.5456 | 0.0073 | 76.562 | G rising, C G P = 000 | 1011.85 (100 C), 1063.34 (-40 C) |
-| ant_xor2_2 | tt_025C_1v80 | 0.3670 | 0.0425 | 66.797 | B rising, A B = 00 | 1535.23 |
-| ant_xor2_2 | ss_100C_1v60 | 0.5456 | 0.0065 | 83.984 | B rising, A B = 00 | 1011.85 (100 C), 1063.34 (-40 C) |
+| ant_gp_2 | tt_025C_1v80 | 0.3629 | 0.0685 | 64.062 | A_N rising, A B = 11 | 1892.79 |
+| ant_gp_2 | ss_100C_1v60 | 0.6643 | 0.0046 | 78.906 | A_N rising, A B = 11 | 1335.07 (100 C), 1323.00 (-40 C) |
+| ant_ao21_2 | tt_025C_1v80 | 0.1931 | 0.0350 | 64.062 | G rising, C G P = 000 | 1822.06 |
+| ant_ao21_2 | ss_100C_1v60 | 0.6335 | 0.0095 | 78.516 | G rising, C G P = 100 | 1288.05 (100 C), 1213.27 (-40 C) |
+| ant_xor2_2 | tt_025C_1v80 | 0.1700 | 0.0240 | 69.141 | B rising, A B = 00 | 1833.48 |
+| ant_xor2_2 | ss_100C_1v60 | 0.6496 | 0.0096 | 87.891 | B rising, A B = 00 | 1299.49 (100 C), 1213.27 (-40 C) |
 
-These are from the signoff run of the clean-clone CI of commit 08e7af0 (2026-12-20). The limits are a drift of at most 10%, a tolerance of at least 20%, and an fmax of at least 1500 MHz at tt and 750 MHz at ss.
+These are from `make signoff` of 2026-12-20 on the cells of commit a9b746c. On the cells of commit 7e491a3, before the pair and the output devices were resized, the fmax rows gave 1656.96 (ant_gp_2) and 1535.23 MHz (ant_ao21_2 and ant_xor2_2) at tt and 1087.05 and 1011.85 MHz at ss at 100 C, the slower of the two temperatures then. The limits are a drift of at most 10%, a tolerance of at least 20%, and an fmax of at least 1500 MHz at tt and 750 MHz at ss.
 
-A falling output sets fmax in every cell. It falls through N4, N5 and N2 once CLKD has risen, and these and the delay pair are drawn alike in ant_ao21_2 and ant_xor2_2, which have the same fmax at both corners. ant_gp_2, whose delay pair has 0.20 um lengths where theirs has 0.30 um, is the fastest. At 1.05 times fmax, every sample that fails in plain decks of the walk is a falling output at the end of its evaluate, at 0.22 to 0.27 V at tt and 0.21 to 0.23 V at ss at 100 C. The same decks pass at 0.95 times. These are ant_xor2_2 at tt in `make margin-check`, and the other five in probes outside the repository on 2026-12-20. ant_ao21_2 and ant_xor2_2 clear the tt floor by only 2.3%. At about this load a wider N5 loads CLKD and the fall gets no faster (design review R18), so that margin is the stage's own. At ss every cell runs faster cold than hot, although precharge recovery is slowest cold, so with N3 returned to F recovery does not set fmax.
+With the shorter pair and wider N4, N5 and N2 the fall is no longer what sets fmax. At 1.05 times fmax every sample that fails in plain decks of the walk is an output that should have risen, still below 90% of the supply at the end of an evaluate in which two N-block devices in series pass: 1.57 to 1.62 V at tt (ant_ao21_2, ant_xor2_2 and P_N of ant_gp_2) and 1.40 to 1.41 V at ss (ant_ao21_2 at 100 C and at -40 C). The same decks pass at 0.95 times. ant_xor2_2 at tt is in `make margin-check`, and the others were probes outside the repository on the cells of commit a9b746c (2026-12-20). The rise waits for node A to fall through the series N-block before P2 can charge the load, and at ss it is slowest cold, so the cells now run slower at -40 C than at 100 C. The ss rows clear their 750 MHz floor widely, but ant_ao21_2 and ant_xor2_2 at -40 C are only 1.1% above the 1200 MHz that this resizing aimed at.
 
-A held-low output starts its low phase about 0.1 V below ground once CLK and CLKD have fallen, and J, between N4 and N5, is left lower still (-0.28 V for ant_ao21_2 at ss). Through the low phase N4 passes part of P2's leakage on to J. At tt the output therefore falls further (ant_ao21_2 from -0.120 to -0.127 V), and at ss it rises by about half of what P2 alone would give. The rows bind at load_ff. A probe outside the repository, with 0.5 fF in place of 10 fF in the committed hold decks (2026-12-20), gave a low_drift_pct of 8.29 for ant_ao21_2 and 8.07 for ant_gp_2 at ss (2.81 and 2.44 at tt), from a held-low output that starts at -0.32 V.
+A held-low output starts its low phase 0.12 to 0.14 V below ground once CLK and CLKD have fallen (hold benches of commit a9b746c), and J, between N4 and N5, is left lower still (-0.28 V for ant_ao21_2 at ss on the cells of commit 7e491a3). Through the low phase N4 passes part of P2's leakage on to J. At tt the output therefore falls further (ant_ao21_2 from -0.141 to -0.144 V), and at ss it rises by about half of what P2 alone would give. The rows bind at load_ff. A probe outside the repository on the cells of commit 7e491a3, with 0.5 fF in place of 10 fF in the committed hold decks, gave a low_drift_pct of 8.29 for ant_ao21_2 and 8.07 for ant_gp_2 at ss (2.81 and 2.44 at tt), from a held-low output that starts at -0.32 V. It was not repeated on the resized cells.
 
 The glitch bench pulses one pin at a time, at one width, in the middle of the evaluate only, and the hold bench leaves the inputs still during the long phases.
 
-`make margin-check` compares one figure of each kind with a second calculation:
+`make margin-check` compares one figure of each kind with a second calculation (run of 2026-12-20 on the cells of commit a9b746c):
 
 | Figure | Bench | Second calculation |
 | --- | --- | --- |
-| low_drift_pct, ant_ao21_2 at ss, X held low in C G P = 000 | 0.5456% | The leakage into X, held at the bench's mean level by a source, averaged over a plain transient of one evaluate and the long low phase, is 0.978 nA. Times 99 ns over 10.64 fF (the load and 0.64 fF of extracted wiring on X), that gives 0.569%. The operating point's 2.03 nA, which leaves out J, would give 1.18%. The check fails outside 0.7 to 1.43 times the bench. |
-| tolerance_pct, ant_gp_2 at tt, A_N rising in A B = 11 | 62.500% | Plain decks one search step either side: at 62.109% G_N peaks at 0.154 V and holds, at 62.891% it reaches 0.209 V and fails. |
-| fmax_mhz, ant_xor2_2 at tt | 1535.23 MHz | Plain decks of the same walk pass at 0.95 times fmax (1458.5 MHz) and fail at 1.05 times (1612.0 MHz). |
+| low_drift_pct, ant_ao21_2 at ss, X held low in C G P = 000 | 0.6335% | The leakage into X, held at the bench's mean level by a source, averaged over a plain transient of one evaluate and the long low phase, is 1.19 nA. Times 99 ns over 10.64 fF (the load and 0.64 fF of extracted wiring on X), that gives 0.694% (1.10 times the bench). The operating point's 2.19 nA, which leaves out J, would give 1.27%. The check fails outside 0.7 to 1.43 times the bench. |
+| tolerance_pct, ant_gp_2 at tt, A_N rising in A B = 11 | 64.062% | Plain decks one search step either side: at 63.672% G_N peaks at 0.137 V and holds, at 64.453% it reaches 0.184 V and fails. |
+| fmax_mhz, ant_xor2_2 at tt | 1833.48 MHz | Plain decks of the same walk pass at 0.95 times fmax (1741.8 MHz) and fail at 1.05 times (1925.2 MHz), first on X at 1.57 V at the end of an evaluate in which it should have risen. |
 
 ## Routed block
 
@@ -187,14 +202,14 @@ block/flow.tcl runs OpenROAD. It sizes the core for 50% from the cell area on `o
 
 | Corner | Phase | Setup slack (ns) | Closing margin (ns), at | Hold slack (ns) |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | ph1 | 0.000 | 0.662, sum1/B_N | 0.254 |
-| tt_025C_1v80 | ph2 | 0.000 | 0.855, sum0/B_N | 0.193 |
-| tt_025C_1v80 | outputs | 1.161 | 1.161, CO | 0.750 |
-| ss_100C_1v60 | ph1 | 0.000 | 0.515, sum1/B_N | 0.253 |
-| ss_100C_1v60 | ph2 | 0.000 | 0.761, sum0/B_N | 0.303 |
-| ss_100C_1v60 | outputs | 0.941 | 0.941, CO | 0.914 |
+| tt_025C_1v80 | ph1 | 0.000 | 0.755, sum1/B_N | 0.261 |
+| tt_025C_1v80 | ph2 | 0.000 | 0.950, sum0/B_N | 0.181 |
+| tt_025C_1v80 | outputs | 1.243 | 1.243, CO | 0.738 |
+| ss_100C_1v60 | ph1 | 0.000 | 0.650, sum1/B_N | 0.257 |
+| ss_100C_1v60 | ph2 | 0.000 | 0.898, sum0/B_N | 0.294 |
+| ss_100C_1v60 | outputs | 1.061 | 1.061, CO | 0.905 |
 
-The figures are from build/block/flow.txt and build/block/sta.txt of `make signoff` and `make block-sta` on commit 60f79ae (2026-12-20), with the wider ANT cells of the output switch. Each kind was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
+The figures are from build/block/flow.txt and build/block/sta.txt of `make signoff` and `make block-sta` of 2026-12-20 on the cells of commit a9b746c, whose widths in sites are those of the output switch's cells. The routed block has no transistor-level run yet (the slice2_vectors bench of signoff/pending), so its highest clock before and after the resizing is not known. Each kind was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
 
 - ph2 is one inverter behind ph1, so both phases are high for the inverter's delay after every rising edge of CLK. In that window a ph1 output that changes (a rise as soon as its node A falls) passes through a static inv_4 into ph2 inputs that still evaluate. The macro's non-overlapping generator (design review R8) is not built, and the block is not simulated at the transistor level.
 - OpenSTA takes a falling operand as data for a latch that closes on the next rising edge, so it does not flag an operand that falls while CLK is high (design review C1). The 0.4 ns input delay from the falling edge is an assumption about the driver, not a result.
@@ -210,7 +225,7 @@ The figures are from build/block/flow.txt and build/block/sta.txt of `make signo
 | verilog/CELL.v | behavioural models, with specify blocks written by char/specify.tcl |
 | char/ | characteriser and specify writer |
 | lib/ | Liberty at both corners, copied from build/lib by `make lib-update` and compared with the rebuilt ones |
-| benches/ | decks of the spec rows (the tap's, the dip and the rail-pair hold benches) with their generators and readers, the clkbuf_8 and delay-pair sizing sweeps, and the ant_stage comparison |
+| benches/ | decks of the spec rows (the tap's, the dip, rail-pair hold and margin benches) with their generators and readers, the log reader they share (bench_log.tcl), the clkbuf_8 sweep, the ANT stage sizing deck with its reader (sizing.tcl), and the ant_stage comparison |
 | block/ | slice2 netlist, its testbench, the OpenROAD, Magic and OpenSTA scripts and their make fragments |
 | model/ | reference adder model and the slice2 result check |
 | lef/ | LEF of the site and of each cell, copied from build/lef by `make lef-update` and compared with the rebuilt ones |
@@ -227,4 +242,4 @@ The project needs the `signoff` command of the chip machine, with Magic 8.3, Net
                         # and timing runs, signoff run, the dip, pair hold and margin checks, the review decks,
                         # the ant_stage bench, then the pending list
 
-`make stage` runs benches/ant_stage.sp at tt and ss (make check runs it too), and `make sizing` runs benches/ant_switch_sizing.sp at the four corners it names. `make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pending list is empty the run ends SIGNOFF OPEN, which means that everything that fails is listed in signoff/pending with its reason.
+`make stage` runs benches/ant_stage.sp at tt and ss (make check runs it too). `make sizing` runs benches/ant_switch_sizing.sp at the four corners that benches/sizing.tcl reads and prints its tables. It is not part of make check, and its fast corners take about half an hour each on one core. `make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pending list is empty the run ends SIGNOFF OPEN, which means that everything that fails is listed in signoff/pending with its reason.
