@@ -5,7 +5,7 @@
 
 * drawn sizes
 .param stage_l=0.15 p1_w=1.0 p2_w=1.0 p3_w=1.0 n1_w=1.0 n2_w=1.35 n3_w=1.0 n4_w=1.35 n5_w=1.35 block_w=1.0
-.param pair_n1_w=0.42 pair_n1_l=0.24 pair_p1_w=0.42 pair_p1_l=0.15
+.param pair_n1_w=0.42 pair_n1_l=0.26 pair_p1_w=0.42 pair_p1_l=0.15
 .param pair_n2_w=0.42 pair_n2_l=0.15 pair_p2_w=0.42 pair_p2_l=0.15
 
 * wiring of the ant_gp_2 P_N stage as extracted before N5

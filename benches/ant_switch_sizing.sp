@@ -5,7 +5,7 @@
 .include "models.spice"
 
 * drawn sizes: first nfet of the pair (length), N4 N5 N2 (width), P2 (width)
-.param ao_l=0.24 gp_l=0.15 xo_l=0.22
+.param ao_l=0.26 gp_l=0.15 xo_l=0.24
 .param ao_wn=1.35 gp_wn=1.35 xo_wn=1.35
 .param ao_wp=1.0 gp_wp=1.2 xo_wp=1.0
 
@@ -131,7 +131,9 @@ cxo50 xo50 0 50f
 .csparam vdd={supply} celsius_c={celsius}
 
 .option method=gear reltol=1e-4
-.tran 10p 10n
+* The dips need a step of 2 ps or less: at 10 ps the deck read them up to
+* 2 points shallow.
+.tran 10p 10n 0 2p
 
 .control
 set num_threads=1

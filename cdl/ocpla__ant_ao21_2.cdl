@@ -17,7 +17,7 @@ MNC M C F VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
 MNG A G F VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
 * delay pair
 MPD1 CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
-MND1 CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.42 l=0.24
+MND1 CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.42 l=0.26
 MPD2 CLKD CLKB VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
 MND2 CLKD CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.42 l=0.15
 .ENDS ocpla__ant_ao21_2

@@ -25,7 +25,7 @@ module ocpla__ant_ao21_2 (
     // specify block written by char/specify.tcl from ocpla__tt_025C_1v80.lib
     specify
     $width(posedge CLK, 0.152);
-    (CLK => X) = (0.163, 0.171);
+    (CLK => X) = (0.164, 0.173);
     (G => X) = 0.146;
     (P => X) = 0.159;
     (C => X) = 0.164;

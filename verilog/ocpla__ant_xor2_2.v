@@ -27,8 +27,8 @@ module ocpla__ant_xor2_2 (
             X = (A & B_N) | (A_N & B);
     // specify block written by char/specify.tcl from ocpla__tt_025C_1v80.lib
     specify
-    $width(posedge CLK, 0.148);
-    (CLK => X) = (0.162, 0.168);
+    $width(posedge CLK, 0.152);
+    (CLK => X) = (0.163, 0.171);
     $setuphold(posedge CLK, posedge A, -0.076, 0.084);
     $setuphold(posedge CLK, negedge A, -0.076, 0.092);
     $setuphold(posedge CLK, posedge A_N, -0.076, 0.092);
