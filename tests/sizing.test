@@ -93,5 +93,31 @@ test sizing-report-4 {a missing corner log fails} -body {
     sizing::main $folder
 } -returnCodes error -match glob -result {*ss_100C_1v60/sizing.log: missing*}
 
+# drawn sizes of the deck against the schematics
+proc deck_param {name} {
+    set text [bench_log::read_log [file join $::root benches ant_switch_sizing.sp]]
+    if {![regexp -line "^\\.param .*\\m${name}=(\\S+)" $text -> value]} {
+        error "no .param $name in the deck"
+    }
+    return $value
+}
+proc cdl_size {cell device key} {
+    set text [bench_log::read_log [file join $::root cdl ocpla__$cell.cdl]]
+    set values [regexp -all -inline -line "^$device \[^\n\]* $key=(\\S+)" $text]
+    return [lsort -unique [lmap {- value} $values {expr {double($value)}}]]
+}
+test sizing-drawn-1 {the deck's drawn sizes are those of every cell's schematic} -body {
+    set differ {}
+    foreach {cell prefix} {ant_ao21_2 ao ant_gp_2 gp ant_xor2_2 xo} {
+        foreach {device key param} {MND1 l l MN4 w wn MN5 w wn MN2 w wn MP2 w wp} {
+            set deck [expr {double([deck_param ${prefix}_$param])}]
+            if {[cdl_size $cell $device $key] ne [list $deck]} {
+                lappend differ "$cell $device [cdl_size $cell $device $key] against $deck"
+            }
+        }
+    }
+    set differ
+} -result {}
+
 file delete -force [file join [tcltest::temporaryDirectory] sizing]
 cleanupTests

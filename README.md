@@ -33,17 +33,17 @@ Setup and hold are searched at three CLK slews, with the data at the same slew a
 
 An output's internal energy is that of the evaluate phase in which it switches, less the CV2 of its load. The precharge that follows is in the CLK pin's own energy, which every cycle spends.
 
-Each session prints its wall time as it ends, and the run closes with the ten longest. The CLK-to-output table sessions of the ANT cells are the longest (57 s for ant_gp_2 at tt with four workers, in the run of 2026-12-20 for commit a9b746c).
+Each session prints its wall time as it ends, and the run closes with the ten longest. The CLK-to-output table sessions of the ANT cells are the longest (49 s for ant_gp_2 at tt with four workers, in the run of 2026-12-20 for commit 21bc825).
 
 The decks include the MOSFET files of libs.tech/combined (parameters_fet_CORNER, parameters_res_nom, parameters_cap_nom, models_global, models_fet) rather than sky130.lib.spice, which takes about 7 s to read its other device families. A probe outside the repository gave the same CLK-to-P_N delay of ant_gp_2 at ss with both (2026-12-19), and the decks of `make char-check` read the full library.
 
 Known limits of the Liberty, each listed in signoff/pending or doc/design_review.rst:
 
 - The Liberty times each rail about the rising edge, as signoff requires, and cannot carry the rule that a rail pair moves only while CLK is low (see Rail pairs below). signoff's arcs check fails every hold item of ant_gp_2 and ant_xor2_2, and these items are 'tool:' rows of signoff/pending.
-- An ANT output falls only once CLKD has risen and then through three devices in series (N4, N5 and N2), so its fall from CLK is still slower than its rise (170.7 against 163.0 ps for ant_ao21_2 at tt, 53 ps and 12.2 fF), and far slower than the paper's stage (45.5 ps in `make stage`). N4, N5 and N2 are 1.35 um wide.
+- An ANT output falls only once CLKD has risen and then through three devices in series (N4, N5 and N2), so its fall from CLK is still slower than its rise (173.1 against 164.0 ps for ant_ao21_2 at tt, 53 ps and 12.2 fF), and far slower than the paper's stage (45.5 ps in `make stage`). N4, N5 and N2 are 1.35 um wide.
 - The low CLK pulse (precharge) is not characterised.
 
-Figures at tt from lib/ocpla__tt_025C_1v80.lib (ANT cells from the characterisation run of 2026-12-20 for commit a9b746c; inv_4 and clkbuf_8 from earlier runs, whose tables that run left unchanged), at 53 ps input slew, beside the kit's tt Liberty at the same slew. clkbuf_8 and the kit's clkbuf_8 share one load grid, so their rows are table points. Energy is the internal energy of a rising plus a falling output. The ANT cells also spend their clock energy in every cycle (ant_gp_2 91 fJ, ant_ao21_2 86 fJ, ant_xor2_2 86 fJ). The kit's a21o_2 and xor2_2 tables are interpolated to 12.2 fF along their own load grids.
+Figures at tt from lib/ocpla__tt_025C_1v80.lib (ANT cells from the characterisation run of 2026-12-20 for commit 21bc825; inv_4 and clkbuf_8 from earlier runs, whose tables that run left unchanged), at 53 ps input slew, beside the kit's tt Liberty at the same slew. clkbuf_8 and the kit's clkbuf_8 share one load grid, so their rows are table points. Energy is the internal energy of a rising plus a falling output. The ANT cells also spend their clock energy in every cycle (ant_gp_2 91 fJ, ant_ao21_2 86 fJ, ant_xor2_2 86 fJ). The kit's a21o_2 and xor2_2 tables are interpolated to 12.2 fF along their own load grids.
 
 | Cell | Area (um2) | Load | Delay rise / fall (ps) | Input capacitance (fF) | Energy (fJ) |
 | --- | --- | --- | --- | --- | --- |
@@ -57,10 +57,10 @@ Figures at tt from lib/ocpla__tt_025C_1v80.lib (ANT cells from the characterisat
 | ocpla__ant_gp_2, CLK to G_N | | 12.2 fF | 147.5 / 183.8 | | 56.6 |
 | sky130_fd_sc_hd__ha_2, A to SUM | 15.01 | 12.2 fF | 193.5 / 308.1 | A 3.48, B 3.28 | 32.4 |
 | sky130_fd_sc_hd__ha_2, A to COUT | | 12.2 fF | 197.6 / 206.5 | | 32.4 |
-| ocpla__ant_ao21_2, CLK to X | 45.04 | 12.2 fF | 163.0 / 170.7 | CLK 7.31, G 1.55, P 1.56, C 1.62 | 45.6 |
-| ocpla__ant_ao21_2, G to X (CLK high) | | 12.2 fF | 146.0 / none | | 35.8 (rise only) |
+| ocpla__ant_ao21_2, CLK to X | 45.04 | 12.2 fF | 164.0 / 173.1 | CLK 7.38, G 1.55, P 1.56, C 1.61 | 45.6 |
+| ocpla__ant_ao21_2, G to X (CLK high) | | 12.2 fF | 146.1 / none | | 35.8 (rise only) |
 | sky130_fd_sc_hd__a21o_2, A1 to X | 8.76 | 12.2 fF | 145.1 / 215.8 | A1 2.36, A2 2.31, B1 2.38 | 34.5 |
-| ocpla__ant_xor2_2, CLK to X | 47.55 | 12.2 fF | 162.1 / 168.1 | CLK 7.25, A 1.13, A_N 1.15, B 1.76, B_N 1.78 | 45.7 |
+| ocpla__ant_xor2_2, CLK to X | 47.55 | 12.2 fF | 163.2 / 170.7 | CLK 7.30, A 1.14, A_N 1.15, B 1.76, B_N 1.78 | 45.7 |
 | sky130_fd_sc_hd__xor2_2, A to X | 16.27 | 12.2 fF | 213.4 / 87.4 | A 8.98, B 8.17 | 31.2 |
 
 The ANT cells' delays run from CLK, with their inputs set up while CLK was low, and the kit cells' from the input named.
@@ -83,12 +83,12 @@ The pair was first drawn by a threshold on node A, with both of the devices that
 
 | Cell, output | tt rise / fall before (ps) | tt rise / fall now (ps) | ss rise / fall before (ps) | ss rise / fall now (ps) |
 | --- | --- | --- | --- | --- |
-| ant_ao21_2, X | 178.4 / 249.7 | 163.0 / 170.7 | 263.5 / 381.8 | 249.7 / 264.9 |
-| ant_xor2_2, X | 178.7 / 249.7 | 162.1 / 168.1 | 264.0 / 381.9 | 248.4 / 260.9 |
+| ant_ao21_2, X | 178.4 / 249.7 | 164.0 / 173.1 | 263.5 / 381.8 | 251.4 / 268.9 |
+| ant_xor2_2, X | 178.7 / 249.7 | 163.2 / 170.7 | 264.0 / 381.9 | 250.1 / 265.0 |
 | ant_gp_2, P_N | 179.5 / 224.0 | 170.5 / 180.9 | 265.5 / 346.1 | 255.3 / 279.9 |
 | ant_gp_2, G_N | 156.9 / 224.2 | 147.5 / 183.8 | 223.8 / 346.5 | 212.7 / 284.9 |
 
-"Before" is lib/ on commit 7e491a3 and "now" the characterisation run of 2026-12-20 for commit a9b746c. The wider N4, N5 and N2 slow the rise a little, since they hold the output down harder until node A falls, and the width rule makes that up with a wider P2 where the rise would otherwise be the larger figure (ant_gp_2).
+"Before" is lib/ on commit 7e491a3 and "now" the characterisation run of 2026-12-20 for commit 21bc825. The wider N4, N5 and N2 slow the rise a little, since they hold the output down harder until node A falls, and the width rule makes that up with a wider P2 where the rise would otherwise be the larger figure (ant_gp_2).
 
 The dip rows bind at tt and ss with 0.5 fF on the output and CLK edges of dip_clk_slew_ps (10 ps from 20% to 80%). Each bench (benches/ant_CELL_dip.sp, written by benches/dip_deck.tcl) walks every ordered pair of input states, one a cycle at the rated clock, and benches/dip.tcl takes the lowest point of every output that stays high over the evaluate, its falling CLK edge included.
 
@@ -98,7 +98,7 @@ The dip rows bind at tt and ss with 0.5 fF on the output and CLK edges of dip_cl
 | ant_ao21_2_dip | 7.17 | 7.90 | 10 |
 | ant_xor2_2_dip | 7.10 | 7.80 | 10 |
 
-These are from `make signoff` of 2026-12-20 on the cells of commit a9b746c. With a 53 ps edge the cells as first drawn gave 2.28% to 2.31% at tt and 2.82% to 2.86% at ss (commit 60f79ae), and before N5 the same benches gave 102.5% at tt and 102.3% to 102.4% at ss (`signoff sim` on the cells of commit b6f4a04, built outside the repository), an output pulled just below ground. With a sharp edge the dip is mostly charge sharing: J loses part of its charge while node A precharges before CLKD has fallen, and the output shares its charge with J when CLK rises again. `make dip-check` runs the ant_ao21_2 bench and a plain two-cycle deck of C, G, P = 1, 0, 1 with the same 10 ps edge on the same extracted netlist and load, and fails if their dips differ by more than 20% (7.096% and 7.112% on the cells of commit a9b746c).
+These are from `make signoff` of 2026-12-20 on the cells of commit 21bc825. With a 53 ps edge the cells as first drawn gave 2.28% to 2.31% at tt and 2.82% to 2.86% at ss (commit 60f79ae), and before N5 the same benches gave 102.5% at tt and 102.3% to 102.4% at ss (`signoff sim` on the cells of commit b6f4a04, built outside the repository), an output pulled just below ground. With a sharp edge the dip is mostly charge sharing: J loses part of its charge while node A precharges before CLKD has fallen, and the output shares its charge with J when CLK rises again. `make dip-check` runs the ant_ao21_2 bench and a plain two-cycle deck of C, G, P = 1, 0, 1 with the same 10 ps edge on the same extracted netlist and load, and fails if their dips differ by more than 20% (7.097% and 7.112% on the cells of commit 21bc825).
 
 The width sweep shows what the output devices buy into a heavier load. ant_ao21_2 at its drawn pair, from the same run:
 
@@ -108,22 +108,22 @@ The width sweep shows what the output devices buy into a heavier load. ant_ao21_
 | 1.35 / 1.0 (drawn) | 158.6 / 160.6 | 279.5 / 263.0 | 409.5 / 410.3 |
 | 1.35 / 1.8 | 142.2 / 163.2 | 227.0 / 266.2 | 332.0 / 415.7 |
 
-benches/ant_stage.sp (`make stage`) keeps the paper's stage beside ours on ant_ao21_2's N-block, with schematic devices at ant_ao21_2's drawn sizes and a 53 ps CLK edge. Supply charge is that of one whole cycle in which the output stays high, and clock charge is what CLK delivers on its rising edge (run of 2026-12-20 on commit a9b746c):
+benches/ant_stage.sp (`make stage`) keeps the paper's stage beside ours on ant_ao21_2's N-block, with schematic devices at ant_ao21_2's drawn sizes and a 53 ps CLK edge. Supply charge is that of one whole cycle in which the output stays high, and clock charge is what CLK delivers on its rising edge (run of 2026-12-20 on commit 21bc825):
 
 | Corner | Stage | Passing, load | Dip (%) | Rise (ps) | Fall (ps) | Supply (fC) | Clock (fC) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | paper's | G, 0.5 fF | 101.0 | 96.4 | 15.4 | 42.8 | 7.3 |
 | tt | paper's | P and C, 12 fF | 70.8 | 156.8 | 45.5 | 55.4 | 7.3 |
-| tt | ours | G, 0.5 fF | 1.6 | 87.6 | 123.0 | 44.8 | 9.8 |
-| tt | ours | P and C, 12 fF | 1.1 | 158.0 | 160.3 | 47.1 | 9.8 |
+| tt | ours | G, 0.5 fF | 1.6 | 87.7 | 125.3 | 44.9 | 9.9 |
+| tt | ours | P and C, 12 fF | 1.1 | 158.7 | 162.6 | 47.1 | 9.9 |
 | ss | paper's | G, 0.5 fF | 101.5 | 142.5 | 27.2 | 39.1 | 6.4 |
 | ss | paper's | P and C, 12 fF | 72.8 | 237.3 | 64.1 | 50.4 | 6.4 |
-| ss | ours | G, 0.5 fF | 2.0 | 132.8 | 190.0 | 40.8 | 8.6 |
-| ss | ours | P and C, 12 fF | 1.3 | 241.4 | 246.9 | 42.7 | 8.6 |
+| ss | ours | G, 0.5 fF | 2.0 | 133.0 | 193.6 | 40.8 | 8.7 |
+| ss | ours | P and C, 12 fF | 1.3 | 242.5 | 250.6 | 42.6 | 8.7 |
 
 `make stage` prints all eight cases of each corner. The pair adds about a third to the charge the clock delivers, and a held-high cycle no longer recharges the load, so the supply charge of such a cycle is below the paper's stage at 12 fF.
 
-`make fall-check` (in make check) compares the CLK-to-X fall of ant_ao21_2 at 53 ps and 12.2 fF at tt in lib/ with a plain ngspice deck of the extracted cell in the same state, and fails if they differ by more than 5% (170.7 ps against 170.2 ps on the cells of commit a9b746c). `make char-check` compares five figures with an independent calculation: inv_4's input capacitance with its gate area times Cox plus its extracted wiring, ant_gp_2's dip at 0.5 fF with a plain pulse deck, the setup of A falling and the hold of B falling with plain transients 15 ps either side of each, and ant_ao21_2's energy of G rising while CLK is high with a plain transient.
+`make fall-check` (in make check) compares the CLK-to-X fall of ant_ao21_2 at 53 ps and 12.2 fF at tt in lib/ with a plain ngspice deck of the extracted cell in the same state, and fails if they differ by more than 5% (173.1 ps against 172.7 ps on the cells of commit 21bc825). `make char-check` compares five figures with an independent calculation: inv_4's input capacitance with its gate area times Cox plus its extracted wiring, ant_gp_2's dip at 0.5 fF with a plain pulse deck, the setup of A falling and the hold of B falling with plain transients 15 ps either side of each, and ant_ao21_2's energy of G rising while CLK is high with a plain transient.
 
 ## Rail pairs
 
@@ -135,12 +135,12 @@ Each bench, written by benches/pair_hold_deck.tcl, walks each ordered pair of di
 | --- | --- | --- | --- | --- | --- | --- |
 | ant_gp_2 | tt_025C_1v80 | 0 | -37.50 | A B = 11 to 00 | 102.52 | 2.45 |
 | ant_gp_2 | ss_100C_1v60 | 0 | -56.25 | A B = 11 to 00 | 102.41 | 2.95 |
-| ant_xor2_2 | tt_025C_1v80 | 0 | -45.00 | A B = 00 to 10 | 102.62 | 2.80 |
-| ant_xor2_2 | ss_100C_1v60 | 0 | -76.25 | A B = 00 to 10 | 102.02 | 3.43 |
+| ant_xor2_2 | tt_025C_1v80 | 0 | -45.00 | A B = 00 to 10 | 102.58 | 2.80 |
+| ant_xor2_2 | ss_100C_1v60 | 0 | -76.25 | A B = 00 to 10 | 102.00 | 3.43 |
 
-These are from `make signoff` of 2026-12-20 on the cells of commit a9b746c, against a limit of 60 ps on hold_ps. A follow above 100% ends above the supply. The largest stop is the fall of CLK coupling into a held-high output, which every cycle shows.
+These are from `make signoff` of 2026-12-20 on the cells of commit 21bc825, against a limit of 60 ps on hold_ps. A follow above 100% ends above the supply. The largest stop is the fall of CLK coupling into a held-high output, which every cycle shows.
 
-`make pair-hold-check` runs the ant_xor2_2 bench at tt and plain three-cycle decks of its latest move on the same extracted netlist. On the cells of commit a9b746c the move 10 ps before the bisected time (-55 ps) lifted X to 0.526 V and failed, and the move 10 ps after it and the move at hold_ps kept X below 1 mV. The least follow was 102.62% in the bench and in the plain deck, and the check fails if the two differ by more than 2 points.
+`make pair-hold-check` runs the ant_xor2_2 bench at tt and plain three-cycle decks of its latest move on the same extracted netlist. On the cells of commit 21bc825 the move 10 ps before the bisected time (-55 ps) lifted X to 0.526 V and failed, and the move 10 ps after it and the move at hold_ps kept X below 1 mV. The least follow was 102.58% in the bench and in the plain deck, and the check fails if the two differ by more than 2 points.
 
 The bench shows one more effect of the output switch. On the cells of commit 4d84a1f a held-low output with 0.5 fF was pulled below ground while CLKD fell after CLK, to -0.30 V for ant_xor2_2 and -0.22 V for P_N of ant_gp_2 at tt (-0.30 V and -0.23 V at ss). This was not measured again on the resized cells. A held-high output ends up to 0.08 V above the supply. Neither changes a stored level, and a larger load reduces both.
 
@@ -156,26 +156,26 @@ Each ANT cell has three margin benches, which feed its locked hold, glitch and f
 | --- | --- | --- | --- | --- | --- | --- |
 | ant_gp_2 | tt_025C_1v80 | 0.3629 | 0.0685 | 64.062 | A_N rising, A B = 11 | 1892.79 |
 | ant_gp_2 | ss_100C_1v60 | 0.6643 | 0.0046 | 78.906 | A_N rising, A B = 11 | 1335.07 (100 C), 1323.00 (-40 C) |
-| ant_ao21_2 | tt_025C_1v80 | 0.1931 | 0.0350 | 64.062 | G rising, C G P = 000 | 1822.06 |
-| ant_ao21_2 | ss_100C_1v60 | 0.6335 | 0.0095 | 78.516 | G rising, C G P = 100 | 1288.05 (100 C), 1213.27 (-40 C) |
-| ant_xor2_2 | tt_025C_1v80 | 0.1700 | 0.0240 | 69.141 | B rising, A B = 00 | 1833.48 |
-| ant_xor2_2 | ss_100C_1v60 | 0.6496 | 0.0096 | 87.891 | B rising, A B = 00 | 1299.49 (100 C), 1213.27 (-40 C) |
+| ant_ao21_2 | tt_025C_1v80 | 0.2168 | 0.0440 | 64.062 | G rising, C G P = 000 | 1822.06 |
+| ant_ao21_2 | ss_100C_1v60 | 0.6176 | 0.0089 | 78.516 | G rising, C G P = 100 | 1288.05 (100 C), 1213.27 (-40 C) |
+| ant_xor2_2 | tt_025C_1v80 | 0.1934 | 0.0357 | 69.141 | B rising, A B = 00 | 1822.06 |
+| ant_xor2_2 | ss_100C_1v60 | 0.6336 | 0.0100 | 87.891 | B rising, A B = 00 | 1288.05 (100 C), 1213.27 (-40 C) |
 
-These are from `make signoff` of 2026-12-20 on the cells of commit a9b746c. On the cells of commit 7e491a3, before the pair and the output devices were resized, the fmax rows gave 1656.96 (ant_gp_2) and 1535.23 MHz (ant_ao21_2 and ant_xor2_2) at tt and 1087.05 and 1011.85 MHz at ss at 100 C, the slower of the two temperatures then. The limits are a drift of at most 10%, a tolerance of at least 20%, and an fmax of at least 1500 MHz at tt and 750 MHz at ss.
+These are from `make signoff` of 2026-12-20 on the cells of commit 21bc825. On the cells of commit 7e491a3, before the pair and the output devices were resized, the fmax rows gave 1656.96 (ant_gp_2) and 1535.23 MHz (ant_ao21_2 and ant_xor2_2) at tt and 1087.05 and 1011.85 MHz at ss at 100 C, the slower of the two temperatures then. The limits are a drift of at most 10%, a tolerance of at least 20%, and an fmax of at least 1500 MHz at tt and 750 MHz at ss.
 
-With the shorter pair and wider N4, N5 and N2 the fall is no longer what sets fmax. At 1.05 times fmax every sample that fails in plain decks of the walk is an output that should have risen, still below 90% of the supply at the end of an evaluate in which two N-block devices in series pass: 1.57 to 1.62 V at tt (ant_ao21_2, ant_xor2_2 and P_N of ant_gp_2) and 1.40 to 1.41 V at ss (ant_ao21_2 at 100 C and at -40 C). The same decks pass at 0.95 times. ant_xor2_2 at tt is in `make margin-check`, and the others were probes outside the repository on the cells of commit a9b746c (2026-12-20). The rise waits for node A to fall through the series N-block before P2 can charge the load, and at ss it is slowest cold, so the cells now run slower at -40 C than at 100 C. The ss rows clear their 750 MHz floor widely, but ant_ao21_2 and ant_xor2_2 at -40 C are only 1.1% above the 1200 MHz that this resizing aimed at.
+With the shorter pair and wider N4, N5 and N2 the fall is no longer what sets fmax. At 1.05 times fmax every sample that fails in plain decks of the walk is an output that should have risen, still below 90% of the supply at the end of an evaluate in which two N-block devices in series pass: 1.57 to 1.62 V at tt (ant_ao21_2, ant_xor2_2 and P_N of ant_gp_2) and 1.40 to 1.41 V at ss (ant_ao21_2 at 100 C and at -40 C). The same decks pass at 0.95 times. ant_xor2_2 at tt is in `make margin-check` (cells of commit 21bc825), and the others were probes outside the repository on the cells of commit a9b746c, whose pairs were 0.02 um shorter in ant_ao21_2 and ant_xor2_2 and whose fmax rows gave the same figures but for ant_xor2_2 (1833.48 MHz at tt, 1299.49 MHz at ss at 100 C). The rise waits for node A to fall through the series N-block before P2 can charge the load, and at ss it is slowest cold, so the cells now run slower at -40 C than at 100 C. The ss rows clear their 750 MHz floor widely, but ant_ao21_2 and ant_xor2_2 at -40 C are only 1.1% above the 1200 MHz that this resizing aimed at.
 
-A held-low output starts its low phase 0.12 to 0.14 V below ground once CLK and CLKD have fallen (hold benches of commit a9b746c), and J, between N4 and N5, is left lower still (-0.28 V for ant_ao21_2 at ss on the cells of commit 7e491a3). Through the low phase N4 passes part of P2's leakage on to J. At tt the output therefore falls further (ant_ao21_2 from -0.141 to -0.144 V), and at ss it rises by about half of what P2 alone would give. The rows bind at load_ff. A probe outside the repository on the cells of commit 7e491a3, with 0.5 fF in place of 10 fF in the committed hold decks, gave a low_drift_pct of 8.29 for ant_ao21_2 and 8.07 for ant_gp_2 at ss (2.81 and 2.44 at tt), from a held-low output that starts at -0.32 V. It was not repeated on the resized cells.
+A held-low output starts its low phase 0.12 to 0.14 V below ground once CLK and CLKD have fallen (hold benches on the cells of commit 21bc825), and J, between N4 and N5, is left lower still (-0.28 V for ant_ao21_2 at ss on the cells of commit 7e491a3). Through the low phase N4 passes part of P2's leakage on to J. At tt the output therefore falls further (ant_ao21_2 from -0.141 to -0.145 V), and at ss it rises by about half of what P2 alone would give. The rows bind at load_ff. A probe outside the repository on the cells of commit 7e491a3, with 0.5 fF in place of 10 fF in the committed hold decks, gave a low_drift_pct of 8.29 for ant_ao21_2 and 8.07 for ant_gp_2 at ss (2.81 and 2.44 at tt), from a held-low output that starts at -0.32 V. It was not repeated on the resized cells.
 
 The glitch bench pulses one pin at a time, at one width, in the middle of the evaluate only, and the hold bench leaves the inputs still during the long phases.
 
-`make margin-check` compares one figure of each kind with a second calculation (run of 2026-12-20 on the cells of commit a9b746c):
+`make margin-check` compares one figure of each kind with a second calculation (run of 2026-12-20 on the cells of commit 21bc825):
 
 | Figure | Bench | Second calculation |
 | --- | --- | --- |
-| low_drift_pct, ant_ao21_2 at ss, X held low in C G P = 000 | 0.6335% | The leakage into X, held at the bench's mean level by a source, averaged over a plain transient of one evaluate and the long low phase, is 1.19 nA. Times 99 ns over 10.64 fF (the load and 0.64 fF of extracted wiring on X), that gives 0.694% (1.10 times the bench). The operating point's 2.19 nA, which leaves out J, would give 1.27%. The check fails outside 0.7 to 1.43 times the bench. |
+| low_drift_pct, ant_ao21_2 at ss, X held low in C G P = 000 | 0.6176% | The leakage into X, held at the bench's mean level by a source, averaged over a plain transient of one evaluate and the long low phase, is 1.16 nA. Times 99 ns over 10.64 fF (the load and 0.64 fF of extracted wiring on X), that gives 0.675% (1.09 times the bench). The operating point's 2.19 nA, which leaves out J, would give 1.27%. The check fails outside 0.7 to 1.43 times the bench. |
 | tolerance_pct, ant_gp_2 at tt, A_N rising in A B = 11 | 64.062% | Plain decks one search step either side: at 63.672% G_N peaks at 0.137 V and holds, at 64.453% it reaches 0.184 V and fails. |
-| fmax_mhz, ant_xor2_2 at tt | 1833.48 MHz | Plain decks of the same walk pass at 0.95 times fmax (1741.8 MHz) and fail at 1.05 times (1925.2 MHz), first on X at 1.57 V at the end of an evaluate in which it should have risen. |
+| fmax_mhz, ant_xor2_2 at tt | 1822.06 MHz | Plain decks of the same walk pass at 0.95 times fmax (1731.0 MHz) and fail at 1.05 times (1913.2 MHz), first on X at 1.58 V at the end of an evaluate in which it should have risen. |
 
 ## Routed block
 
@@ -202,14 +202,14 @@ block/flow.tcl runs OpenROAD. It sizes the core for 50% from the cell area on `o
 
 | Corner | Phase | Setup slack (ns) | Closing margin (ns), at | Hold slack (ns) |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | ph1 | 0.000 | 0.755, sum1/B_N | 0.261 |
-| tt_025C_1v80 | ph2 | 0.000 | 0.950, sum0/B_N | 0.181 |
-| tt_025C_1v80 | outputs | 1.243 | 1.243, CO | 0.738 |
-| ss_100C_1v60 | ph1 | 0.000 | 0.650, sum1/B_N | 0.257 |
-| ss_100C_1v60 | ph2 | 0.000 | 0.898, sum0/B_N | 0.294 |
-| ss_100C_1v60 | outputs | 1.061 | 1.061, CO | 0.905 |
+| tt_025C_1v80 | ph1 | 0.000 | 0.752, sum1/B_N | 0.262 |
+| tt_025C_1v80 | ph2 | 0.000 | 0.947, sum0/B_N | 0.182 |
+| tt_025C_1v80 | outputs | 1.240 | 1.240, CO | 0.740 |
+| ss_100C_1v60 | ph1 | 0.000 | 0.646, sum1/B_N | 0.257 |
+| ss_100C_1v60 | ph2 | 0.000 | 0.895, sum0/B_N | 0.296 |
+| ss_100C_1v60 | outputs | 1.057 | 1.057, CO | 0.907 |
 
-The figures are from build/block/flow.txt and build/block/sta.txt of `make signoff` and `make block-sta` of 2026-12-20 on the cells of commit a9b746c, whose widths in sites are those of the output switch's cells. The routed block has no transistor-level run yet (the slice2_vectors bench of signoff/pending), so its highest clock before and after the resizing is not known. Each kind was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
+The figures are from build/block/flow.txt and build/block/sta.txt of `make signoff` and `make block-sta` of 2026-12-20 on the cells of commit 21bc825, whose widths in sites are those of the output switch's cells. The routed block has no transistor-level run yet (the slice2_vectors bench of signoff/pending), so its highest clock before and after the resizing is not known. Each kind was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
 
 - ph2 is one inverter behind ph1, so both phases are high for the inverter's delay after every rising edge of CLK. In that window a ph1 output that changes (a rise as soon as its node A falls) passes through a static inv_4 into ph2 inputs that still evaluate. The macro's non-overlapping generator (design review R8) is not built, and the block is not simulated at the transistor level.
 - OpenSTA takes a falling operand as data for a latch that closes on the next rising edge, so it does not flag an operand that falls while CLK is high (design review C1). The 0.4 ns input delay from the falling edge is an assumption about the driver, not a result.
