@@ -96,7 +96,7 @@ This table lists the design's review findings and how each one is covered. R1 to
      - A nine-input row with one input passing and a minimum delay pair at 0.5 fF: the held-high output falls to 83% of the supply at ss, 75% at tt and 52% at ff_100C_1v95, where CLKD reaches mid-supply 31 ps after CLK while node A is still at 1.2 V.
      - high
      - Each cell's pair is sized at both fast corners by the dip it leaves (R22): benches/ant_switch_sizing.sp (``make sizing``) sweeps the length of the pair's first nfet on each cell's slowest passing N-block (two devices in series), and the drawn length is the shortest whose held-high dip stays within 10% at ff_100C_1v95 and ff_n40C_1v95 in all of 40 mismatch samples. Only that nfet is long; the first pfet and the second inverter are 0.42/0.15 um, so that CLKD rises sharply and falls soon after CLK. The drawn lengths are 0.26 um in ant_ao21_2, 0.24 um in ant_xor2_2 and 0.15 um in ant_gp_2, whose CLKD carries two N5 gates. The earlier rule (node A below 0.4 V 10 ps before CLKD at ff hot, with both pair devices that set the delay 0.30 um long) is gone, since it cost more fall time than it bought. The deck takes the CLKB and CLKD wiring from the extracted cells.
-     - The sizing deck at ff_100C_1v95, ff_n40C_1v95, tt and ss (drawn rows of ``make sizing`` on commit a9b746c: worst of 40 samples 9.00%, 9.91% and 5.73% at ff_100C_1v95 and 7.00%, 6.99% and 5.77% at ff_n40C_1v95 for ant_ao21_2, ant_xor2_2 and ant_gp_2), and the CELL_dip rows at tt and ss with a 10 ps CLK edge. Planned: the fast-corner figure on each datasheet (pending rows ``plan:view:datasheets`` and ``plan:caveat:R16_fast_corner_dip``).
+     - The sizing deck at ff_100C_1v95, ff_n40C_1v95, tt and ss (drawn rows of ``make sizing`` on commit 21bc825: worst of 40 samples 8.82%, 9.60% and 5.64% at ff_100C_1v95 and 6.91%, 6.91% and 5.69% at ff_n40C_1v95 for ant_ao21_2, ant_xor2_2 and ant_gp_2), and the CELL_dip rows at tt and ss with a 10 ps CLK edge. Planned: the fast-corner figure on each datasheet (pending rows ``plan:view:datasheets`` and ``plan:caveat:R16_fast_corner_dip``).
    * - R17. The rail-pair stand-in bench fails on a correct cell
      - ant_xor2_2 moving from A = 1, B = 0 to A = 1, B = 1 a tenth of the high phase before CLK falls turns a passing N-block off, so by rule 1 X stays high and a bench that demands a change fails. A bench that only passes at one point also gives no hold figure.
      - medium
@@ -106,7 +106,7 @@ This table lists the design's review findings and how each one is covered. R1 to
      - With 1 um devices the fall into 50 fF becomes 259 ps against 147 ps at tt and 415 ps against 223 ps at ss. In the macro, P_N(3) and P_N(4) each feed about 20 rows (about 50 fF with wiring), so at ss and 500 MHz with 200 ps of dead time N4 cuts a falling output off at 10% to 18% of the supply.
      - medium
      - The library cells' N4, N5, N2 and P2 are sized into 12 fF at tt by the second sweep of benches/ant_switch_sizing.sp, which takes the widths with the least larger of rise and fall that fit the cell's present width in sites (N4, N5 and N2 up to 1.35 um, P2 up to 1.8 um). It chose N4, N5 and N2 at 1.35 um in every cell, and P2 at 1.0 um in ant_ao21_2 and ant_xor2_2 and 1.2 um in ant_gp_2. With the sharper CLKD of the resized pair, a wider N5 no longer costs fall time at 12 fF. The deck prints the 50 fF figures beside each row for the macro, whose heavily loaded nets get wider devices or a buffer. Not built yet for the macro.
-     - The sizing deck's width rows at 12 fF and 50 fF (``make sizing`` on commit a9b746c, ant_ao21_2 at tt: 158.6 ps rise and 160.6 ps fall into 12 fF, 279.5 ps and 263.0 ps into 50 fF, against 155.8, 169.7, 283.9 and 310.2 ps with 1.0 um devices; the paper's stage falls in 45.5 ps into 12 fF in ``make stage``). Planned: the macro's fmax rows and the overlap figure (pending rows ``plan:macro:cla8`` and ``plan:bench:cla8_fmax``).
+     - The sizing deck's width rows at 12 fF and 50 fF (``make sizing`` on commit 21bc825, ant_ao21_2 at tt: 158.5 ps rise and 162.4 ps fall into 12 fF, 279.3 ps and 264.9 ps into 50 fF, against 155.8, 171.5, 283.9 and 312.1 ps with 1.0 um devices; the paper's stage falls in 45.5 ps into 12 fF in ``make stage``). Planned: the macro's fmax rows and the overlap figure (pending rows ``plan:macro:cla8`` and ``plan:bench:cla8_fmax``).
    * - R19. Fixed node names collide in cells with two stages or a pin named A
      - ant_gp_2 has two stages, so A, F, K and J would each occur twice in one subcircuit, and ant_gp_2, ant_xor2_2 and ant_or4_2 have an input pin named A.
      - low
@@ -116,4 +116,4 @@ This table lists the design's review findings and how each one is covered. R1 to
      - ant_ao21_2's stage with 0.5 fF at ff_100C_1v95: a 0.25 um pair dips 1.6% with a 53 ps CLK edge but 5.1% with 15 ps, and 0.22 um dips 7.8%. Over 40 local-mismatch samples at 0.24 um, 13 exceed 3% and the worst reaches 4.5%. With 4 um output devices a 0.25 um pair dips 11.7% at 53 ps and 14.9% at 15 ps.
      - medium
      - The sizing deck runs its dips with a 10 ps CLK edge (20% to 80%, the smallest slew of the Liberty tables) and draws 40 local-mismatch samples with the seeds 1 to 40, the same samples at every length. The drawn pair is the shortest whose worst sample stays within 10% at both fast corners, at the cell's drawn output widths. The dip benches take their CLK edge from the locked corner parameter dip_clk_slew_ps (10 ps). benches/sizing.tcl fails ``make sizing`` when a drawn size is not the rule's.
-     - ``make sizing`` (the figures of R16; ant_xor2_2's 9.91% is within the deck's few tenths of a point of numerical spread of the limit), the CELL_dip rows at tt and ss with the 10 ps edge, and ``make dip-check``, whose plain deck uses the same edge. Planned: the edge and the worst sample on each datasheet (pending row ``plan:view:datasheets``).
+     - ``make sizing`` (the figures of R16; ant_xor2_2's 9.60% is the closest to the limit), the CELL_dip rows at tt and ss with the 10 ps edge, and ``make dip-check``, whose plain deck uses the same edge. The deck steps at 2 ps at most, since at 10 ps it read these dips up to 2 points shallow. Mismatch is drawn in the schematic deck only, and the extracted cells' nominal dips at the fast corners were 0.1 to 0.2 points above the deck's in a probe outside the repository. Planned: the edge and the worst sample on each datasheet (pending row ``plan:view:datasheets``).

@@ -73,11 +73,11 @@ benches/ant_switch_sizing.sp (`make sizing`) sizes the pair by its dip. It runs 
 
 | Cell | Pair's first nfet (W/L, um) | N4, N5, N2 (um) | P2 (um) | ff hot dip, nominal / worst (%) | ff cold dip, nominal / worst (%) | tt rise / fall, 12 fF (ps) | ss rise / fall, 12 fF (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ant_ao21_2 | 0.42 / 0.24 | 1.35 | 1.0 | 6.56 / 9.00 | 6.81 / 7.00 | 158.6 / 160.6 | 241.5 / 247.0 |
-| ant_xor2_2 | 0.42 / 0.22 | 1.35 | 1.0 | 8.13 / 9.91 | 6.83 / 6.99 | 158.0 / 158.1 | 240.6 / 243.4 |
-| ant_gp_2 (two N5 on CLKD) | 0.42 / 0.15 | 1.35 | 1.2 | 5.60 / 5.73 | 5.58 / 5.77 | 166.4 / 171.2 | 248.5 / 262.6 |
+| ant_ao21_2 | 0.42 / 0.26 | 1.35 | 1.0 | 6.47 / 8.82 | 6.75 / 6.91 | 158.5 / 162.4 | 242.4 / 250.5 |
+| ant_xor2_2 | 0.42 / 0.24 | 1.35 | 1.0 | 7.69 / 9.60 | 6.77 / 6.91 | 157.8 / 160.2 | 241.3 / 246.8 |
+| ant_gp_2 (two N5 on CLKD) | 0.42 / 0.15 | 1.35 | 1.2 | 5.51 / 5.64 | 5.51 / 5.69 | 165.9 / 171.0 | 248.5 / 262.2 |
 
-These are the drawn rows of `make sizing` on commit a9b746c (2026-12-20). The hot corner sets every length. ant_ao21_2 and ant_xor2_2 have the same stage and N-block in the deck and differ only in their samples: at 0.22 um the worst of ant_ao21_2's is 10.91% and that of ant_xor2_2's 9.59%, so the rule gives them different pairs. The same length gave slightly different dips in the sweep run and in the drawn run (ant_xor2_2 at 0.22 um 9.59% and 9.91%, ant_ao21_2 at 0.24 um 8.67% and 9.00%), although the cells do not interact, so the deck's dips carry a few tenths of a point of numerical spread. ant_xor2_2's drawn pair is therefore within that spread of the limit. ant_gp_2's two stages load CLKD with two N5 gates, and its dip stays under 6% even at the shortest length.
+These are the drawn rows of `make sizing` on commit 21bc825 (2026-12-20, 52 minutes with the four corners in parallel). The hot corner sets every length. ant_ao21_2 and ant_xor2_2 have the same stage and N-block in the deck and differ only in their samples: at 0.24 um the worst of ant_ao21_2's is 10.98% and that of ant_xor2_2's 9.60%, so the rule gives them different pairs, and ant_xor2_2's is the closest to the limit. ant_gp_2's two stages load CLKD with two N5 gates, and its dip stays under 6% even at the shortest length. The deck steps at 2 ps at most. At 10 ps it read the sharp-edge dips up to 2 points shallow (ant_ao21_2 at 0.22 um: 7.91% against 9.92% at 0.5 ps and 9.88% at 2 ps, nominal at ff hot), and the cells of commit a9b746c were drawn from that run with pairs 0.02 um shorter. The deck's devices are schematic ones: run on the extracted cells of commit 21bc825 without mismatch, the dip benches gave 6.63% (ant_ao21_2 and ant_xor2_2) and 5.61% (ant_gp_2) at ff_100C_1v95 and 6.79%, 6.76% and 5.69% at ff_n40C_1v95, about 0.1 to 0.2 points above the deck's nominal figures (probe outside the repository, 2026-12-20). The mismatch samples were drawn in the deck only.
 
 The pair was first drawn by a threshold on node A, with both of the devices that set its delay 0.30 um long (and 0.20 um in ant_gp_2). That cost most of the fall time, because the long second pfet made CLKD rise slowly. On the extracted cells, CLK to X into 12.2 fF at 53 ps (lib/):
 
@@ -104,9 +104,9 @@ The width sweep shows what the output devices buy into a heavier load. ant_ao21_
 
 | N4, N5, N2 / P2 (um) | tt 12 fF rise / fall (ps) | tt 50 fF rise / fall (ps) | ss 50 fF rise / fall (ps) |
 | --- | --- | --- | --- |
-| 1.0 / 1.0 | 155.8 / 169.7 | 283.9 / 310.2 | 401.5 / 491.9 |
-| 1.35 / 1.0 (drawn) | 158.6 / 160.6 | 279.5 / 263.0 | 409.5 / 410.3 |
-| 1.35 / 1.8 | 142.2 / 163.2 | 227.0 / 266.2 | 332.0 / 415.7 |
+| 1.0 / 1.0 | 155.8 / 171.5 | 283.9 / 312.1 | 402.0 / 495.5 |
+| 1.35 / 1.0 (drawn) | 158.5 / 162.4 | 279.3 / 264.9 | 410.0 / 413.8 |
+| 1.35 / 1.8 | 141.9 / 165.0 | 226.6 / 268.0 | 332.3 / 419.2 |
 
 benches/ant_stage.sp (`make stage`) keeps the paper's stage beside ours on ant_ao21_2's N-block, with schematic devices at ant_ao21_2's drawn sizes and a 53 ps CLK edge. Supply charge is that of one whole cycle in which the output stays high, and clock charge is what CLK delivers on its rising edge (run of 2026-12-20 on commit 21bc825):
 
@@ -242,4 +242,4 @@ The project needs the `signoff` command of the chip machine, with Magic 8.3, Net
                         # and timing runs, signoff run, the dip, pair hold and margin checks, the review decks,
                         # the ant_stage bench, then the pending list
 
-`make stage` runs benches/ant_stage.sp at tt and ss (make check runs it too). `make sizing` runs benches/ant_switch_sizing.sp at the four corners that benches/sizing.tcl reads and prints its tables. It is not part of make check, and its fast corners take about half an hour each on one core. `make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pending list is empty the run ends SIGNOFF OPEN, which means that everything that fails is listed in signoff/pending with its reason.
+`make stage` runs benches/ant_stage.sp at tt and ss (make check runs it too). `make sizing` runs benches/ant_switch_sizing.sp at the four corners that benches/sizing.tcl reads and prints its tables. It is not part of make check, and its fast corners take about 50 minutes each on one core. `make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pending list is empty the run ends SIGNOFF OPEN, which means that everything that fails is listed in signoff/pending with its reason.
