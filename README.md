@@ -88,7 +88,7 @@ The pair was first drawn by a threshold on node A, with both of the devices that
 | ant_gp_2, P_N | 179.5 / 224.0 | 170.5 / 180.9 | 265.5 / 346.1 | 255.3 / 279.9 |
 | ant_gp_2, G_N | 156.9 / 224.2 | 147.5 / 183.8 | 223.8 / 346.5 | 212.7 / 284.9 |
 
-"Before" is lib/ on commit 7e491a3 and "now" the characterisation run of 2026-12-20 for commit 21bc825. The wider N4, N5 and N2 slow the rise a little, since they hold the output down harder until node A falls, and the width rule makes that up with a wider P2 where the rise would otherwise be the larger figure (ant_gp_2).
+"Before" is lib/ on commit 7e491a3 and "now" the characterisation run of 2026-12-20 for commit 21bc825. In the width sweep the wider N4, N5 and N2 slow the rise a little (ant_ao21_2 at tt with P2 at 1.0 um: 155.8 ps at 1.0 um, 158.5 ps at 1.35 um), and the width rule takes a wider P2 where the rise would otherwise be the larger figure (ant_gp_2).
 
 The dip rows bind at tt and ss with 0.5 fF on the output and CLK edges of dip_clk_slew_ps (10 ps from 20% to 80%). Each bench (benches/ant_CELL_dip.sp, written by benches/dip_deck.tcl) walks every ordered pair of input states, one a cycle at the rated clock, and benches/dip.tcl takes the lowest point of every output that stays high over the evaluate, its falling CLK edge included.
 
@@ -98,7 +98,7 @@ The dip rows bind at tt and ss with 0.5 fF on the output and CLK edges of dip_cl
 | ant_ao21_2_dip | 7.17 | 7.90 | 10 |
 | ant_xor2_2_dip | 7.10 | 7.80 | 10 |
 
-These are from `make signoff` of 2026-12-20 on the cells of commit 21bc825. With a 53 ps edge the cells as first drawn gave 2.28% to 2.31% at tt and 2.82% to 2.86% at ss (commit 60f79ae), and before N5 the same benches gave 102.5% at tt and 102.3% to 102.4% at ss (`signoff sim` on the cells of commit b6f4a04, built outside the repository), an output pulled just below ground. With a sharp edge the dip is mostly charge sharing: J loses part of its charge while node A precharges before CLKD has fallen, and the output shares its charge with J when CLK rises again. `make dip-check` runs the ant_ao21_2 bench and a plain two-cycle deck of C, G, P = 1, 0, 1 with the same 10 ps edge on the same extracted netlist and load, and fails if their dips differ by more than 20% (7.097% and 7.112% on the cells of commit 21bc825).
+These are from `make signoff` of 2026-12-20 on the cells of commit 21bc825. With a 53 ps edge the cells as first drawn gave 2.28% to 2.31% at tt and 2.82% to 2.86% at ss (commit 60f79ae), and before N5 the same benches gave 102.5% at tt and 102.3% to 102.4% at ss (`signoff sim` on the cells of commit b6f4a04, built outside the repository), an output pulled just below ground. The plan puts the larger dip at a sharp edge down to J, which loses part of its charge while node A precharges before CLKD has fallen and then shares charge with the output when CLK rises. J was not probed in this work. `make dip-check` runs the ant_ao21_2 bench and a plain two-cycle deck of C, G, P = 1, 0, 1 with the same 10 ps edge on the same extracted netlist and load, and fails if their dips differ by more than 20% (7.097% and 7.112% on the cells of commit 21bc825).
 
 The width sweep shows what the output devices buy into a heavier load. ant_ao21_2 at its drawn pair, from the same run:
 
