@@ -17,16 +17,6 @@ namespace eval check {
     variable failures 0
 }
 
-proc check::read_file {path} {
-    if {![file exists $path]} {
-        error "missing $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 # a figure within a share of its reference
 proc check::within {value reference share} {
     if {![string is double -strict $value] || ![string is double -strict $reference] || $reference == 0} {
@@ -52,7 +42,7 @@ proc check::input_estimate {netlist net opposite} {
     set area 0.0
     set wiring 0.0
     set devices 0
-    foreach line [split [read_file $netlist] \n] {
+    foreach line [split [bench_log::read_log $netlist] \n] {
         if {[regexp -nocase {^X\S*\s+\S+\s+(\S+)\s+\S+\s+\S+\s+\S+.*\sw=(\S+)\s+l=(\S+)} $line -> gate w l]} {
             if {$gate eq $net} {
                 set area [expr {$area + $w * $l}]
@@ -73,7 +63,7 @@ proc check::input_estimate {netlist net opposite} {
 
 # pin group of a cell in a Liberty file
 proc check::liberty_pin_group {library cell pin} {
-    set tree [specify::parse [read_file $library]]
+    set tree [specify::parse [bench_log::read_log $library]]
     foreach group [specify::children [lindex [specify::children $tree group library] 0 3] group cell] {
         if {[lindex $group 2 0] ne $cell} {
             continue
@@ -132,7 +122,7 @@ proc check::dip {} {
     append text "cg g_n 0 0.5f\ncp p_n 0 0.5f\n"
     append text ".control\ntran 1p 9n\nmeas tran low min v(g_n) from=5n to=7n\necho \"@res low \$&low\"\necho @end\n.endc\n.end\n"
     set low [dict get [run_deck dip $text low] low]
-    set table [read_file build/char/tt_025C_1v80/ocpla__ant_gp_2/clock_table/log.txt]
+    set table [bench_log::read_log build/char/tt_025C_1v80/ocpla__ant_gp_2/clock_table/log.txt]
     if {![regexp -line {^@res low_g_n/2/0 (\S+)$} $table -> session]} {
         error "no low_g_n/2/0 in the clock-table session"
     }
