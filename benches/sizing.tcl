@@ -117,6 +117,17 @@ proc sizing::row {logs part cell kind id} {
     return $values
 }
 
+# kind and id of every row of one part, the sweep in order and the drawn row last
+proc sizing::order {log part cell} {
+    set ids [dict keys [dict get $log $part $cell sweep]]
+    set ids [expr {$part eq "pair" ? [lsort -real $ids] : [lsort $ids]}]
+    set rows {}
+    foreach id $ids {
+        lappend rows sweep $id
+    }
+    return [concat $rows drawn [dict keys [dict get $log $part $cell drawn]]]
+}
+
 # The tables and the rule's picks; logs maps each corner to its parsed log
 proc sizing::report {logs} {
     variable corners
@@ -137,10 +148,7 @@ proc sizing::report {logs} {
         append text [format "  %-7s %7s %7s %7s %7s %7s %7s %7s %7s\n" length \
             "hot" "worst" "cold" "worst" "tt rise" "fall" "ss rise" "fall"]
         set rule_rows {}
-        set ids [dict keys [dict get $logs $hot pair $cell sweep]]
-        set ids [lsort -real $ids]
-        set drawn_id [lindex [dict keys [dict get $logs $hot pair $cell drawn]] 0]
-        foreach {kind id} [concat [join [lmap id $ids {list sweep $id}]] [list drawn $drawn_id]] {
+        foreach {kind id} [order [dict get $logs $hot] pair $cell] {
             set values [row $logs pair $cell $kind $id]
             set length [lindex [dict get $values $hot] 0]
             set figures [list \
@@ -168,9 +176,7 @@ proc sizing::report {logs} {
         append text [format "  %-5s %-5s %7s %7s %7s %7s %7s %7s %7s\n" n p \
             "rise" "fall" "larger" "rise50" "fall50" "ss r50" "ss f50"]
         set width_rows {}
-        set ids [lsort [dict keys [dict get $logs tt_025C_1v80 width $cell sweep]]]
-        set drawn_id [lindex [dict keys [dict get $logs tt_025C_1v80 width $cell drawn]] 0]
-        foreach {kind id} [concat [join [lmap id $ids {list sweep $id}]] [list drawn $drawn_id]] {
+        foreach {kind id} [order [dict get $logs tt_025C_1v80] width $cell] {
             set values [row $logs width $cell $kind $id]
             lassign [dict get $values tt_025C_1v80] n p dip rise fall rise50 fall50
             lassign [dict get $values ss_100C_1v60] - - - - - ss_rise50 ss_fall50

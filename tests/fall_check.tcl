@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char specify.tcl]
 source [file join $root char run.tcl]
-source [file join $root benches bench_log.tcl]
+source [file join $root benches dip.tcl]
 
 namespace eval fall_check {
     variable cell ocpla__ant_ao21_2
@@ -206,29 +206,6 @@ proc fall_check::deck {netlist instance slew load} {
     return $text
 }
 
-# runs the deck in its own folder beside its log, and returns the figures it echoed
-proc fall_check::simulate {folder text names} {
-    file delete -force $folder
-    file mkdir $folder
-    set f [open [file join $folder deck.sp] w]
-    puts -nonewline $f $text
-    close $f
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    set f [open [file join $folder log.txt] w]
-    puts -nonewline $f $output
-    close $f
-    if {$status} {
-        error "ngspice failed, see $folder/log.txt"
-    }
-    if {[catch {char::parse $output $names} found]} {
-        error "$found, see $folder/log.txt"
-    }
-    return $found
-}
-
 proc fall_check::main {} {
     variable cell
     variable corner
@@ -245,7 +222,10 @@ proc fall_check::main {} {
     }
     set instance [instance [bench_log::read_log $netlist] $cell]
 
-    set found [simulate build/fall_check/ant_ao21_2 [deck $netlist $instance $slew $load] {before fall after}]
+    set output [dip::simulate build/fall_check ant_ao21_2 [deck $netlist $instance $slew $load]]
+    if {[catch {char::parse $output {before fall after}} found]} {
+        error "plain deck: $found"
+    }
     if {[dict get $found before] < 0.9 * $vdd} {
         error "plain deck: X is not high before the falling evaluate ([dict get $found before] V)"
     }
