@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 
-CHAR_CELLS := ocpla__tap ocpla__inv_4 ocpla__clkbuf_8 ocpla__ant_gp_2 ocpla__ant_ao21_2 ocpla__ant_xor2_2
+CHAR_CELLS := ocpla__tap ocpla__inv_4 ocpla__clkbuf_8 ocpla__ant_gp_2 ocpla__ant_ao21_2 ocpla__ant_xor2_2 ocpla__ant_or4_2
 FILLS := ocpla__fill_1 ocpla__fill_4
 CELLS := $(CHAR_CELLS) $(FILLS)
 PACKAGE := tcl/ocpla/ocpla.tcl tcl/ocpla/pkgIndex.tcl tcl/build_cell.tcl
@@ -118,6 +118,7 @@ check:
 	$(call timed,dip check,$(MAKE) --no-print-directory dip-check)
 	$(call timed,pair hold check,$(MAKE) --no-print-directory pair-hold-check)
 	$(call timed,margin check,$(MAKE) --no-print-directory margin-check)
+	$(call timed,share check,$(MAKE) --no-print-directory share-check)
 	$(call timed,review cases,$(MAKE) --no-print-directory review)
 	$(call timed,stage bench,$(MAKE) --no-print-directory stage)
 	@$(MAKE) --no-print-directory pending
@@ -127,4 +128,5 @@ clean:
 
 include block/block.mk
 include benches/stage.mk
+include benches/share.mk
 include block/function.mk

@@ -18,6 +18,10 @@ namespace eval dip_deck {
             inputs {A B}
             outputs {X {($A && !$B) || (!$A && $B)}}
         }
+        ant_or4_2 {
+            inputs {A B C D}
+            outputs {X {$A || $B || $C || $D}}
+        }
     }
 }
 
@@ -88,8 +92,13 @@ proc dip_deck::output {function inputs values} {
     return [expr $function]
 }
 
-# pwl of one rail over the sequence, moving in the middle of each low phase
-proc dip_deck::pwl {levels} {
+# pwl of one rail over the sequence, moving in the middle of each low phase,
+# skew ps late
+proc dip_deck::pwl {levels {skew 0}} {
+    if {![string is integer -strict $skew] || $skew < 0} {
+        error "garbled skew '$skew'"
+    }
+    set late [expr {$skew ? " + ${skew}p" : ""}]
     set high "{vdd}"
     set points [list "0 [expr {[lindex $levels 0] ? $high : 0}]"]
     for {set cycle 1} {$cycle < [llength $levels]} {incr cycle} {
@@ -99,8 +108,8 @@ proc dip_deck::pwl {levels} {
             continue
         }
         set middle [expr {$cycle + 0.25}]
-        lappend points "{$middle * period - ramp / 2} [expr {$before ? $high : 0}]"
-        lappend points "{$middle * period + ramp / 2} [expr {$after ? $high : 0}]"
+        lappend points "{$middle * period - ramp / 2$late} [expr {$before ? $high : 0}]"
+        lappend points "{$middle * period + ramp / 2$late} [expr {$after ? $high : 0}]"
     }
     return "pwl([join $points "\n+ "])"
 }
@@ -147,13 +156,19 @@ proc dip_deck::deck {cell} {
             error "ocpla__$cell: port $port is neither an input nor an output of the bench"
         }
     }
+    # Each source moves 1 ps after the one before.  With three sources
+    # breaking at one instant, ngspice 45 stopped the ant_or4_2 deck at ss
+    # with "timestep too small".
     set table [lmap state $states {values $inputs $state}]
+    set skew 0
     foreach input $inputs index [lsearch -all $inputs *] {
         set levels [lmap row $table {lindex $row $index}]
         set net [string tolower $input]
-        append text "v$net $net 0 [pwl $levels]\n"
+        append text "v$net $net 0 [pwl $levels $skew]\n"
+        incr skew
         if {"${input}_N" in $ports} {
-            append text "v${net}_n ${net}_n 0 [pwl [lmap level $levels {expr {!$level}}]]\n"
+            append text "v${net}_n ${net}_n 0 [pwl [lmap level $levels {expr {!$level}}] $skew]\n"
+            incr skew
         }
     }
 

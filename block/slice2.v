@@ -46,7 +46,7 @@ module slice2 (
     ocpla__ant_xor2_2 sum0 (.A(p0), .A_N(p0_n), .B(ci1), .B_N(ci1_n), .CLK(ph2), .X(s0));
     ocpla__ant_ao21_2 carry1 (.G(g0), .P(p0), .C(ci1), .CLK(ph2), .X(c1));
     ocpla__ant_ao21_2 hold_g1 (.G(g1), .P(g1), .C(g1), .CLK(ph2), .X(g1d));
-    ocpla__ant_ao21_2 hold_p1 (.G(p1), .P(p1), .C(p1), .CLK(ph2), .X(p1d));
+    ocpla__ant_or4_2 hold_p1 (.A(p1), .B(p1), .C(p1), .D(p1), .CLK(ph2), .X(p1d));
 
     ocpla__inv_4 invert_c1 (.A(c1), .Y(c1_n));
     ocpla__inv_4 invert_p1d (.A(p1d), .Y(p1d_n));

@@ -63,6 +63,14 @@ namespace eval char {
             stage {X {xs_a xs_k}}
             rdrive 6
         }
+        ocpla__ant_or4_2 {
+            kind ant
+            clock CLK
+            inputs {A B C D}
+            outputs {X {A|B|C|D}}
+            stage {X {xs_a xs_k}}
+            rdrive 6
+        }
     }
 }
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists the design's review findings and how each one is covered. R1 to R11 are the findings on the first plan, C1 to C4 are cases found by reading the plan again, none of which was simulated, F1 was found by characterisation, R16 to R19 came from the review of F1's fix, the delayed output switch, and R22 from the review of the pair sized by its dip. The second round's R12 to R15 and the fourth round's R20 and R21 are not in the table yet. Where a cell names a test or run that is not built yet, it says planned and gives the row of the pending list that tracks it.
+This table lists the design's review findings and how each one is covered. R1 to R11 are the findings on the first plan, C1 to C4 are cases found by reading the plan again, none of which was simulated, and R12 to R15 came from the second review round, which read the plan with C1 to C4's fixes and worked it by calculation, with the kit's Liberty and one deck of a bare-device ANT stage. F1 was found by characterisation, R16 to R19 came from the review of F1's fix, the delayed output switch, and R22 from the review of the pair sized by its dip. The fourth round's R20 and R21 are not in the table yet. Where a cell names a test or run that is not built yet, it says planned and gives the row of the pending list that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -80,13 +80,33 @@ This table lists the design's review findings and how each one is covered. R1 to
    * - C3. The output nets float for half of every cycle
      - S and CO come straight from ANT stages that float while CLK is high, so the user's routed output nets float for half of every cycle and pick up charge from their neighbours. A 1.8 V step with 40% coupling lifts a held-low S to about 0.7 V.
      - high
-     - Not built yet. Rule 3 of doc/macro.md drives every S and CO pin through a static non-inverting buffer inside the macro, whose delay is counted in stage 4.
+     - Not built yet. Rule 3 of doc/macro.md drives every S and CO pin through a static inv_4 inside the macro from stage 4's complements, and counts its delay in stage 4.
      - The floating hold shows on ant_gp_2 alone. tests/cases/review_c3_ant_gp_2.sp (``make review``, tt, run of 2026-12-19) holds P_N low with 10 fF of load, steps a neighbour by 1.8 V through 6.7 fF, and P_N sits at 0.58 V 17 ns later, a step of 0.64 V from its held -0.06 V. The capacitive divider gives a step of 1.8 V x 6.7 / (6.7 + 10 + 2.7) fF = 0.62 V, where 2.7 fF is the extracted wiring on P_N (0.69 fF) plus the drain junctions and gate overlaps of P2 and N4, taken at about 0.7 fF and 0.3 fF each. The macro's fix has no test named yet, and the case stays on the pending list under ``plan:macro:output_buffers``.
    * - C4. An error in the term list escapes LVS and the vectors
      - One term list writes both the schematic and the layout of the macro, so LVS cannot find an error in it, and the planned vectors can miss one. Without the term G1·P2·…·P7 of C8, CO is wrong only for A1 = B1 = 1 with A and B differing in bits 2 to 7, about 1 pair in 256, so 200 random pairs miss it with a probability of about 46%.
      - medium
      - Not built yet. Rule 4 of doc/macro.md adds a unit test that evaluates the generated term list for all 131,072 values of A, B and CI and compares every carry with model/adder.py.
      - Planned. That unit test (pending row ``plan:macro:term_list_test``).
+   * - R12. Stage 4 misses the user's register at the rated clock
+     - At tt and 1 GHz, the generator and a phase tree loaded by about 60 stages bring phase 1 down about 190 ps after the second falling edge at the pin, and 120 ps of dead time puts phase 2 up at stage 4 at 310 ps. A 79 ps evaluate and a 29 ps inverter put S0 at 418 ps, but the third rising edge comes at 500 ps and a dfxtp_1 needs 114 ps of setup, so it samples at 386 ps. cla8_vectors then counts wrong sums and its locked row fails.
+     - high
+     - Stage 4 gets its own clock, a one-buffer branch from the CLK pin of about 60 ps that drives only its nine ANT stages, with no dead time against stage 3. This replaces the stage-4 budget of C2. Stage 3's evaluate is budgeted to end before that clock rises, and the overlap figure names the clock pairs that must not overlap, among them the stage-4 clock falling before phase 1 rises at stage 3. Not built yet.
+     - Planned. cla8_vectors at both corners and cla8_noise, whose run is centred on the trough of the supply sine, judged by their locked error rows and printing sample_margin_ps (pending rows ``ocpla:spec:cla8_vectors``, ``ocpla:spec:cla8_noise``, ``plan:bench:cla8_vectors``, ``plan:bench:cla8_noise`` and ``plan:macro:sample_time``), and the cla8_overlap row (pending row ``ocpla:spec:cla8_overlap``). The branch itself is tracked by pending row ``plan:macro:stage4_clock``.
+   * - R13. The operand latches close after a kit register's clock-to-Q
+     - At tt a latch gated by phase 1 closes about 315 ps after CLK rises, counting the generator, the tree and the dead time, but a dfxtp_1 on the same clock can move an operand from 265 ps. The bit of pair k+1 then enters the latch of pair k, or Q glitches while stage 1 evaluates.
+     - medium
+     - The latches are gated by GATE_N, the OR of a one-buffer copy of CLK and phase 1 (a nor2_2 and an inverter), in place of phase 1 alone as in C1. They close about 50 ps after CLK rises at the pin and open again only after phase 1 has fallen and stage 1 has stopped evaluating. Not built yet.
+     - Planned. cla8_vectors, cla8_noise and cla8_fmax move the operands at the smallest clock-to-Q of dfxtp_1 after every rising edge and print hold_margin_ps, and their locked rows fail on any wrong sum (pending rows ``plan:bench:cla8_vectors``, ``plan:bench:cla8_noise`` and ``plan:bench:cla8_fmax``, and spec rows ``ocpla:spec:cla8_vectors``, ``ocpla:spec:cla8_noise``, ``ocpla:spec:cla8_fmax_tt`` and ``ocpla:spec:cla8_fmax_ss``), and cla8_overlap checks GATE_N rising before phase 1 rises at stage 1 (pending row ``ocpla:spec:cla8_overlap``). The gate itself is tracked by pending row ``plan:macro:latch_gate``.
+   * - R14. signoff's own macro re-simulation is missing from the CI budget
+     - At about 2 s of CPU per macro cycle, signoff's own re-simulation of the macro, which confirms setup and hold of 17 inputs at both edges and both corners, takes about 14 minutes on two cores, and cla8_fmax at three temperatures about 7. With the 17 minutes of vector and noise runs this came to 38 minutes against the 35 then allowed for signoff, before any other check.
+     - medium
+     - The first extracted macro is timed through ``signoff run --only logic,liberty,arcs`` and one cla8_fmax step before any macro bench is written, and the budget is cut again from those figures. The macro is extracted with capacitance only, and cla8_fmax bisects from a bracket. The plan now gives signoff 45 of the 90 minutes. Not built yet.
+     - Planned. The wall and CPU time that every CI run prints for each stage, and the macro's CI budget until it is measured (pending row ``plan:macro:ci_budget``).
+   * - R15. The exhaustive test reads the term list, not the netlist written from it
+     - The schematic and the layout share one mapping from literal to net. If it wires the G1 literal of C8's term G1·P2·…·P7 to bit 2's G_N, that term is always 0 and CO is wrong for 1 pair in 256. LVS passes because both views agree, a test of the term list passes, and 200 random pairs miss the fault with a probability of about 46%.
+     - low
+     - The test of C4 reads the generated cdl/ocpla__cla8.cdl instead of the term list. It traces each row's input nets back to the ant_gp_2 bit and rail they come from, evaluates that netlist at the logic level for all 131,072 values of A, B and CI, and compares every carry, sum and CO with model/adder.py. Not built yet.
+     - Planned. That pytest case, run by ``make check`` (pending row ``plan:macro:term_list_test``).
    * - F1. A held-high ANT output dips at the start of evaluate
      - Found while characterising ant_gp_2. When an output was high and its stage passes again, CLK turns N4 on while N2 still holds K low, so the output shares its charge with K and is pulled down until node A falls and P2 turns on. With 0.5 fF of load G_N reached about 0 V at both corners, and with 12 fF it dipped 43% of the supply at tt. This is the mechanism of the paper's case 2 (Section 2.1), which relies on it to turn N3 on. signoff's arcs check failed every setup and hold item of ant_gp_2 and its ss pulse item on it, since a standing output moved by more than half its swing.
      - high

@@ -112,6 +112,26 @@ test sequence-lead-in {the lead-in is the closing pair's first state} {
     list [lindex $states 0] [lrange $states end-1 end]
 } {3 {3 0}}
 
+# rail skew
+test pwl-skew {a skewed rail moves its edges that many ps late} {
+    list [dip_deck::pwl {0 1} 0] [dip_deck::pwl {0 1} 3]
+} {{pwl(0 0
++ {1.25 * period - ramp / 2} 0
++ {1.25 * period + ramp / 2} {vdd})} {pwl(0 0
++ {1.25 * period - ramp / 2 + 3p} 0
++ {1.25 * period + ramp / 2 + 3p} {vdd})}}
+test pwl-skew-garbled {a garbled or negative skew fails} -body {
+    list [catch {dip_deck::pwl {0 1} 1p} a] $a [catch {dip_deck::pwl {0 1} -1} b] $b
+} -result {1 {garbled skew '1p'} 1 {garbled skew '-1'}}
+test deck-skews {each source of ant_gp_2 1 ps after the one before} {
+    set skews {}
+    set pattern {\nv(a|a_n|b|b_n) \S+ 0 pwl\(0 \S+\n\+ \{[0-9.]+ \* period - ramp / 2(?: \+ (\d+)p)?\}}
+    foreach {-> net skew} [regexp -all -inline $pattern [dip_deck::deck ant_gp_2]] {
+        lappend skews $net [expr {$skew eq "" ? 0 : $skew}]
+    }
+    set skews
+} {a 0 a_n 1 b 2 b_n 3}
+
 # committed decks
 test decks-current {the committed decks are the generator's} -setup {
     set folder [makeDirectory dip_decks]

@@ -241,6 +241,36 @@ test single-5 {pads alternate and every pin is labelled} -setup {
     set pads [lmap p [painted polycont] {expr {[lindex $p 1] / 200.0}}]
     list [lsort -unique [lrange $pads end-2 end]] [lsort [lmap l $::labels {lindex $l 0}]]
 } -result {{1.785 2.465} {C CLK G P X}}
+test or-1 {OR stage of no inputs is refused} -setup reset -body {
+    ocpla::ant_or c 0
+} -returnCodes error -result {an ANT OR stage takes 1 to 9 inputs, not '0'}
+test or-2 {OR stage of ten inputs is refused} -setup reset -body {
+    ocpla::ant_or c 10
+} -returnCodes error -result {an ANT OR stage takes 1 to 9 inputs, not '10'}
+test or-3 {OR stage with a garbled count is refused} -setup reset -body {
+    list [catch {ocpla::ant_or c 4x} a] $a [catch {ocpla::ant_or c 4.0} b] $b [catch {ocpla::ant_or c {}} c] $c
+} -result {1 {an ANT OR stage takes 1 to 9 inputs, not '4x'} 1 {an ANT OR stage takes 1 to 9 inputs, not '4.0'} 1 {an ANT OR stage takes 1 to 9 inputs, not ''}}
+test or-4 {OR widths from one to nine inputs} -body {
+    lmap n {1 4 9} {ocpla::or_width $n}
+} -result {7.36 8.74 11.04}
+test or-5 {four-input row: pins, gates on the site grid, contacts F and A in turn} -setup reset -body {
+    set width [ocpla::ant_or c 4]
+    set gates [lmap p [painted nmoslvt] {expr {([lindex $p 0] + [lindex $p 2]) / 400.0}}]
+    set contacts [lmap p [painted ndiffc] {expr {([lindex $p 0] + [lindex $p 2]) / 400.0}}]
+    set nets {}
+    foreach x [lrange $contacts end-3 end] {
+        foreach p [painted viali] {
+            if {abs(([lindex $p 0] + [lindex $p 2]) / 400.0 - $x) < 1e-6} {
+                lappend nets [dict get {0.78 F 1.18 A} [expr {([lindex $p 1] + [lindex $p 3]) / 400.0}]]
+            }
+        }
+    }
+    list $width [lsort [lmap l $::labels {lindex $l 0}]] [lrange $gates end-3 end] [lrange $contacts end-3 end] $nets
+} -result {8.74 {A B C CLK D VGND VNB VPB VPWR X} {6.67 7.13 7.59 8.05} {6.9 7.36 7.82 8.28} {F A F A}}
+test or-6 {nine-input row: inputs A to I, strip to 10.58 um} -setup reset -body {
+    ocpla::ant_or c 9
+    list [ocpla::or_inputs 9] [expr {[lindex [painted ndiffc] end 2] / 200.0}]
+} -result {{A B C D E F G H I} 10.665}
 test mcon-1 {garbled mcon pad direction} -setup reset -body {
     ocpla::mcon 0.69 2.0 horizontal
 } -returnCodes error -result {mcon pad direction must be h or v}

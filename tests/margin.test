@@ -304,7 +304,7 @@ test walk-alternates {from the lead-in on, each walk's output changes at every s
         }
         list $cell [llength [margin_deck::fmax_walk $cell]] $repeats
     }
-} {{ant_gp_2 15 0} {ant_ao21_2 13 0} {ant_xor2_2 10 0}}
+} {{ant_gp_2 15 0} {ant_ao21_2 13 0} {ant_xor2_2 10 0} {ant_or4_2 10 0}}
 test walk-none {a cell whose output no input switches is refused} -setup {
     set saved $dip_deck::cells
     dict set dip_deck::cells ant_ao21_2 outputs X {$G || !$G}
@@ -318,13 +318,13 @@ test hold-measures {every output through each long low phase, and those whose N-
         set names [regexp -all -inline -line {^\.meas tran hold_(\w+)_from } [margin_deck::hold $cell]]
         list $cell [lsort [lmap {- name} $names {set name}]]
     }
-} {{ant_gp_2 {high_g_n_3 high_p_n_1 high_p_n_2 low_g_n_0 low_g_n_1 low_g_n_2 low_g_n_3 low_p_n_0 low_p_n_1 low_p_n_2 low_p_n_3}} {ant_ao21_2 {high_x_0 high_x_1 high_x_4 low_x_0 low_x_1 low_x_2 low_x_3 low_x_4 low_x_5 low_x_6 low_x_7}} {ant_xor2_2 {high_x_0 high_x_3 low_x_0 low_x_1 low_x_2 low_x_3}}}
+} {{ant_gp_2 {high_g_n_3 high_p_n_1 high_p_n_2 low_g_n_0 low_g_n_1 low_g_n_2 low_g_n_3 low_p_n_0 low_p_n_1 low_p_n_2 low_p_n_3}} {ant_ao21_2 {high_x_0 high_x_1 high_x_4 low_x_0 low_x_1 low_x_2 low_x_3 low_x_4 low_x_5 low_x_6 low_x_7}} {ant_xor2_2 {high_x_0 high_x_3 low_x_0 low_x_1 low_x_2 low_x_3}} {ant_or4_2 {high_x_0 low_x_0 low_x_1 low_x_10 low_x_11 low_x_12 low_x_13 low_x_14 low_x_15 low_x_2 low_x_3 low_x_4 low_x_5 low_x_6 low_x_7 low_x_8 low_x_9}}}
 test glitches {every pin of every state is glitched once} {
     lmap cell [dict keys $dip_deck::cells] {
         set glitches [margin_deck::glitch_list $cell]
         list $cell [llength $glitches] [llength [lsort -unique $glitches]]
     }
-} {{ant_gp_2 16 16} {ant_ao21_2 24 24} {ant_xor2_2 16 16}}
+} {{ant_gp_2 16 16} {ant_ao21_2 24 24} {ant_xor2_2 16 16} {ant_or4_2 64 64}}
 test pins-missing {a cell without its CDL is refused} -body {
     margin_deck::pins nokit_inv_1
 } -returnCodes error -match glob -result {couldn't open "*cdl/ocpla__nokit_inv_1.cdl"*}

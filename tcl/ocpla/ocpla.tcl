@@ -560,6 +560,50 @@ proc ocpla::ant_single {gates contacts {sizes {}} {widths {}}} {
     pin X $s(2) [expr {$n_top + 0.02}] [expr {$p_y0 - 0.02}] output
 }
 
+# ANT OR stage, X = OR of n inputs named A, B, ... in order (1 to 9): the
+# N block is n parallel devices from node A to the foot F on one strip
+# right of node A, gates on the site grid from 6.67 um with contacts F, A,
+# F, ... between them and after the last.  The PLA rows of the macro are
+# drawn by it too.
+
+namespace eval ocpla {
+    variable or_max 9
+}
+
+# input pins of an n-input OR stage
+proc ocpla::or_inputs {n} {
+    variable or_max
+    if {![string is integer -strict $n] || $n < 1 || $n > $or_max} {
+        error "an ANT OR stage takes 1 to $or_max inputs, not '$n'"
+    }
+    return [lrange {A B C D E F G H I} 0 [expr {$n - 1}]]
+}
+
+# cell width: the last strip contact, then a site to the edge
+proc ocpla::or_width {n} {
+    set count [llength [or_inputs $n]]
+    return [format %.2f [expr {6.90 + 0.46 * ($count - 1) + 0.46}]]
+}
+
+# begins, draws and pins the whole cell; returns its width
+proc ocpla::ant_or {name n {sizes {}} {widths {}}} {
+    set inputs [or_inputs $n]
+    set width [or_width $n]
+    begin $name $width [lsort [concat $inputs {CLK VGND VNB VPB VPWR X}]]
+    set gates {}
+    set contacts {}
+    set k 0
+    foreach pin $inputs {
+        set x [expr {6.67 + 0.46 * $k}]
+        lappend gates $pin [format %.2f $x]
+        lappend contacts [format %.2f [expr {$x + 0.23}]] [expr {$k % 2 ? "A" : "F"}]
+        incr k
+    }
+    ant_single $gates $contacts $sizes $widths
+    rail_pins
+    return $width
+}
+
 # Pins
 
 proc ocpla::port_label {name layer x1 y1 x2 y2 class use {size 0.2}} {
