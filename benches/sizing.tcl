@@ -8,7 +8,7 @@ namespace eval sizing {
     variable samples 40
     variable fast {ff_100C_1v95 ff_n40C_1v95}
     variable corners {ff_100C_1v95 ff_n40C_1v95 tt_025C_1v80 ss_100C_1v60}
-    variable cells {ant_ao21_2 ant_gp_2 ant_xor2_2}
+    variable cells {ant_ao21_2 ant_gp_2 ant_xor2_2 ant_or4_2}
 }
 
 proc sizing::numbers {values what} {

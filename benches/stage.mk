@@ -36,3 +36,14 @@ sizing: $(SIZING_CORNERS:%=build/stage/%/models.spice) benches/ant_switch_sizing
 		(cd build/stage/$$corner && $(NGSPICE) -b $(CURDIR)/benches/ant_switch_sizing.sp > sizing.log 2>&1) & \
 	done; wait
 	$(TCLSH) benches/sizing.tcl build/stage
+
+# ant_or4_2's P1, P2 and N-block widths against every locked row; printed,
+# not gated.  The fmax rows bind at ss at -40 C too.
+OR_SIZING_CORNERS := tt_025C_1v80 ss_100C_1v60 ss_n40C_1v60
+
+.PHONY: or-sizing
+or-sizing: $(OR_SIZING_CORNERS:%=build/stage/%/models.spice) benches/ant_or4_2_sizing.sp benches/or_sizing.tcl
+	@for corner in $(OR_SIZING_CORNERS); do \
+		(cd build/stage/$$corner && $(NGSPICE) -b $(CURDIR)/benches/ant_or4_2_sizing.sp > or_sizing.log 2>&1) & \
+	done; wait
+	$(TCLSH) benches/or_sizing.tcl build/stage

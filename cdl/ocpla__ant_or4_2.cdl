@@ -14,10 +14,10 @@ MN2 K A VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.35 l=0.15
 MN4 X CLK J VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.35 l=0.15
 MN5 J CLKD K VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.35 l=0.15
 MN3 A K F VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
-MNA A D0 F VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
-MNB F D1 A VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
-MNC A D2 F VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
-MND F D3 A VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
+MNA A D0 F VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.6 l=0.15
+MNB F D1 A VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.6 l=0.15
+MNC A D2 F VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.6 l=0.15
+MND F D3 A VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.6 l=0.15
 .ENDS ocpla__ant_or4_2_stage
 
 .SUBCKT ocpla__ant_or4_2 A B C CLK D VGND VNB VPB VPWR X

@@ -271,6 +271,31 @@ test or-6 {nine-input row: inputs A to I, strip to 10.58 um} -setup reset -body 
     ocpla::ant_or c 9
     list [ocpla::or_inputs 9] [expr {[lindex [painted ndiffc] end 2] / 200.0}]
 } -result {{A B C D E F G H I} 10.665}
+test block-1 {N block width at its limits; outside them refused} -setup reset -body {
+    ocpla::begin c 8.74 {A B C CLK D VGND VNB VPB VPWR X}
+    set ok [catch {ocpla::ant_single {A 6.67} {6.90 F} {} {block 0.42}}]
+    list $ok [catch {ocpla::ant_single {A 6.67} {6.90 F} {} {block 0.415}} a] $a \
+        [catch {ocpla::ant_single {A 6.67} {6.90 F} {} {block 1.005}} b] $b
+} -result {0 1 {N block width '0.415' is outside 0.42 to 1.0 um} 1 {N block width '1.005' is outside 0.42 to 1.0 um}}
+test block-2 {garbled N block width refused} -setup reset -body {
+    ocpla::begin c 8.74 {A B C CLK D VGND VNB VPB VPWR X}
+    ocpla::ant_single {A 6.67} {6.90 F} {} {block wide}
+} -returnCodes error -result {N block width 'wide' is outside 0.42 to 1.0 um}
+test block-3 {0.6 um N block: gates and strip that tall, A contacts carried up to their met1 pad} -setup reset -body {
+    ocpla::ant_or c 4 {} {block 0.6}
+    set tall [lmap p [lrange [painted nmoslvt] end-3 end] {expr {([lindex $p 3] - [lindex $p 1]) / 200.0}}]
+    set risers {}
+    foreach x {7.36 8.28 6.90 7.82} {
+        set top 0
+        foreach p [painted locali] {
+            if {abs(([lindex $p 0] + [lindex $p 2]) / 400.0 - $x) < 1e-6 && [lindex $p 1] < 200} {
+                set top [expr {max($top, [lindex $p 3] / 200.0)}]
+            }
+        }
+        lappend risers $top
+    }
+    list $tall $risers
+} -result {{0.6 0.6 0.6 0.6} {1.265 1.265 0.98 0.98}}
 test mcon-1 {garbled mcon pad direction} -setup reset -body {
     ocpla::mcon 0.69 2.0 horizontal
 } -returnCodes error -result {mcon pad direction must be h or v}

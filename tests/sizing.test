@@ -48,6 +48,13 @@ test sizing-parse-7 {an error echoed by the deck fails} -body {
 test sizing-parse-8 {a sample past the 40 drawn fails} -body {
     sizing::parse [string map {"9.5 10.2 7" "9.5 10.2 41"} [sizing_text]]
 } -returnCodes error -result {ant_ao21_2: sample 41 is past the 40 drawn}
+test sizing-parse-9 {ant_or4_2 rows are read with the others} -body {
+    set log [sizing::parse [sizing_text]]
+    list [dict get $log pair ant_or4_2 drawn 0.200] [dict get $log width ant_or4_2 sweep 1.000/1.000]
+} -result {{0.2 6.0 7.5 18 140.1 150.2} {1 1 6.1 140.1 160.2 270.1 300.2}}
+test sizing-parse-10 {a log without ant_or4_2's width rows fails} -body {
+    sizing::parse [regsub -all -line {^@width ant_or4_2 .*\n} [sizing_text] {}]
+} -returnCodes error -result {ant_or4_2: no sweep width row}
 
 test sizing-length-1 {the shorter of two lengths within the limit} -body {
     sizing::pick_length {{0.20 9.5 9.9} {0.25 6.0 6.1}} 10
@@ -92,6 +99,12 @@ test sizing-report-4 {a missing corner log fails} -body {
     file delete [file join $folder ss_100C_1v60 sizing.log]
     sizing::main $folder
 } -returnCodes error -match glob -result {*ss_100C_1v60/sizing.log: missing*}
+test sizing-report-5 {ant_or4_2 gets its own tables and rules} -body {
+    sizing::main [sizing_folder]
+} -match glob -output {*ant_or4_2: delay pair*rule: 0.20 um*ant_or4_2: N4, N5 and N2*rule: n 1.20 p 1.00*} -result {}
+test sizing-report-6 {an ant_or4_2 length past the limit is not the rule's} -body {
+    sizing::main [sizing_folder {"@pair ant_or4_2 sweep 0.2 6.0 7.5" "@pair ant_or4_2 sweep 0.2 6.0 10.01"}]
+} -returnCodes error -match glob -output * -result {ant_or4_2: drawn pair length 0.2 um is not the rule's 0.25 um}
 
 # drawn sizes of the deck against the schematics
 proc deck_param {name} {
@@ -108,7 +121,7 @@ proc cdl_size {cell device key} {
 }
 test sizing-drawn-1 {the deck's drawn sizes are those of every cell's schematic} -body {
     set differ {}
-    foreach {cell prefix} {ant_ao21_2 ao ant_gp_2 gp ant_xor2_2 xo} {
+    foreach {cell prefix} {ant_ao21_2 ao ant_gp_2 gp ant_xor2_2 xo ant_or4_2 or} {
         foreach {device key param} {MND1 l l MN4 w wn MN5 w wn MN2 w wn MP2 w wp} {
             set deck [expr {double([deck_param ${prefix}_$param])}]
             if {[cdl_size $cell $device $key] ne [list $deck]} {

@@ -26,18 +26,18 @@ module ocpla__ant_or4_2 (
     // specify block written by char/specify.tcl from ocpla__tt_025C_1v80.lib
     specify
     $width(posedge CLK, 0.140);
-    (CLK => X) = (0.149, 0.158);
-    (A => X) = 0.145;
-    (B => X) = 0.145;
-    (C => X) = 0.145;
-    (D => X) = 0.145;
-    $setuphold(posedge CLK, negedge A, -0.065, 0.076);
-    $setuphold(negedge CLK, posedge A, 0.084, -0.050);
-    $setuphold(posedge CLK, negedge B, -0.069, 0.076);
-    $setuphold(negedge CLK, posedge B, 0.084, -0.050);
-    $setuphold(posedge CLK, negedge C, -0.069, 0.076);
-    $setuphold(negedge CLK, posedge C, 0.084, -0.050);
-    $setuphold(posedge CLK, negedge D, -0.069, 0.076);
-    $setuphold(negedge CLK, posedge D, 0.084, -0.050);
+    (CLK => X) = (0.155, 0.158);
+    (A => X) = 0.161;
+    (B => X) = 0.160;
+    (C => X) = 0.160;
+    (D => X) = 0.160;
+    $setuphold(posedge CLK, negedge A, -0.073, 0.084);
+    $setuphold(negedge CLK, posedge A, 0.099, -0.057);
+    $setuphold(posedge CLK, negedge B, -0.073, 0.084);
+    $setuphold(negedge CLK, posedge B, 0.095, -0.057);
+    $setuphold(posedge CLK, negedge C, -0.073, 0.084);
+    $setuphold(negedge CLK, posedge C, 0.095, -0.057);
+    $setuphold(posedge CLK, negedge D, -0.073, 0.084);
+    $setuphold(negedge CLK, posedge D, 0.095, -0.057);
     endspecify
 endmodule

@@ -503,7 +503,13 @@ proc ocpla::delay_pair {c0 sizes} {
 # pair, its N block on one strip to the right of node A's column.  gates
 # {pin x ...} are input gates on the site grid, each with a pin straight up,
 # pads staggered from the first; contacts {x net ...} are the strip's own
-# contact columns, net F or A.  The strip ends at the last contact.
+# contact columns, net F or A.  The strip ends at the last contact.  widths
+# may give the N block's own width as block (0.42 to 1.0 um, from the
+# bottom of the N row); n and p go to ant_fixed.
+
+namespace eval ocpla {
+    variable block_w_min 0.42
+}
 
 proc ocpla::ant_single {gates contacts {sizes {}} {widths {}}} {
     variable n_y0
@@ -514,6 +520,9 @@ proc ocpla::ant_single {gates contacts {sizes {}} {widths {}}} {
     variable y_clkd
     variable p_y0
     variable pair
+    variable block_w_min
+    variable li_end
+    variable con_end
 
     if {[llength $gates] == 0 || [llength $gates] % 2 != 0} {
         error "gates must be pairs of pin and x"
@@ -521,34 +530,45 @@ proc ocpla::ant_single {gates contacts {sizes {}} {widths {}}} {
     if {[llength $contacts] == 0 || [llength $contacts] % 2 != 0} {
         error "contacts must be pairs of x and net"
     }
+    set block $n_w
+    if {[dict exists $widths block]} {
+        set block [dict get $widths block]
+        if {![string is double -strict $block] || $block < $block_w_min || $block > $n_w} {
+            error "N block width '$block' is outside $block_w_min to $n_w um"
+        }
+        units $block
+        dict unset widths block
+    }
     set n_top [expr {$n_y0 + $n_w}]
+    set block_top [expr {$n_y0 + $block}]
+    set li_top [expr {$block_top - $con_end + $li_end}]
     array set c [delay_pair 0.33 [dict merge $pair $sizes]]
     array set s [ant_fixed 2.30 1 $widths]
     hm1 $t_clk $c(1) $s(3)
     hm1 $y_clkd $c(4) $s(3)
     set end [lindex $contacts end-1]
-    diffusion n $s(10) $end $n_y0 $n_w
+    diffusion n $s(10) $end $n_y0 $block
 
+    # a short strip's contacts reach their met1 pads on li1
     foreach {x net} $contacts {
-        dcon n $x $n_y0 $n_w
+        dcon n $x $n_y0 $block
         switch -- $net {
-            F {
-                mcon $x $y_f
-                hm1 $y_f $s(8) $x
-            }
-            A {
-                mcon $x $y_a
-                hm1 $y_a $s(10) $x
-            }
+            F { set y $y_f }
+            A { set y $y_a }
             default { error "strip contact net must be F or A, not '$net'" }
         }
+        if {$y + 0.085 > $li_top} {
+            vli $x [expr {$li_top - 0.1}] [expr {$y + 0.085}]
+        }
+        mcon $x $y
+        hm1 $y [expr {$net eq "F" ? $s(8) : $s(10)}] $x
     }
 
     set k 0
     foreach {name x} $gates {
         set y [expr {$k % 2 ? 2.55 : 1.87}]
-        fet n $x $n_y0 $n_w
-        vpoly $x $n_top $y
+        fet n $x $n_y0 $block
+        vpoly $x $block_top $y
         pcon $x $y
         pin $name $x [expr {$y - 0.165}] 4.60 input
         incr k

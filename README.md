@@ -4,6 +4,18 @@ ocpla is a small SKY130 cell library of all-N-transistor (ANT) dynamic cells and
 
 Every cell is drawn by a Magic Tcl script on one template of 5.44 um rows (`ocpla_site`, 0.46 um by 5.44 um), with met1 rails 0.96 um wide on the top and bottom edges, nwell over the top half and pins on li1 at site-grid x. N devices are sky130_fd_pr__nfet_01v8_lvt and P devices sky130_fd_pr__pfet_01v8. Taps are separate cells, placed at most 28 um apart.
 
+## Commands
+
+| Command | Does |
+| --- | --- |
+| `bash .ci/run` | installs what the machine lacks, then runs `make check` |
+| `make` | draws every cell, extracts and characterises it, writes LEF, Liberty and Verilog into build/, and routes the block |
+| `make check` | tcltest and pytest cases, `make`, the characterisation, dip, pair hold, margin and share checks, the block's function and timing runs, `signoff run signoff/ocpla.toml`, the review decks and the stage bench, then the pending list |
+| `make lef-update lib-update` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ |
+| `make sizing`, `make or-sizing` | the sizing sweeps of the ANT stage and of ant_or4_2 (printed, not gated, not in `make check`) |
+
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pending list (signoff/pending) is empty the run ends SIGNOFF OPEN, which means that everything that fails is listed there with its reason.
+
 ## Cells
 
 | Cell | Function | Pins | Size (um) | Area (um2) |
@@ -15,8 +27,9 @@ Every cell is drawn by a Magic Tcl script on one template of 5.44 um rows (`ocpl
 | ocpla__ant_gp_2 | P_N = !(A ^ B), G_N = !(A & B), evaluated while CLK is high | A, A_N, B, B_N, CLK, P_N, G_N, VPWR, VGND, VPB, VNB | 14.72 x 5.44 | 80.08 |
 | ocpla__ant_ao21_2 | X = G \| (P & C), evaluated while CLK is high | G, P, C, CLK, X, VPWR, VGND, VPB, VNB | 8.28 x 5.44 | 45.04 |
 | ocpla__ant_xor2_2 | X = A ^ B, evaluated while CLK is high | A, A_N, B, B_N, CLK, X, VPWR, VGND, VPB, VNB | 8.74 x 5.44 | 47.55 |
+| ocpla__ant_or4_2 | X = A \| B \| C \| D, evaluated while CLK is high | A, B, C, D, CLK, X, VPWR, VGND, VPB, VNB | 8.74 x 5.44 | 47.55 |
 
-Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-20 on commit 60f79ae). clkbuf_8 is one input finger (0.55 um N, 2.1 um P) driving four output fingers (0.6 um N, 2.1 um P each), sized with benches/clkbuf_8_sizing.sp so that rise and fall match into 50 fF (schematic, tt: 124.9 / 125.8 ps, slews 58.2 / 57.2 ps). The fills carry only rails, wells, implants and the cell boundary (LEF class CORE SPACER); fill_1's nwell reaches 0.19 um past both sides, as the kit's does, to keep its 0.84 um width. The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two). Each output follows its N-block while CLK is high and holds while CLK is low, so it is a latch open on CLK high. The stage pulls its output down through N4 on CLK and N5 on CLKD, a copy of CLK delayed by two inverters inside the cell (one pair in ant_gp_2, shared by both stages), so that a held-high output is not pulled down before a passing N-block has turned N2 off. With 0.5 fF on the output and a 10 ps CLK edge, a held-high output dips by at most 7.2% of the supply at tt and 7.9% at ss (see below). ant_ao21_2 takes single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches and the macro) is listed in signoff/pending.
+Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-20 on commit 60f79ae). clkbuf_8 is one input finger (0.55 um N, 2.1 um P) driving four output fingers (0.6 um N, 2.1 um P each), sized with benches/clkbuf_8_sizing.sp so that rise and fall match into 50 fF (schematic, tt: 124.9 / 125.8 ps, slews 58.2 / 57.2 ps). The fills carry only rails, wells, implants and the cell boundary (LEF class CORE SPACER); fill_1's nwell reaches 0.19 um past both sides, as the kit's does, to keep its 0.84 um width. The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two), and ant_or4_2 is drawn by the procedure that will draw the macro's PLA rows. Each output follows its N-block while CLK is high and holds while CLK is low, so it is a latch open on CLK high. The stage pulls its output down through N4 on CLK and N5 on CLKD, a copy of CLK delayed by two inverters inside the cell (one pair in ant_gp_2, shared by both stages), so that a held-high output is not pulled down before a passing N-block has turned N2 off. With 0.5 fF on the output and a 10 ps CLK edge, a held-high output dips by at most 7.2% of the supply at tt and 7.9% at ss (see below). ant_ao21_2 and ant_or4_2 take single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches and the macro) is listed in signoff/pending.
 
 ## Characterisation
 
@@ -43,7 +56,7 @@ Known limits of the Liberty, each listed in signoff/pending or doc/design_review
 - An ANT output falls only once CLKD has risen and then through three devices in series (N4, N5 and N2), so its fall from CLK is still slower than its rise (173.1 against 164.0 ps for ant_ao21_2 at tt, 53 ps and 12.2 fF), and far slower than the paper's stage (45.5 ps in `make stage`). N4, N5 and N2 are 1.35 um wide.
 - The low CLK pulse (precharge) is not characterised.
 
-Figures at tt from lib/ocpla__tt_025C_1v80.lib (ANT cells from the characterisation run of 2026-12-20 for commit 21bc825; inv_4 and clkbuf_8 from earlier runs, whose tables that run left unchanged), at 53 ps input slew, beside the kit's tt Liberty at the same slew. clkbuf_8 and the kit's clkbuf_8 share one load grid, so their rows are table points. Energy is the internal energy of a rising plus a falling output. The ANT cells also spend their clock energy in every cycle (ant_gp_2 91 fJ, ant_ao21_2 86 fJ, ant_xor2_2 86 fJ). The kit's a21o_2 and xor2_2 tables are interpolated to 12.2 fF along their own load grids.
+Figures at tt from lib/ocpla__tt_025C_1v80.lib (ant_gp_2, ant_ao21_2 and ant_xor2_2 from the characterisation run of 2026-12-20 for commit 21bc825, ant_or4_2 from the run of 2026-12-21 on its 0.6 um N block; inv_4 and clkbuf_8 from earlier runs, whose tables the later runs left unchanged), at 53 ps input slew, beside the kit's tt Liberty at the same slew. clkbuf_8 and the kit's clkbuf_8 share one load grid, so their rows are table points. Energy is the internal energy of a rising plus a falling output. The ANT cells also spend their clock energy in every cycle (ant_gp_2 91 fJ, ant_ao21_2 86 fJ, ant_xor2_2 86 fJ, ant_or4_2 86 fJ). The kit's a21o_2, xor2_2 and or4_2 tables are interpolated to 12.2 fF along their own load grids. The kit's or4_2 is a NOR4 and an inverter, so its X falls only once the NOR4's output has risen through four pfets in series.
 
 | Cell | Area (um2) | Load | Delay rise / fall (ps) | Input capacitance (fF) | Energy (fJ) |
 | --- | --- | --- | --- | --- | --- |
@@ -62,6 +75,9 @@ Figures at tt from lib/ocpla__tt_025C_1v80.lib (ANT cells from the characterisat
 | sky130_fd_sc_hd__a21o_2, A1 to X | 8.76 | 12.2 fF | 145.1 / 215.8 | A1 2.36, A2 2.31, B1 2.38 | 34.5 |
 | ocpla__ant_xor2_2, CLK to X | 47.55 | 12.2 fF | 163.2 / 170.7 | CLK 7.30, A 1.14, A_N 1.15, B 1.76, B_N 1.78 | 45.7 |
 | sky130_fd_sc_hd__xor2_2, A to X | 16.27 | 12.2 fF | 213.4 / 87.4 | A 8.98, B 8.17 | 31.2 |
+| ocpla__ant_or4_2, CLK to X | 47.55 | 12.2 fF | 155.4 / 158.2 | CLK 7.09, A 1.20, B 1.29, C 1.25, D 1.20 | 45.7 |
+| ocpla__ant_or4_2, A to X (CLK high) | | 12.2 fF | 160.8 / none | | 35.6 (rise only) |
+| sky130_fd_sc_hd__or4_2, A to X | 8.76 | 12.2 fF | 142.1 / 719.7 | A 1.43, B 1.72, C 1.51, D 1.35 | 31.3 |
 
 The ANT cells' delays run from CLK, with their inputs set up while CLK was low, and the kit cells' from the input named.
 
@@ -76,8 +92,9 @@ benches/ant_switch_sizing.sp (`make sizing`) sizes the pair by its dip. It runs 
 | ant_ao21_2 | 0.42 / 0.26 | 1.35 | 1.0 | 6.47 / 8.82 | 6.75 / 6.91 | 158.5 / 162.4 | 242.4 / 250.5 |
 | ant_xor2_2 | 0.42 / 0.24 | 1.35 | 1.0 | 7.69 / 9.60 | 6.77 / 6.91 | 157.8 / 160.2 | 241.3 / 246.8 |
 | ant_gp_2 (two N5 on CLKD) | 0.42 / 0.15 | 1.35 | 1.2 | 5.51 / 5.64 | 5.51 / 5.69 | 165.9 / 171.0 | 248.5 / 262.2 |
+| ant_or4_2 (one input passing, 1.0 um N block) | 0.42 / 0.15 | 1.35 | 1.0 | 6.65 / 6.75 | 6.83 / 7.03 | 143.9 / 149.0 | 215.3 / 229.3 |
 
-These are the drawn rows of `make sizing` on commit 21bc825 (2026-12-20, 52 minutes with the four corners in parallel). The hot corner sets every length. ant_ao21_2 and ant_xor2_2 have the same stage and N-block in the deck and differ only in their samples: at 0.24 um the worst of ant_ao21_2's is 10.98% and that of ant_xor2_2's 9.60%, so the rule gives them different pairs, and ant_xor2_2's is the closest to the limit. ant_gp_2's two stages load CLKD with two N5 gates, and its dip stays under 6% even at the shortest length. The deck steps at 2 ps at most. At 10 ps it read the sharp-edge dips up to 2 points shallow (ant_ao21_2 at 0.22 um: 7.91% against 9.92% at 0.5 ps and 9.88% at 2 ps, nominal at ff hot), and the cells of commit a9b746c were drawn from that run with pairs 0.02 um shorter. The deck's devices are schematic ones: run on the extracted cells of commit 21bc825 without mismatch, the dip benches gave 6.63% (ant_ao21_2 and ant_xor2_2) and 5.61% (ant_gp_2) at ff_100C_1v95 and 6.79%, 6.76% and 5.69% at ff_n40C_1v95, about 0.1 to 0.2 points above the deck's nominal figures (probe outside the repository, 2026-12-20). The mismatch samples were drawn in the deck only.
+These are the drawn rows of `make sizing` on commit 21bc825 (2026-12-20, 52 minutes with the four corners in parallel). The hot corner sets every length. ant_ao21_2 and ant_xor2_2 have the same stage and N-block in the deck and differ only in their samples: at 0.24 um the worst of ant_ao21_2's is 10.98% and that of ant_xor2_2's 9.60%, so the rule gives them different pairs, and ant_xor2_2's is the closest to the limit. ant_gp_2's two stages load CLKD with two N5 gates, and its dip stays under 6% even at the shortest length. ant_or4_2 was added to the deck on 2026-12-21 with its own extracted wiring and a 1.0 um N block, and was run at 0.15, 0.18 and 0.20 um only (a copy of the deck cut to its cell, tt and ss whole, the fast corners stopped after three lengths since the shortest already passed). Its slowest passing N block is one device, so the shortest length passes with the dip hardly changed by the pair (6.65% nominal at ff hot at all three lengths). With the 0.6 um N block that it now has, the worst sample at 0.15 um is 7.99% at ff_100C_1v95 (same copy of the deck). The deck now carries the 0.6 um block, which `make sizing` has not yet run in full. The deck steps at 2 ps at most. At 10 ps it read the sharp-edge dips up to 2 points shallow (ant_ao21_2 at 0.22 um: 7.91% against 9.92% at 0.5 ps and 9.88% at 2 ps, nominal at ff hot), and the cells of commit a9b746c were drawn from that run with pairs 0.02 um shorter. The deck's devices are schematic ones: run on the extracted cells of commit 21bc825 without mismatch, the dip benches gave 6.63% (ant_ao21_2 and ant_xor2_2) and 5.61% (ant_gp_2) at ff_100C_1v95 and 6.79%, 6.76% and 5.69% at ff_n40C_1v95, about 0.1 to 0.2 points above the deck's nominal figures (probe outside the repository, 2026-12-20). The mismatch samples were drawn in the deck only.
 
 The pair was first drawn by a threshold on node A, with both of the devices that set its delay 0.30 um long (and 0.20 um in ant_gp_2). That cost most of the fall time, because the long second pfet made CLKD rise slowly. On the extracted cells, CLK to X into 12.2 fF at 53 ps (lib/):
 
@@ -97,8 +114,9 @@ The dip rows bind at tt and ss with 0.5 fF on the output and CLK edges of dip_cl
 | ant_gp_2_dip | 6.17 | 6.89 | 10 |
 | ant_ao21_2_dip | 7.17 | 7.90 | 10 |
 | ant_xor2_2_dip | 7.10 | 7.80 | 10 |
+| ant_or4_2_dip | 7.20 | 7.94 | 10 |
 
-These are from `make signoff` of 2026-12-20 on the cells of commit 21bc825. With a 53 ps edge the cells as first drawn gave 2.28% to 2.31% at tt and 2.82% to 2.86% at ss (commit 60f79ae), and before N5 the same benches gave 102.5% at tt and 102.3% to 102.4% at ss (`signoff sim` on the cells of commit b6f4a04, built outside the repository), an output pulled just below ground. The plan puts the larger dip at a sharp edge down to J, which loses part of its charge while node A precharges before CLKD has fallen and then shares charge with the output when CLK rises. J was not probed in this work. `make dip-check` runs the ant_ao21_2 bench and a plain two-cycle deck of C, G, P = 1, 0, 1 with the same 10 ps edge on the same extracted netlist and load, and fails if their dips differ by more than 20% (7.097% and 7.112% on the cells of commit 21bc825).
+These are from `make signoff` of 2026-12-20 on the cells of commit 21bc825, and for ant_or4_2 from `make signoff` of 2026-12-21 on its 0.6 um N block. The benches' inputs move 1 ps apart, one source after another, since with three sources breaking at one instant ngspice 45 stopped the ant_or4_2 bench at ss with "timestep too small"; the other three cells gave the same figures before and after that change. With a 53 ps edge the cells as first drawn gave 2.28% to 2.31% at tt and 2.82% to 2.86% at ss (commit 60f79ae), and before N5 the same benches gave 102.5% at tt and 102.3% to 102.4% at ss (`signoff sim` on the cells of commit b6f4a04, built outside the repository), an output pulled just below ground. The plan puts the larger dip at a sharp edge down to J, which loses part of its charge while node A precharges before CLKD has fallen and then shares charge with the output when CLK rises. J was not probed in this work. `make dip-check` runs the ant_ao21_2 bench and a plain two-cycle deck of C, G, P = 1, 0, 1 with the same 10 ps edge on the same extracted netlist and load, and fails if their dips differ by more than 20% (7.097% and 7.112% on the cells of commit 21bc825).
 
 The width sweep shows what the output devices buy into a heavier load. ant_ao21_2 at its drawn pair, from the same run:
 
@@ -124,6 +142,23 @@ benches/ant_stage.sp (`make stage`) keeps the paper's stage beside ours on ant_a
 `make stage` prints all eight cases of each corner. The pair adds about a third to the charge the clock delivers, and a held-high cycle no longer recharges the load, so the supply charge of such a cycle is below the paper's stage at 12 fF.
 
 `make fall-check` (in make check) compares the CLK-to-X fall of ant_ao21_2 at 53 ps and 12.2 fF at tt in lib/ with a plain ngspice deck of the extracted cell in the same state, and fails if they differ by more than 5% (173.1 ps against 172.7 ps on the cells of commit 21bc825). `make char-check` compares five figures with an independent calculation: inv_4's input capacitance with its gate area times Cox plus its extracted wiring, ant_gp_2's dip at 0.5 fF with a plain pulse deck, the setup of A falling and the hold of B falling with plain transients 15 ps either side of each, and ant_ao21_2's energy of G rising while CLK is high with a plain transient.
+
+## ant_or4_2 and the PLA rows
+
+ant_or4_2 is one PLA row of four inputs. `ocpla::ant_or NAME N` draws an ANT OR stage of 1 to 9 parallel input devices (pins A to I) and refuses any other N. It puts the N block on one strip right of node A, with the gates on the site grid and F and A contacts in turn between them, beside the fixed part that every single-stage cell shares. A row is 7.36 um wide for one input and grows by one site an input (8.74 um for four, 11.04 um for nine). This misses the plan's density. ant_or4_2 is 47.55 um2 against at most 26 um2 (three times the kit's or4_2), and it stays in signoff/pending until the stage is redrawn with two rows of N devices.
+
+benches/ant_or4_2_sizing.sp (`make or-sizing`, about 9 minutes with three corners in parallel) sweeps P1 (0.42 to 1.0 um), P2 (1.0 to 1.8 um) and the N block (0.42 to 1.35 um) on schematic devices with the extracted wiring, at the drawn pair and output devices. For each size it gives the rise and fall from CLK into 10 fF at tt, ss and ss at -40 C, and one figure for each locked row: the held-low drift, the charge-sharing rise of X, the held-high dip, the glitch tolerated and the time node A takes to precharge. benches/or_sizing.tcl keeps the sizes within 1.25 times every row's limit and picks the least larger of rise and fall at tt. It picks P1 1.0 um, P2 1.0 um and a 0.6 um N block (151.9 ps), which are drawn. The margin is thin. The same row with a 1.0 um N block gives 152.4 ps, and on the extracted cells the 0.6 um block made the rise from CLK slower (155.4 against 149.0 ps at tt and 12.2 fF in lib/) and the rise from an input slower still (160.8 against 145.4 ps). It lowered each input's capacitance from about 1.6 to 1.2 fF, which the macro's stage-1 outputs drive about 20 times each, and it lowered fmax_tt from 1930.26 to 1868.61 MHz. A P1 under 0.8 um leaves node A short of precharge within half a period at 1.25 times the fmax floor.
+
+ant_or4_2_share (benches/ant_or4_2_share.sp, written by benches/share_deck.tcl and read by benches/share.tcl) judges charge sharing. After a lead-in evaluate and a quiet cycle with every input low, it runs all 24 orders of A, B, C and D, one a cycle at the rated clock: each input in turn is raised and dropped while CLK is low (10 ps edges), and an evaluate in which none passes follows. X is held low throughout, with load_ff on it. worst_pct is the largest rise of X over the low phase and the following evaluate.
+
+| Corner | worst_pct | Order | Node A lowest | Quiet cycle |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v80 | 3.404 | DABC | 1.593 V (11.47% below the supply) | 3.413 |
+| ss_100C_1v60 | 3.191 | CABD | 1.425 V (10.97%) | 3.214 |
+
+These are from `make signoff` of 2026-12-21 on the 0.6 um N block. The figure is not charge sharing. In plain reruns of the deck outside the repository X did not rise above its starting level during the low phase, at either corner or load, while the inputs pulled node A down, and the worst order is within 0.03 points of the quiet cycle, in which no input moves. The rise comes at the CLK edge that starts the evaluate and lasts until CLKD turns N5 on. A probe of the extracted cell at tt with 0.5 fF (outside the repository) took a held-low X from -0.42 V to +0.24 V, peaking 8 ps before CLKD reaches half the supply, and the share deck with dip_load_ff gave 13.5% at tt and 10.5% at ss. No locked row bounds this rise of a held-low output, so it is a caveat row of signoff/pending.
+
+`make share-check` (in make check) compares node A's dip with the capacitive divider of A and F. The totals on A and F come from a plain deck of the extracted cell that drives each node over its swing and integrates the charge (8.49 fF on A and 3.11 fF on F, of which the Cw lines are 2.35 and 0.52 fF). With P1's gate tied to VPWR so that A floats, and D rising onto a low F, the divider gives a 0.446 V dip and the plain deck 0.435 V (1.03 times). The check fails outside 0.80 to 1.25 times. A swapped sense would give 3.01 times and the Cw lines alone 0.77 times. In the bench's own conditions, with P1 on, A dips 0.198 V, 0.46 of the floating dip. These are from the run of 2026-12-21.
 
 ## Rail pairs
 
@@ -160,8 +195,10 @@ Each ANT cell has three margin benches, which feed its locked hold, glitch and f
 | ant_ao21_2 | ss_100C_1v60 | 0.6176 | 0.0089 | 78.516 | G rising, C G P = 100 | 1288.05 (100 C), 1213.27 (-40 C) |
 | ant_xor2_2 | tt_025C_1v80 | 0.1934 | 0.0357 | 69.141 | B rising, A B = 00 | 1822.06 |
 | ant_xor2_2 | ss_100C_1v60 | 0.6336 | 0.0100 | 87.891 | B rising, A B = 00 | 1288.05 (100 C), 1213.27 (-40 C) |
+| ant_or4_2 | tt_025C_1v80 | 0.0895 | 0.0001 | 75.391 | A rising, A B C D = 0000 | 1868.61 |
+| ant_or4_2 | ss_100C_1v60 | 0.7072 | 0.0010 | 94.141 | A rising, A B C D = 0000 | 1335.07 (100 C), 1233.73 (-40 C) |
 
-These are from `make signoff` of 2026-12-20 on the cells of commit 21bc825. On the cells of commit 7e491a3, before the pair and the output devices were resized, the fmax rows gave 1656.96 (ant_gp_2) and 1535.23 MHz (ant_ao21_2 and ant_xor2_2) at tt and 1087.05 and 1011.85 MHz at ss at 100 C, the slower of the two temperatures then. The limits are a drift of at most 10%, a tolerance of at least 20%, and an fmax of at least 1500 MHz at tt and 750 MHz at ss.
+These are from `make signoff` of 2026-12-20 on the cells of commit 21bc825, and for ant_or4_2 of 2026-12-21. On the cells of commit 7e491a3, before the pair and the output devices were resized, the fmax rows gave 1656.96 (ant_gp_2) and 1535.23 MHz (ant_ao21_2 and ant_xor2_2) at tt and 1087.05 and 1011.85 MHz at ss at 100 C, the slower of the two temperatures then. The limits are a drift of at most 10%, a tolerance of at least 20%, and an fmax of at least 1500 MHz at tt and 750 MHz at ss.
 
 With the shorter pair and wider N4, N5 and N2 the fall is no longer what sets fmax. At 1.05 times fmax every sample that fails in plain decks of the walk is an output that should have risen, still below 90% of the supply at the end of an evaluate in which two N-block devices in series pass: 1.57 to 1.62 V at tt (ant_ao21_2, ant_xor2_2 and P_N of ant_gp_2) and 1.40 to 1.41 V at ss (ant_ao21_2 at 100 C and at -40 C). The same decks pass at 0.95 times. ant_xor2_2 at tt is in `make margin-check` (cells of commit 21bc825), and the others were probes outside the repository on the cells of commit a9b746c, whose pairs were 0.02 um shorter in ant_ao21_2 and ant_xor2_2 and whose fmax rows gave the same figures but for ant_xor2_2 (1833.48 MHz at tt, 1299.49 MHz at ss at 100 C). The rise waits for node A to fall through the series N-block before P2 can charge the load, and at ss it is slowest cold, so the cells now run slower at -40 C than at 100 C. The ss rows clear their 750 MHz floor widely, but ant_ao21_2 and ant_xor2_2 at -40 C are only 1.1% above the 1200 MHz that this resizing aimed at.
 
@@ -184,10 +221,10 @@ block/slice2.v is a 2-bit adder slice, {CO, S} = A + B + CI, that places and rou
 | Phase | Instances | Computes |
 | --- | --- | --- |
 | ph1, CLK high | gp0, gp1 (ant_gp_2), hold_ci (ant_ao21_2) | P_N and G_N of each bit, CI held |
-| ph2, CLK low | sum0 (ant_xor2_2), carry1, hold_g1, hold_p1 (ant_ao21_2) | S0 = P0 ^ CI, C1 = G0 \| P0 CI, G1 and P1 held |
+| ph2, CLK low | sum0 (ant_xor2_2), carry1, hold_g1 (ant_ao21_2), hold_p1 (ant_or4_2) | S0 = P0 ^ CI, C1 = G0 \| P0 CI, G1 and P1 held |
 | ph1 of the next cycle | sum1 (ant_xor2_2), carry_out, hold_s0 (ant_ao21_2) | S1 = P1 ^ C1, CO = G1 \| P1 C1, S0 held |
 
-An ant_ao21_2 with G, P and C on one net holds its input for one phase, standing in for the ANT buffer ant_or1_2, which is not drawn yet. Operands set up before a rising edge of CLK give their sum from the next high phase until the rising edge after it, where a register would sample it.
+An ant_ao21_2 with G, P and C on one net, or an ant_or4_2 with its four inputs on one net, holds its input for one phase, standing in for the ANT buffer ant_or1_2, which is not drawn yet. Operands set up before a rising edge of CLK give their sum from the next high phase until the rising edge after it, where a register would sample it.
 
 block/flow.tcl runs OpenROAD. It sizes the core for 50% from the cell area on `ocpla_site`, lays tracks on the template's grid, and places ocpla__tap every 28 um in each row (offset by 14 um in alternate rows) and at both row ends. Power is met1 followpins 0.96 um wide, joined by met4 straps that are the VPWR and VGND pins. Then come global and detailed placement, fill_4 and fill_1 in every gap, and global and TritonRoute detailed routing on met1 to met4 with two threads and seed 1. Parasitics come from the rcx rules of OpenROAD-flow-scripts' sky130hd platform. block/stream.tcl has Magic write build/block/block.gds from the routed DEF with our cells' own GDS, and signoff's routed check reads it with build/block/block.odb.
 
@@ -196,20 +233,20 @@ block/flow.tcl runs OpenROAD. It sizes the core for 50% from the cell area on `o
 | Figure | Value |
 | --- | --- |
 | Core | 35.42 x 38.08 um (1348.8 um2, 7 rows) |
-| Utilisation | 58.1% of the core in cells and taps, before fill |
-| Instances | 23 cells, 23 taps, 85 fills |
-| Signal wire length | 456.3 um (met1 211.7, met2 196.1, met3 48.6) |
+| Utilisation | 58.3% of the core in cells and taps, before fill |
+| Instances | 23 cells, 23 taps, 87 fills |
+| Signal wire length | 450.4 um (met1 218.4, met2 184.4, met3 47.6) |
 
 | Corner | Phase | Setup slack (ns) | Closing margin (ns), at | Hold slack (ns) |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | ph1 | 0.000 | 0.752, sum1/B_N | 0.262 |
-| tt_025C_1v80 | ph2 | 0.000 | 0.947, sum0/B_N | 0.182 |
-| tt_025C_1v80 | outputs | 1.240 | 1.240, CO | 0.740 |
-| ss_100C_1v60 | ph1 | 0.000 | 0.646, sum1/B_N | 0.257 |
-| ss_100C_1v60 | ph2 | 0.000 | 0.895, sum0/B_N | 0.296 |
-| ss_100C_1v60 | outputs | 1.057 | 1.057, CO | 0.907 |
+| tt_025C_1v80 | ph1 | 0.000 | 0.754, sum1/B_N | 0.263 |
+| tt_025C_1v80 | ph2 | 0.000 | 0.947, sum0/B_N | 0.183 |
+| tt_025C_1v80 | outputs | 1.243 | 1.243, CO | 0.739 |
+| ss_100C_1v60 | ph1 | 0.000 | 0.649, sum1/B_N | 0.257 |
+| ss_100C_1v60 | ph2 | 0.000 | 0.894, sum0/B_N | 0.297 |
+| ss_100C_1v60 | outputs | 1.062 | 1.062, CO | 0.906 |
 
-The figures are from build/block/flow.txt and build/block/sta.txt of `make signoff` and `make block-sta` of 2026-12-20 on the cells of commit 21bc825, whose widths in sites are those of the output switch's cells. The routed block has no transistor-level run yet (the slice2_vectors bench of signoff/pending), so its highest clock before and after the resizing is not known. Each kind was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
+The figures are from build/block/flow.txt and build/block/sta.txt of `make block` and `make block-sta` of 2026-12-21, on the block with ant_or4_2 as hold_p1 (its 0.6 um N block; the other cells as in commit 21bc825). The routed block has no transistor-level run yet (the slice2_vectors bench of signoff/pending), so its highest clock before and after the resizing is not known. Each kind was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
 
 - ph2 is one inverter behind ph1, so both phases are high for the inverter's delay after every rising edge of CLK. In that window a ph1 output that changes (a rise as soon as its node A falls) passes through a static inv_4 into ph2 inputs that still evaluate. The macro's non-overlapping generator (design review R8) is not built, and the block is not simulated at the transistor level.
 - OpenSTA takes a falling operand as data for a latch that closes on the next rising edge, so it does not flag an operand that falls while CLK is high (design review C1). The 0.4 ns input delay from the falling edge is an assumption about the driver, not a result.
@@ -225,7 +262,7 @@ The figures are from build/block/flow.txt and build/block/sta.txt of `make signo
 | verilog/CELL.v | behavioural models, with specify blocks written by char/specify.tcl |
 | char/ | characteriser and specify writer |
 | lib/ | Liberty at both corners, copied from build/lib by `make lib-update` and compared with the rebuilt ones |
-| benches/ | decks of the spec rows (the tap's, the dip, rail-pair hold and margin benches) with their generators and readers, the log reader they share (bench_log.tcl), the clkbuf_8 sweep, the ANT stage sizing deck with its reader (sizing.tcl), and the ant_stage comparison |
+| benches/ | decks of the spec rows (the tap's, the dip, rail-pair hold, margin and share benches) with their generators and readers, the log reader they share (bench_log.tcl), the clkbuf_8 sweep, the ANT stage sizing deck with its reader (sizing.tcl), the ant_or4_2 width sweep with its reader (or_sizing.tcl), and the ant_stage comparison |
 | block/ | slice2 netlist, its testbench, the OpenROAD, Magic and OpenSTA scripts and their make fragments |
 | model/ | reference adder model and the slice2 result check |
 | lef/ | LEF of the site and of each cell, copied from build/lef by `make lef-update` and compared with the rebuilt ones |
@@ -235,11 +272,6 @@ The figures are from build/block/flow.txt and build/block/sta.txt of `make signo
 
 ## Build and test
 
-The project needs the `signoff` command of the chip machine, with Magic 8.3, Netgen, KLayout, ngspice, OpenROAD (openroad and sta) and Icarus Verilog on PATH, OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) for its sky130hd rcx rules, Python 3.11 with numpy and pytest, and the sky130A kit under PDK_ROOT (default /opt/pdk). On a fresh machine:
+The project needs the `signoff` command of the chip machine, with Magic 8.3, Netgen, KLayout, ngspice, OpenROAD (openroad and sta) and Icarus Verilog on PATH, OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) for its sky130hd rcx rules, Python 3.11 with numpy and pytest, and the sky130A kit under PDK_ROOT (default /opt/pdk). `bash .ci/run` installs what is missing and runs `make check`, which prints the wall and CPU time of each stage.
 
-    bash .ci/run        # installs what is missing, then runs make check
-    make check          # pytest and tcltest cases, make, the characterisation checks, the block's function
-                        # and timing runs, signoff run, the dip, pair hold and margin checks, the review decks,
-                        # the ant_stage bench, then the pending list
-
-`make stage` runs benches/ant_stage.sp at tt and ss (make check runs it too). `make sizing` runs benches/ant_switch_sizing.sp at the four corners that benches/sizing.tcl reads and prints its tables. It is not part of make check, and its fast corners take about 50 minutes each on one core. `make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pending list is empty the run ends SIGNOFF OPEN, which means that everything that fails is listed in signoff/pending with its reason.
+`make stage` runs benches/ant_stage.sp at tt and ss (make check runs it too). `make sizing` runs benches/ant_switch_sizing.sp at the four corners that benches/sizing.tcl reads and prints its tables. It is not part of make check, and its fast corners took about 50 minutes each on one core before ant_or4_2 was added (about 70 minutes with it, estimated from one mismatch run). `make or-sizing` runs benches/ant_or4_2_sizing.sp at tt, ss and ss at -40 C. `make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing.
