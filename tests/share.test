@@ -185,4 +185,32 @@ test deck-current {the committed deck is the generator's} -setup {
     removeDirectory share_deck
 } -result 1
 
+# hand check's own arithmetic and gates
+source [file join $root tests share_check.tcl]
+test check-agree-inside {a bench 10% above the plain deck agrees} -body {
+    share_check::agree 3.0 3.3
+} -result {}
+test check-agree-over {a bench just past 10% above the plain deck fails} -body {
+    share_check::agree 3.0 3.31
+} -returnCodes error -match glob -result {the bench's quiet cycle (3.310%) is not within 10% of the plain deck's (3.000%)}
+test check-agree-under {a bench just past 10% below the plain deck fails} -body {
+    share_check::agree 3.0 2.69
+} -returnCodes error -match glob -result {the bench's quiet cycle (2.690%) is not within 10% *}
+test check-agree-garbled {a garbled rise fails} -body {
+    share_check::agree 3.0 3.x
+} -returnCodes error -match glob -result {*3.x*}
+test check-divider {equal capacitances meet halfway; the larger node keeps more of its level} -body {
+    list [format %.3f [share_check::divider 1e-15 1e-15 0 1.8 0.0]] [format %.3f [share_check::divider 3e-15 1e-15 0 1.8 0.0]] \
+        [format %.3f [share_check::divider 1e-15 3e-15 0 1.8 0.0]]
+} -result {0.900 1.350 0.450}
+test check-netlist-missing {a missing extracted netlist fails} -setup {
+    set here [pwd]
+    cd [makeDirectory share_empty]
+} -body {
+    share_check::netlist
+} -cleanup {
+    cd $here
+    removeDirectory share_empty
+} -returnCodes error -match glob -result {missing *ocpla__ant_or4_2.spice}
+
 cleanupTests

@@ -4,6 +4,8 @@
 # gate on VPWR in a copy of the netlist) and X is held at 0 V, because with
 # P1 on the dip is a race that no divider predicts.  The bench's own
 # condition is run too, and its dip must lie between 0 and the divider's.
+# The bench's quiet cycle, which sets its figure, is run again as a plain
+# deck and must agree within 10%.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches dip.tcl]
@@ -18,6 +20,8 @@ namespace eval share_check {
     variable ramp [expr {0.010 / 0.6}]
     # hand dip over plain dip with A floating
     variable band {0.8 1.25}
+    # bench's quiet-cycle rise against the plain deck's
+    variable quiet_share 0.1
     variable folder build/share_check
 }
 
@@ -189,6 +193,54 @@ proc share_check::plain_bench {netlist} {
     return [want [run bench $netlist $body] bench {before low}]
 }
 
+# The bench's quiet cycle in a plain deck: a lead-in evaluate with every
+# input low, then one cycle with none moving; X at the start of the CLK
+# fall and its highest point until the next fall, in percent of the supply
+proc share_check::plain_quiet {netlist} {
+    variable vdd
+    variable period
+    variable ramp
+    variable load_ff
+    set body [format "vclk clk 0 pulse(0 %s %.5fn %.5fn %.5fn %.5fn %sn)\n" \
+        $vdd [expr {$period / 2 - $ramp / 2}] $ramp $ramp [expr {$period / 2 - $ramp}] $period]
+    append body "xdut 0 0 0 clk 0 0 0 vpwr vpwr x ocpla__ant_or4_2\ncx x 0 ${load_ff}f\n"
+    append body ".control\nset num_threads=1\ntran 1p [expr {2 * $period + 0.1}]n\n"
+    set from [format %.5fn [expr {$period - $ramp / 2}]]
+    set to [format %.5fn [expr {2 * $period - $ramp / 2}]]
+    append body "meas tran start find v(x) at=$from\nmeas tran top max v(x) from=$from to=$to\n"
+    append body "[echo {start top}]\n.endc\n.end\n"
+    lassign [want [run quiet $netlist $body] quiet {start top}] start top
+    return [expr {100.0 * ($top - $start) / $vdd}]
+}
+
+# the bench at tt through signoff, as {quiet worst order}
+proc share_check::bench {} {
+    variable vdd
+    set corner tt_025C_1v80
+    # signoff sim exits 1 when the row is missed, which is not our failure
+    catch {exec signoff sim signoff/ocpla.toml ant_or4_2_share --corner $corner 2>@1} output
+    if {![regexp "ant_or4_2_share $corner: vdd=" $output] || ![regexp {runs in (\S+)} $output -> runs]} {
+        error "signoff sim gave no run of the bench: [string range $output end-400 end]"
+    }
+    lassign [share::parse [bench_log::read_log [file join $runs ant_or4_2_share $corner run.log]]] supply cycles
+    if {abs($supply - $vdd) > 1e-6} {
+        error "the bench ran at $supply V, the plain decks at $vdd V"
+    }
+    return [list [share::rise $supply [dict get $cycles quiet]] {*}[share::worst $supply $cycles]]
+}
+
+# the bench's quiet-cycle rise within quiet_share of the plain deck's
+proc share_check::agree {plain bench} {
+    variable quiet_share
+    foreach value [list $plain $bench] {
+        bench_log::number $value "quiet-cycle rise"
+    }
+    if {$plain <= 0 || abs($bench - $plain) > $quiet_share * $plain} {
+        error [format "the bench's quiet cycle (%.3f%%) is not within %.0f%% of the plain deck's (%.3f%%)" \
+            $bench [expr {100 * $quiet_share}] $plain]
+    }
+}
+
 proc share_check::main {} {
     variable vdd
     variable band
@@ -229,7 +281,13 @@ proc share_check::main {} {
     puts [format "share: bench conditions, P1 drawn: A from %.4g V down to %.4g V, a %.4g V dip (%.2f%% of the supply), %.2f of the floating one" \
         $before $low $drawn_dip [expr {100 * $drawn_dip / $vdd}] [expr {$drawn_dip / $plain}]]
 
+    set quiet [plain_quiet $drawn]
+    lassign [bench] bench_quiet worst order
+    puts [format "share: quiet cycle, X up %.3f%% in the plain deck and %.3f%% in the bench (worst_pct %.3f, %s)" \
+        $quiet $bench_quiet $worst [string toupper $order]]
+
     lassign $band least most
+    agree $quiet $bench_quiet
     set ratio [expr {$hand / $plain}]
     if {$ratio < $least || $ratio > $most} {
         error [format "the divider's dip is %.3f times the plain deck's, not within %.2f to %.2f" $ratio $least $most]

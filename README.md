@@ -158,7 +158,7 @@ ant_or4_2_share (benches/ant_or4_2_share.sp, written by benches/share_deck.tcl a
 
 These are from `make signoff` of 2026-12-21 on the 0.6 um N block. The figure is not charge sharing. In plain reruns of the deck outside the repository X did not rise above its starting level during the low phase, at either corner or load, while the inputs pulled node A down, and the worst order is within 0.03 points of the quiet cycle, in which no input moves. The rise comes at the CLK edge that starts the evaluate and lasts until CLKD turns N5 on. A probe of the extracted cell at tt with 0.5 fF (outside the repository) took a held-low X from -0.42 V to +0.24 V, peaking 8 ps before CLKD reaches half the supply, and the share deck with dip_load_ff gave 13.5% at tt and 10.5% at ss. No locked row bounds this rise of a held-low output, so it is a caveat row of signoff/pending.
 
-`make share-check` (in make check) compares node A's dip with the capacitive divider of A and F. The totals on A and F come from a plain deck of the extracted cell that drives each node over its swing and integrates the charge (8.49 fF on A and 3.11 fF on F, of which the Cw lines are 2.35 and 0.52 fF). With P1's gate tied to VPWR so that A floats, and D rising onto a low F, the divider gives a 0.446 V dip and the plain deck 0.435 V (1.03 times). The check fails outside 0.80 to 1.25 times. A swapped sense would give 3.01 times and the Cw lines alone 0.77 times. In the bench's own conditions, with P1 on, A dips 0.198 V, 0.46 of the floating dip. These are from the run of 2026-12-21.
+`make share-check` (in make check) compares node A's dip with the capacitive divider of A and F. The totals on A and F come from a plain deck of the extracted cell that drives each node over its swing and integrates the charge (8.49 fF on A and 3.11 fF on F, of which the Cw lines are 2.35 and 0.52 fF). With P1's gate tied to VPWR so that A floats, and D rising onto a low F, the divider gives a 0.446 V dip and the plain deck 0.435 V (1.03 times). The check fails outside 0.80 to 1.25 times. A swapped sense would give 3.01 times and the Cw lines alone 0.77 times. In the bench's own conditions, with P1 on, A dips 0.198 V, 0.46 of the floating dip. The check also runs the bench at tt through `signoff sim` and the quiet cycle as a plain deck, and fails if X's rise differs by more than 10% (3.413% in both). These are from the run of 2026-12-21.
 
 ## Rail pairs
 
