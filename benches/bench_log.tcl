@@ -92,3 +92,17 @@ proc bench_log::read_log {path} {
     close $f
     return $text
 }
+
+# one log a corner, folder/CORNER/name, each read by parser, as a dict by
+# corner; a failure names the file
+proc bench_log::corner_logs {folder corners name parser} {
+    set logs {}
+    foreach corner $corners {
+        set path [file join $folder $corner $name]
+        if {[catch {$parser [read_log $path]} log]} {
+            error "$path: $log"
+        }
+        dict set logs $corner $log
+    }
+    return $logs
+}

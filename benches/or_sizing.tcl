@@ -235,14 +235,7 @@ proc or_sizing::report {logs} {
 
 proc or_sizing::main {folder} {
     variable corners
-    set logs {}
-    foreach corner $corners {
-        set path [file join $folder $corner or_sizing.log]
-        if {[catch {parse [bench_log::read_log $path]} log]} {
-            error "$path: $log"
-        }
-        dict set logs $corner $log
-    }
+    set logs [bench_log::corner_logs $folder $corners or_sizing.log or_sizing::parse]
     puts -nonewline [report $logs]
 }
 

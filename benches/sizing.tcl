@@ -200,14 +200,7 @@ proc sizing::report {logs} {
 
 proc sizing::main {folder} {
     variable corners
-    set logs {}
-    foreach corner $corners {
-        set path [file join $folder $corner sizing.log]
-        if {[catch {parse [bench_log::read_log $path]} log]} {
-            error "$path: $log"
-        }
-        dict set logs $corner $log
-    }
+    set logs [bench_log::corner_logs $folder $corners sizing.log sizing::parse]
     lassign [report $logs] text misses
     puts -nonewline $text
     if {[llength $misses] > 0} {
