@@ -8,65 +8,70 @@
 .param p1=1.0 p2=1.0 nb=0.6
 
 * wiring of the extracted cell; rails are lumped to ground, the inputs keep
-* their coupling to A and F
+* their coupling to the stage and the pair
 .subckt wiring clk clkb clkd d0 d1 d2 d3 a f k j x vgnd
-cclka clk a 0.397f
-cclkf clk f 0.009f
-cclkk clk k 0.093f
-cclkx clk x 0.075f
-cclkd clk clkd 0.140f
-cclkb clk clkb 0.263f
-cbd clkb clkd 0.139f
-cba clkb a 0.032f
-cda clkd a 0.134f
-cdj clkd j 0.010f
-cdk clkd k 0.068f
-cdx clkd x 0.124f
-caf a f 0.434f
-caj a j 0.004f
-cak a k 0.339f
-cxa x a 0.076f
-cfk f k 0.047f
+cclka clk a 0.232f
+cclkf clk f 0.010f
+cclkj clk j 0.005f
+cclkk clk k 0.196f
+cclkx clk x 0.059f
+cclkd clk clkd 0.125f
+cclkb clk clkb 0.297f
+cbd clkb clkd 0.094f
+cba clkb a 0.126f
+cbf clkb f 0.006f
+cbk clkb k 0.107f
+cda clkd a 0.167f
+cdk clkd k 0.048f
+cdx clkd x 0.049f
+caf a f 0.443f
+cak a k 0.207f
+cxa x a 0.053f
+cfk f k 0.041f
 cjk j k 0.010f
 cxj x j 0.010f
-cxk x k 0.100f
-c0a d0 a 0.089f
-c1a d1 a 0.023f
-c2a d2 a 0.023f
-c3a d3 a 0.022f
-c0f d0 f 0.010f
+cxk x k 0.048f
+c0a d0 a 0.031f
+c1a d1 a 0.040f
+c2a d2 a 0.026f
+c3a d3 a 0.031f
+c0f d0 f 0.012f
 c1f d1 f 0.009f
-c2f d2 f 0.010f
-c3f d3 f 0.007f
-c0k d0 k 0.030f
-ca a vgnd 1.208f
-cf f vgnd 0.427f
-ck k vgnd 0.499f
-cj j vgnd 0.014f
-cx x vgnd 0.256f
-cb clkb vgnd 0.905f
-cd clkd vgnd 0.526f
+c2f d2 f 0.014f
+c3f d3 f 0.010f
+c1k d1 k 0.004f
+c2k d2 k 0.014f
+c3k d3 k 0.068f
+c3b d3 clkb 0.039f
+c3d d3 clkd 0.004f
+ca a vgnd 1.675f
+cf f vgnd 0.402f
+ck k vgnd 0.540f
+cj j vgnd 0.012f
+cx x vgnd 0.381f
+cb clkb vgnd 0.421f
+cd clkd vgnd 0.333f
 .ends
 
 * the schematic's devices with the extracted diffusion, scaled with width;
 * D0 to D3 are the pins A to D
 .subckt or4 clk d0 d1 d2 d3 x vpwr vgnd p1=1 p2=1 nb=1
-xp1 a clk vpwr vpwr sky130_fd_pr__pfet_01v8 w={p1} l=0.15 ad={0.415*p1} pd={0.83+2*p1} as={0.27*p1} ps={0.54+p1}
-xn1 f clk vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.27 pd=1.54 as=0.3426 ps=1.89
-xp2 x a vpwr vpwr sky130_fd_pr__pfet_01v8 w={p2} l=0.15 ad={0.415*p2} pd={0.83+2*p2} as={0.415*p2} ps={0.83+2*p2}
-xp3 k a vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.415 pd=2.83 as=0.27 ps=1.54
-xn2 k a vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15 ad=0.3645 pd=1.89 as=0.3426 ps=1.89
-xn4 x clk j vgnd sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15 ad=0.5603 pd=3.53 as=0.2093 ps=1.66
-xn5 j clkd k vgnd sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15 ad=0.2093 pd=1.66 as=0.3645 ps=1.89
-xn3 a k f vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.3275 pd=1.655 as=0.27 ps=1.54
-xna f d0 a vgnd sky130_fd_pr__nfet_01v8_lvt w={nb} l=0.15 ad={0.155*nb} pd={0.31+nb} as={0.3275*nb} ps={0.655+nb}
+xp1 a clk vpwr vpwr sky130_fd_pr__pfet_01v8 w={p1} l=0.15 ad={0.265*p1} pd={0.53+2*p1} as={0.14*p1} ps={0.28+p1}
+xn1 f clk vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.14 pd=1.28 as=0.42475 ps=2.07
+xp2 x a vpwr vpwr sky130_fd_pr__pfet_01v8 w={p2} l=0.15 ad={0.265*p2} pd={0.53+2*p2} as={0.265*p2} ps={0.53+2*p2}
+xp3 k a vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.265 pd=2.53 as=0.14 ps=1.28
+xn2 k a vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.182 pd=1.58 as=0.42475 ps=2.07
+xn4 x clk j vgnd sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.3445 pd=3.13 as=0.1755 ps=1.57
+xn5 j clkd k vgnd sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.1755 pd=1.57 as=0.182 ps=1.58
+xn3 a k f vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.1475 pd=1.325 as=0.14 ps=1.28
+xna f d0 a vgnd sky130_fd_pr__nfet_01v8_lvt w={nb} l=0.15 ad={0.155*nb} pd={0.31+nb} as={0.28*nb} ps={0.56+2*nb}
 xnb a d1 f vgnd sky130_fd_pr__nfet_01v8_lvt w={nb} l=0.15 ad={0.155*nb} pd={0.31+nb} as={0.155*nb} ps={0.31+nb}
 xnc f d2 a vgnd sky130_fd_pr__nfet_01v8_lvt w={nb} l=0.15 ad={0.155*nb} pd={0.31+nb} as={0.155*nb} ps={0.31+nb}
-xnd a d3 f vgnd sky130_fd_pr__nfet_01v8_lvt w={nb} l=0.15 ad={0.3*nb} pd={0.6+2*nb} as={0.155*nb} ps={0.31+nb}
-xpd1 clkb clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1743 pd=1.67 as=0.1134 ps=0.96
-xnd1 clkb clk vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1743 pd=1.67 as=0.1134 ps=0.96
-xpd2 clkd clkb vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1743 pd=1.67 as=0.1134 ps=0.96
-xnd2 clkd clkb vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1743 pd=1.67 as=0.1134 ps=0.96
+xnd a d3 f vgnd sky130_fd_pr__nfet_01v8_lvt w={nb} l=0.15 ad={0.24583*nb} pd={0.725+nb} as={0.155*nb} ps={0.31+nb}
+xpd1 clkb clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1113 pd=1.37 as=0.0588 ps=0.7
+xnd1 clkb clk vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1113 pd=1.37 as=0.0588 ps=0.7
+xpd2 clkd clkb vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1113 pd=1.37 as=0.0588 ps=0.7
+xnd2 clkd clkb vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1113 pd=1.37 as=0.0588 ps=0.7
 xw clk clkb clkd d0 d1 d2 d3 a f k j x vgnd wiring
 .ends
 

@@ -6,7 +6,7 @@
 
 * drawn sizes: first nfet of the pair (length), N4 N5 N2 (width), P2 (width)
 .param ao_l=0.26 gp_l=0.15 xo_l=0.24 or_l=0.15
-.param ao_wn=1.35 gp_wn=1.35 xo_wn=1.35 or_wn=1.35
+.param ao_wn=1.35 gp_wn=1.35 xo_wn=1.35 or_wn=1.3
 .param ao_wp=1.0 gp_wp=1.2 xo_wp=1.0 or_wp=1.0
 
 * wiring of the ant_gp_2 P_N stage as extracted before N5, the largest of the
@@ -29,29 +29,28 @@ cx x vgnd 0.351f
 * wiring of the extracted ant_or4_2 stage and its CLKD; rails, inputs and
 * CLKB are lumped to ground
 .subckt or_wiring clk clkd a f k j x vgnd
-cclka clk a 0.397f
-cclkf clk f 0.009f
-cclkk clk k 0.093f
-cclkx clk x 0.075f
-cclkd clk clkd 0.140f
-cda clkd a 0.134f
-cdj clkd j 0.010f
-cdk clkd k 0.068f
-cdx clkd x 0.124f
-caf a f 0.434f
-caj a j 0.004f
-cak a k 0.339f
-cxa x a 0.076f
-cfk f k 0.047f
+cclka clk a 0.232f
+cclkf clk f 0.010f
+cclkj clk j 0.005f
+cclkk clk k 0.196f
+cclkx clk x 0.059f
+cclkd clk clkd 0.125f
+cda clkd a 0.167f
+cdk clkd k 0.048f
+cdx clkd x 0.049f
+caf a f 0.443f
+cak a k 0.207f
+cxa x a 0.053f
+cfk f k 0.041f
 cjk j k 0.010f
 cxj x j 0.010f
-cxk x k 0.100f
-ca a vgnd 1.397f
-cf f vgnd 0.463f
-ck k vgnd 0.529f
-cj j vgnd 0.014f
-cx x vgnd 0.256f
-cd clkd vgnd 0.665f
+cxk x k 0.048f
+ca a vgnd 1.929f
+cf f vgnd 0.454f
+ck k vgnd 0.733f
+cj j vgnd 0.012f
+cx x vgnd 0.381f
+cd clkd vgnd 0.430f
 .ends
 
 * X -N4(CLK)- J -N5(CLKD)- K, J uncontacted between N4 and N5; each cell
@@ -65,6 +64,20 @@ xn2 k a vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.27*wn} pd={0.5
 xn4 x clk j vgnd sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.415*wn} pd={0.83+2*wn} as={0.105*wn} ps=0.21
 xn5 j clkd k vgnd sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.105*wn} pd=0.21 as={0.27*wn} ps={0.54+wn}
 xn3 a k f vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.3275 pd=1.655 as=0.27 ps=1.54
+.ends
+
+* ant_or4_2's own stage, diffusion as extracted; N4, N5, N2 and P2 scale
+* with width.  N2's half of the ground diffusion it shares with N1 scales
+* with N2 alone.
+.subckt or_stage clk clkd a f k j x vpwr vgnd wn=1 wp=1
+xp1 a clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.265 pd=2.53 as=0.14 ps=1.28
+xn1 f clk vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.14 pd=1.28 as=0.42475 ps=2.07
+xp2 x a vpwr vpwr sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.265*wp} pd={0.53+2*wp} as={0.265*wp} ps={0.53+2*wp}
+xp3 k a vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.265 pd=2.53 as=0.14 ps=1.28
+xn2 k a vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.14*wn} pd={0.28+wn} as={0.32673*wn} ps={0.77+wn}
+xn4 x clk j vgnd sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.265*wn} pd={0.53+2*wn} as={0.135*wn} ps={0.27+wn}
+xn5 j clkd k vgnd sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.135*wn} pd={0.27+wn} as={0.14*wn} ps={0.28+wn}
+xn3 a k f vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.1475 pd=1.325 as=0.14 ps=1.28
 .ends
 
 * CLK to CLKD, two inverters; only the first nfet is long
@@ -122,12 +135,12 @@ xan m2 vgnd a vgnd sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.155 pd=1.31 as=0.
 * carries four drains and only one of them pulls it down
 .subckt or clk s sn x vpwr vgnd l=0.15 wn=1 wp=1
 xd clk clkd vpwr vgnd pair l={l}
-xs clk clkd a f k j x vpwr vgnd stage wn={wn} wp={wp}
+xs clk clkd a f k j x vpwr vgnd or_stage wn={wn} wp={wp}
 xw clk clkd a f k j x vgnd or_wiring
-xna f s a vgnd sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.093 pd=0.91 as=0.2795 ps=1.655
+xna f s a vgnd sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.093 pd=0.91 as=0.168 ps=1.76
 xnb a vgnd f vgnd sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.093 pd=0.91 as=0.093 ps=0.91
 xnc f vgnd a vgnd sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.093 pd=0.91 as=0.093 ps=0.91
-xnd a vgnd f vgnd sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.18 pd=1.8 as=0.093 ps=0.91
+xnd a vgnd f vgnd sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.1475 pd=1.325 as=0.093 ps=0.91
 .ends
 
 * supplies
@@ -350,7 +363,7 @@ let l = drawn[2]
 alterparam xo_l = $&l
 let l = drawn[3]
 alterparam or_l = $&l
-compose wns values 1.0 1.1 1.2 1.35
+compose wns values 1.0 1.1 1.2 1.3 1.35
 compose wps values 1.0 1.2 1.4 1.6 1.8
 let rows = length(wns) * length(wps) + 1
 let row = 0

@@ -24,6 +24,10 @@ namespace eval or_sizing {
 
     # a measure that found no crossing prints 1e30
     variable never 1e20
+
+    # P2 widths (um) the compact row can draw, as {lowest highest}; the
+    # sweep runs wider P2 for comparison only
+    variable drawable {p2 {1.0 1.0}}
 }
 
 proc or_sizing::key {values} {
@@ -109,16 +113,48 @@ proc or_sizing::misses {values} {
     return $result
 }
 
-# Size with the least larger of rise and fall among those that pass; rows
-# are {p1 p2 nb rise fall passes}.  A tie goes to the narrower N block,
-# then P1, then P2.  Nothing when no size passes.
-proc or_sizing::pick {rows} {
+# whether a size falls within limits, a dict of p1, p2 and nb ranges as in
+# drawable; no limits allow every size
+proc or_sizing::within {size limits} {
+    foreach name {p1 p2 nb} value $size {
+        if {![dict exists $limits $name]} {
+            continue
+        }
+        lassign [dict get $limits $name] low high
+        if {$value < $low - 1e-6 || $value > $high + 1e-6} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# limits in words, as "P2 is drawn at 1.00 um only"
+proc or_sizing::reach {limits} {
+    set words {}
+    foreach {name label} {p1 P1 p2 P2 nb "the N block"} {
+        if {![dict exists $limits $name]} {
+            continue
+        }
+        lassign [dict get $limits $name] low high
+        if {abs($high - $low) < 1e-6} {
+            lappend words [format "%s is drawn at %.2f um only" $label $high]
+        } else {
+            lappend words [format "%s is drawn from %.2f to %.2f um" $label $low $high]
+        }
+    }
+    return [join $words ", "]
+}
+
+# Size with the least larger of rise and fall among those that pass and
+# fall within limits; rows are {p1 p2 nb rise fall passes}.  A tie goes to
+# the narrower N block, then P1, then P2.  Nothing when no size qualifies.
+proc or_sizing::pick {rows {limits {}}} {
     set best {}
     set least {}
     set rows [lsort -real -index 2 [lsort -real -index 0 [lsort -real -index 1 $rows]]]
     foreach row $rows {
         lassign $row p1 p2 nb rise fall passes
-        if {!$passes} {
+        if {!$passes || ![within [list $p1 $p2 $nb] $limits]} {
             continue
         }
         set larger [expr {max($rise, $fall)}]
@@ -157,6 +193,7 @@ proc or_sizing::report {logs} {
     variable corners
     variable labels
     variable margin
+    variable drawable
     foreach corner $corners {
         if {![dict exists $logs $corner]} {
             error "no log of $corner"
@@ -167,7 +204,8 @@ proc or_sizing::report {logs} {
     set text "ant_or4_2: P1, P2 and N-block widths (um) at the drawn pair and N4, N5, N2; rise, fall\n"
     append text "  and settle (larger of 90% rise and 10% fall) in ps from CLK at 53 ps into 10 fF; drift\n"
     append text "  over 100 ns low and high, share (10 fF), dip (0.5 fF, 10 ps CLK) and glitch in % of the\n"
-    append text "  supply; recover (node A to 90% after CLK falls) in ps\n"
+    append text "  supply; recover (node A to 90% after CLK falls) in ps.  [reach $drawable],\n"
+    append text "  so rows marked not drawable are shown for comparison and not picked\n"
     append text [format "  %-4s %-4s %-4s %-6s %7s %7s %7s %7s %7s %7s %7s %7s %7s %7s\n" \
         p1 p2 nb corner rise fall larger settle low high recover share dip glitch]
 
@@ -191,10 +229,13 @@ proc or_sizing::report {logs} {
             lappend table $kind $id $p1 $p2 $nb $values $misses
         }
     }
-    set pick [pick $rows]
+    set pick [pick $rows $drawable]
 
     foreach {kind id p1 p2 nb values misses} $table {
         set note [expr {[llength $misses] ? "past: [join $misses ", "]" : ""}]
+        if {![within [list $p1 $p2 $nb] $drawable]} {
+            set note [string trim "not drawable $note"]
+        }
         if {$kind eq "sweep" && $pick ne {} && [key $pick] eq $id} {
             set note "pick"
         }
@@ -220,13 +261,13 @@ proc or_sizing::report {logs} {
     append text "  settle and recover at most [format %.1f $tt_half] ps at tt and [format %.1f $ss_half] ps at ss\
         and ss -40 (half a period at $margin times each fmax floor)\n"
     if {$pick eq {}} {
-        append text "  rule: no size keeps every figure within its margin\n"
+        append text "  rule: no drawable size keeps every figure within its margin\n"
         return $text
     }
     lassign $pick p1 p2 nb
     set tt [lrange [dict get [dict get $logs tt_025C_1v80] size sweep [key $pick]] 3 4]
     append text [format "  rule: p1 %.2f p2 %.2f nb %.2f, the least larger of rise and fall at tt (%.1f ps)\
-        among the sizes within every margin\n" $p1 $p2 $nb [tcl::mathfunc::max {*}$tt]]
+        among the drawable sizes within every margin\n" $p1 $p2 $nb [tcl::mathfunc::max {*}$tt]]
     if {[key $pick] ne $drawn_id} {
         append text "  the drawn size [string map {/ " "} $drawn_id] is not the rule's pick\n"
     }

@@ -9,6 +9,15 @@ namespace eval sizing {
     variable fast {ff_100C_1v95 ff_n40C_1v95}
     variable corners {ff_100C_1v95 ff_n40C_1v95 tt_025C_1v80 ss_100C_1v60}
     variable cells {ant_ao21_2 ant_gp_2 ant_xor2_2 ant_or4_2}
+
+    # N4, N5, N2 and P2 widths (um) each cell's geometry can draw, as
+    # {lowest highest}; the compact ant_or4_2 row stops N at 1.3 and P2 at 1.0
+    variable drawable {
+        ant_ao21_2 {n {0 1.35} p {0 1.8}}
+        ant_gp_2   {n {0 1.35} p {0 1.8}}
+        ant_xor2_2 {n {0 1.35} p {0 1.8}}
+        ant_or4_2  {n {0 1.3} p {1.0 1.0}}
+    }
 }
 
 proc sizing::numbers {values what} {
@@ -87,13 +96,32 @@ proc sizing::pick_length {rows limit} {
     error "no length keeps its worst sample within $limit% at both fast corners"
 }
 
-# Widths with the least larger of rise and fall; rows are {n p rise fall},
-# and a tie goes to the narrower N, then the narrower P
-proc sizing::pick_widths {rows} {
+# whether widths n and p fall within limits, a dict of n and p ranges as
+# in drawable; no limits allow every width
+proc sizing::within {n p limits} {
+    foreach name {n p} value [list $n $p] {
+        if {![dict exists $limits $name]} {
+            continue
+        }
+        lassign [dict get $limits $name] low high
+        if {$value < $low - 1e-6 || $value > $high + 1e-6} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Widths with the least larger of rise and fall among those within limits;
+# rows are {n p rise fall}, and a tie goes to the narrower N, then the
+# narrower P
+proc sizing::pick_widths {rows {limits {}}} {
     set best {}
     set least {}
     foreach row [lsort -real -index 0 [lsort -real -index 1 $rows]] {
         lassign $row n p rise fall
+        if {![within $n $p $limits]} {
+            continue
+        }
         set larger [expr {max($rise, $fall)}]
         if {$least eq {} || $larger < $least} {
             set least $larger
@@ -101,9 +129,25 @@ proc sizing::pick_widths {rows} {
         }
     }
     if {$best eq {}} {
-        error "no widths to choose from"
+        error "no drawable widths to choose from"
     }
     return $best
+}
+
+# limits in words, as "N to 1.30 um, P2 1.00 um only"
+proc sizing::reach {limits} {
+    set words {}
+    foreach {name label} {n N p P2} {
+        lassign [dict get $limits $name] low high
+        if {abs($high - $low) < 1e-6} {
+            lappend words [format "%s %.2f um only" $label $high]
+        } elseif {$low > 0} {
+            lappend words [format "%s %.2f to %.2f um" $label $low $high]
+        } else {
+            lappend words [format "%s to %.2f um" $label $high]
+        }
+    }
+    return [join $words ", "]
 }
 
 proc sizing::row {logs part cell kind id} {
@@ -134,6 +178,7 @@ proc sizing::report {logs} {
     variable fast
     variable cells
     variable limit_pct
+    variable drawable
     foreach corner $corners {
         if {![dict exists $logs $corner]} {
             error "no log of $corner"
@@ -175,22 +220,27 @@ proc sizing::report {logs} {
         append text "  from CLK at 53 ps into 12 fF at tt, then into 50 fF at tt and ss\n"
         append text [format "  %-5s %-5s %7s %7s %7s %7s %7s %7s %7s\n" n p \
             "rise" "fall" "larger" "rise50" "fall50" "ss r50" "ss f50"]
+        set limits [dict get $drawable $cell]
         set width_rows {}
         foreach {kind id} [order [dict get $logs tt_025C_1v80] width $cell] {
             set values [row $logs width $cell $kind $id]
             lassign [dict get $values tt_025C_1v80] n p dip rise fall rise50 fall50
             lassign [dict get $values ss_100C_1v60] - - - - - ss_rise50 ss_fall50
+            set label [expr {$kind eq "drawn" ? "drawn" : ""}]
+            if {![within $n $p $limits]} {
+                set label [string trim "$label not drawable"]
+            }
             append text [format "  %-5.2f %-5.2f %7.1f %7.1f %7.1f %7.1f %7.1f %7.1f %7.1f  %s\n" \
-                $n $p $rise $fall [expr {max($rise, $fall)}] $rise50 $fall50 $ss_rise50 $ss_fall50 \
-                [expr {$kind eq "drawn" ? "drawn" : ""}]]
+                $n $p $rise $fall [expr {max($rise, $fall)}] $rise50 $fall50 $ss_rise50 $ss_fall50 $label]
             if {$kind eq "sweep"} {
                 lappend width_rows [list $n $p $rise $fall]
             } else {
                 set drawn_widths [list $n $p]
             }
         }
-        set pick [pick_widths $width_rows]
-        append text "  rule: n [format %.2f [lindex $pick 0]] p [format %.2f [lindex $pick 1]], the least larger of rise and fall\n"
+        set pick [pick_widths $width_rows $limits]
+        append text "  rule: n [format %.2f [lindex $pick 0]] p [format %.2f [lindex $pick 1]], the least larger of rise and fall\
+            among the widths drawable in this cell ([reach $limits])\n"
         if {[key $pick] ne [key $drawn_widths]} {
             lappend misses "$cell: drawn widths $drawn_widths are not the rule's $pick"
         }

@@ -10,9 +10,9 @@ MP1 A CLK VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=1.0 l=0.15
 MN1 F CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
 MP2 X A VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=1.0 l=0.15
 MP3 K A VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=1.0 l=0.15
-MN2 K A VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.35 l=0.15
-MN4 X CLK J VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.35 l=0.15
-MN5 J CLKD K VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.35 l=0.15
+MN2 K A VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.3 l=0.15
+MN4 X CLK J VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.3 l=0.15
+MN5 J CLKD K VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.3 l=0.15
 MN3 A K F VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=1.0 l=0.15
 MNA A D0 F VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.6 l=0.15
 MNB F D1 A VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.6 l=0.15

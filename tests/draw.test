@@ -252,50 +252,42 @@ test or-3 {OR stage with a garbled count is refused} -setup reset -body {
 } -result {1 {an ANT OR stage takes 1 to 9 inputs, not '4x'} 1 {an ANT OR stage takes 1 to 9 inputs, not '4.0'} 1 {an ANT OR stage takes 1 to 9 inputs, not ''}}
 test or-4 {OR widths from one to nine inputs} -body {
     lmap n {1 4 9} {ocpla::or_width $n}
-} -result {7.36 8.74 11.04}
-test or-5 {four-input row: pins, gates on the site grid, contacts F and A in turn} -setup reset -body {
+} -result {4.60 5.06 7.36}
+test or-5 {four-input row: pins on the site grid, block gates and contacts A and F in turn} -setup reset -body {
     set width [ocpla::ant_or c 4]
-    set gates [lmap p [painted nmoslvt] {expr {([lindex $p 0] + [lindex $p 2]) / 400.0}}]
-    set contacts [lmap p [painted ndiffc] {expr {([lindex $p 0] + [lindex $p 2]) / 400.0}}]
+    set gates [lmap p [lrange [painted nmoslvt] 0 3] {expr {([lindex $p 0] + [lindex $p 2]) / 400.0}}]
+    set contacts [lmap p [lrange [painted ndiffc] 0 4] {expr {([lindex $p 0] + [lindex $p 2]) / 400.0}}]
     set nets {}
-    foreach x [lrange $contacts end-3 end] {
+    foreach x $contacts {
         foreach p [painted viali] {
             if {abs(([lindex $p 0] + [lindex $p 2]) / 400.0 - $x) < 1e-6} {
-                lappend nets [dict get {0.78 F 1.18 A} [expr {([lindex $p 1] + [lindex $p 3]) / 400.0}]]
+                set y [expr {([lindex $p 1] + [lindex $p 3]) / 400.0}]
+                if {[dict exists {0.735 F 1.06 A} $y]} { lappend nets [dict get {0.735 F 1.06 A} $y] }
             }
         }
     }
-    list $width [lsort [lmap l $::labels {lindex $l 0}]] [lrange $gates end-3 end] [lrange $contacts end-3 end] $nets
-} -result {8.74 {A B C CLK D VGND VNB VPB VPWR X} {6.67 7.13 7.59 8.05} {6.9 7.36 7.82 8.28} {F A F A}}
-test or-6 {nine-input row: inputs A to I, strip to 10.58 um} -setup reset -body {
-    ocpla::ant_or c 9
-    list [ocpla::or_inputs 9] [expr {[lindex [painted ndiffc] end 2] / 200.0}]
-} -result {{A B C D E F G H I} 10.665}
-test block-1 {N block width at its limits; outside them refused} -setup reset -body {
-    ocpla::begin c 8.74 {A B C CLK D VGND VNB VPB VPWR X}
-    set ok [catch {ocpla::ant_single {A 6.67} {6.90 F} {} {block 0.42}}]
-    list $ok [catch {ocpla::ant_single {A 6.67} {6.90 F} {} {block 0.415}} a] $a \
-        [catch {ocpla::ant_single {A 6.67} {6.90 F} {} {block 1.005}} b] $b
-} -result {0 1 {N block width '0.415' is outside 0.42 to 1.0 um} 1 {N block width '1.005' is outside 0.42 to 1.0 um}}
-test block-2 {garbled N block width refused} -setup reset -body {
-    ocpla::begin c 8.74 {A B C CLK D VGND VNB VPB VPWR X}
-    ocpla::ant_single {A 6.67} {6.90 F} {} {block wide}
-} -returnCodes error -result {N block width 'wide' is outside 0.42 to 1.0 um}
-test block-3 {0.6 um N block: gates and strip that tall, A contacts carried up to their met1 pad} -setup reset -body {
-    ocpla::ant_or c 4 {} {block 0.6}
-    set tall [lmap p [lrange [painted nmoslvt] end-3 end] {expr {([lindex $p 3] - [lindex $p 1]) / 200.0}}]
-    set risers {}
-    foreach x {7.36 8.28 6.90 7.82} {
-        set top 0
-        foreach p [painted locali] {
-            if {abs(([lindex $p 0] + [lindex $p 2]) / 400.0 - $x) < 1e-6 && [lindex $p 1] < 200} {
-                set top [expr {max($top, [lindex $p 3] / 200.0)}]
-            }
+    set pins {}
+    foreach l $::labels {
+        if {[lindex $l 0] in {A B C D}} {
+            lappend pins [expr {([lindex $l 1] + [lindex $l 3]) / 400.0}]
         }
-        lappend risers $top
     }
-    list $tall $risers
-} -result {{0.6 0.6 0.6 0.6} {1.265 1.265 0.98 0.98}}
+    list $width [lsort [lmap l $::labels {lindex $l 0}]] $pins $gates $contacts $nets
+} -result {5.06 {A B C CLK D VGND VNB VPB VPWR X} {0.69 1.15 1.61 2.07} {0.53 0.99 1.45 1.91} {0.3 0.76 1.22 1.68 2.14} {A F A F A}}
+test or-6 {nine-input row: inputs A to I, N strip to 7.225 um} -setup reset -body {
+    set width [ocpla::ant_or c 9]
+    set right [tcl::mathfunc::max {*}[lmap p [painted ndiff] {lindex $p 2}]]
+    list $width [ocpla::or_inputs 9] [expr {$right / 200.0}]
+} -result {7.36 {A B C D E F G H I} 7.225}
+test or-7 {OR stage output widths: 1.3 um drawn, just past either limit refused} -setup reset -body {
+    set drawn [catch {ocpla::ant_or c 4 {} {n 1.3}}]
+    reset
+    list $drawn [catch {ocpla::ant_or c 4 {} {n 1.305}} a] $a [catch {ocpla::ant_or c 4 {} {n 0.995}} b] $b
+} -result {0 1 {output width '1.305' is outside 1.0 to 1.3 um} 1 {output width '0.995' is outside 1.0 to 1.3 um}}
+test or-8 {OR stage refuses a pair and a P2 it cannot draw} -setup reset -body {
+    list [catch {ocpla::ant_or c 4 {n1 0.16}} a] $a [catch {ocpla::ant_or c 4 {} {p 1.2}} b] $b \
+        [catch {ocpla::ant_or c 4 {} {n 1.3 k 1.0}} c] $c
+} -result {1 {the OR stage draws its delay pair 0.42 um wide and 0.15 um long only} 1 {the OR stage draws P2 1.0 um wide only} 1 {output widths must be n and p, not 'n p k'}}
 test mcon-1 {garbled mcon pad direction} -setup reset -body {
     ocpla::mcon 0.69 2.0 horizontal
 } -returnCodes error -result {mcon pad direction must be h or v}

@@ -84,6 +84,23 @@ test sizing-widths-3 {a rise that is the larger counts} -body {
 test sizing-widths-4 {a tie goes to the narrower N} -body {
     sizing::pick_widths {{1.2 1.0 150 160} {1.0 1.2 160 150}}
 } -result {1.0 1.2}
+test sizing-widths-5 {an N just past the limit is not picked, one at it is} -body {
+    sizing::pick_widths {{1.2 1.0 150 160} {1.3 1.0 145 155} {1.301 1.0 140 150}} {n {0 1.3} p {1.0 1.0}}
+} -result {1.3 1.0}
+test sizing-widths-6 {a P2 other than the only one drawable is not picked} -body {
+    list [sizing::pick_widths {{1.3 1.0 150 160} {1.3 1.2 140 150}} {n {0 1.3} p {1.0 1.0}}] \
+        [sizing::pick_widths {{1.3 1.0 150 160} {1.3 0.999 140 150}} {n {0 1.3} p {1.0 1.0}}]
+} -result {{1.3 1.0} {1.3 1.0}}
+test sizing-widths-7 {no drawable row fails} -body {
+    sizing::pick_widths {{1.35 1.0 140 150} {1.3 1.2 140 150}} {n {0 1.3} p {1.0 1.0}}
+} -returnCodes error -result {no drawable widths to choose from}
+test sizing-widths-8 {each cell has its own limits} -body {
+    lmap cell $sizing::cells {
+        set limits [dict get $sizing::drawable $cell]
+        list [sizing::within 1.3 1.0 $limits] [sizing::within 1.35 1.0 $limits] \
+            [sizing::within 1.3 1.2 $limits] [sizing::within 1.35 1.8 $limits] [sizing::within 1.35 1.81 $limits]
+    }
+} -result {{1 1 1 1 0} {1 1 1 1 0} {1 1 1 1 0} {1 0 0 0 0}}
 
 test sizing-report-1 {drawn rows that follow the rules pass} -body {
     sizing::main [sizing_folder]
@@ -105,6 +122,21 @@ test sizing-report-5 {ant_or4_2 gets its own tables and rules} -body {
 test sizing-report-6 {an ant_or4_2 length past the limit is not the rule's} -body {
     sizing::main [sizing_folder {"@pair ant_or4_2 sweep 0.2 6.0 7.5" "@pair ant_or4_2 sweep 0.2 6.0 10.01"}]
 } -returnCodes error -match glob -output * -result {ant_or4_2: drawn pair length 0.2 um is not the rule's 0.25 um}
+test sizing-report-7 {the 1.3 um N limit holds for ant_or4_2 only} -body {
+    sizing::main [sizing_folder {
+        "@width ant_gp_2 sweep 1.35 1 6.0 164.1 172.2" "@width ant_gp_2 sweep 1.35 1 6.0 140.1 150.2"
+        "@width ant_or4_2 sweep 1.3 1 6.6 143.1 151.2" "@width ant_or4_2 sweep 1.3 1 6.6 135.1 145.2"
+        "@width ant_or4_2 sweep 1.35 1 6.7 144.1 152.2" "@width ant_or4_2 sweep 1.35 1 6.7 130.1 140.2"}]
+} -returnCodes error -match glob -output {*ant_or4_2: N4, N5*1.35  1.00 *140.2 *not drawable*rule: n 1.30 p 1.00,*(N to 1.30 um, P2 1.00 um only)*} \
+    -result "ant_gp_2: drawn widths 1.2 1 are not the rule's 1.35 1\nant_or4_2: drawn widths 1.2 1 are not the rule's 1.3 1"
+test sizing-report-8 {an ant_or4_2 P2 other than 1.0 um is not picked} -body {
+    sizing::main [sizing_folder {"@width ant_or4_2 sweep 1 1 6.1 140.1 160.2" "@width ant_or4_2 sweep 1 1.2 6.1 130.1 135.2"}]
+} -match glob -output {*ant_or4_2: N4, N5*1.00  1.20 *not drawable*rule: n 1.20 p 1.00,*} -result {}
+test sizing-report-9 {a drawn ant_or4_2 N past 1.3 um fails} -body {
+    sizing::main [sizing_folder {
+        "@width ant_or4_2 drawn 1.2 1 6.5 142.1 150.2" "@width ant_or4_2 drawn 1.35 1 6.7 130.1 140.2"
+        "@width ant_or4_2 sweep 1.35 1 6.7 144.1 152.2" "@width ant_or4_2 sweep 1.35 1 6.7 130.1 140.2"}]
+} -returnCodes error -match glob -output {*drawn not drawable*} -result {ant_or4_2: drawn widths 1.35 1 are not the rule's 1.2 1}
 
 # drawn sizes of the deck against the schematics
 proc deck_param {name} {
@@ -130,6 +162,23 @@ test sizing-drawn-1 {the deck's drawn sizes are those of every cell's schematic}
         }
     }
     set differ
+} -result {}
+test sizing-drawn-2 {the deck's drawn widths are drawable in their cells} -body {
+    lmap {cell prefix} {ant_ao21_2 ao ant_gp_2 gp ant_xor2_2 xo ant_or4_2 or} {
+        sizing::within [deck_param ${prefix}_wn] [deck_param ${prefix}_wp] [dict get $sizing::drawable $cell]
+    }
+} -result {1 1 1 1}
+test sizing-drawn-3 {the deck's N sweep reaches every cell's widest N} -body {
+    set text [bench_log::read_log [file join $::root benches ant_switch_sizing.sp]]
+    regexp -line {^compose wns values (.*)$} $text -> wns
+    set missing {}
+    dict for {cell limits} $sizing::drawable {
+        set widest [lindex [dict get $limits n] 1]
+        if {[lsearch -real $wns $widest] < 0} {
+            lappend missing "$cell $widest"
+        }
+    }
+    set missing
 } -result {}
 
 file delete -force [file join [tcltest::temporaryDirectory] sizing]

@@ -25,19 +25,19 @@ module ocpla__ant_or4_2 (
             X = A | B | C | D;
     // specify block written by char/specify.tcl from ocpla__tt_025C_1v80.lib
     specify
-    $width(posedge CLK, 0.140);
-    (CLK => X) = (0.155, 0.158);
-    (A => X) = 0.161;
-    (B => X) = 0.160;
-    (C => X) = 0.160;
-    (D => X) = 0.160;
-    $setuphold(posedge CLK, negedge A, -0.073, 0.084);
-    $setuphold(negedge CLK, posedge A, 0.099, -0.057);
-    $setuphold(posedge CLK, negedge B, -0.073, 0.084);
-    $setuphold(negedge CLK, posedge B, 0.095, -0.057);
-    $setuphold(posedge CLK, negedge C, -0.073, 0.084);
-    $setuphold(negedge CLK, posedge C, 0.095, -0.057);
-    $setuphold(posedge CLK, negedge D, -0.073, 0.084);
-    $setuphold(negedge CLK, posedge D, 0.095, -0.057);
+    $width(posedge CLK, 0.127);
+    (CLK => X) = (0.147, 0.146);
+    (A => X) = 0.155;
+    (B => X) = 0.155;
+    (C => X) = 0.155;
+    (D => X) = 0.155;
+    $setuphold(posedge CLK, negedge A, -0.069, 0.080);
+    $setuphold(negedge CLK, posedge A, 0.092, -0.053);
+    $setuphold(posedge CLK, negedge B, -0.069, 0.080);
+    $setuphold(negedge CLK, posedge B, 0.092, -0.053);
+    $setuphold(posedge CLK, negedge C, -0.069, 0.080);
+    $setuphold(negedge CLK, posedge C, 0.092, -0.053);
+    $setuphold(posedge CLK, negedge D, -0.069, 0.080);
+    $setuphold(negedge CLK, posedge D, 0.092, -0.053);
     endspecify
 endmodule

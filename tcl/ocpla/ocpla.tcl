@@ -503,13 +503,7 @@ proc ocpla::delay_pair {c0 sizes} {
 # pair, its N block on one strip to the right of node A's column.  gates
 # {pin x ...} are input gates on the site grid, each with a pin straight up,
 # pads staggered from the first; contacts {x net ...} are the strip's own
-# contact columns, net F or A.  The strip ends at the last contact.  widths
-# may give the N block's own width as block (0.42 to 1.0 um, from the
-# bottom of the N row); n and p go to ant_fixed.
-
-namespace eval ocpla {
-    variable block_w_min 0.42
-}
+# contact columns, net F or A.  The strip ends at the last contact.
 
 proc ocpla::ant_single {gates contacts {sizes {}} {widths {}}} {
     variable n_y0
@@ -520,9 +514,6 @@ proc ocpla::ant_single {gates contacts {sizes {}} {widths {}}} {
     variable y_clkd
     variable p_y0
     variable pair
-    variable block_w_min
-    variable li_end
-    variable con_end
 
     if {[llength $gates] == 0 || [llength $gates] % 2 != 0} {
         error "gates must be pairs of pin and x"
@@ -530,45 +521,34 @@ proc ocpla::ant_single {gates contacts {sizes {}} {widths {}}} {
     if {[llength $contacts] == 0 || [llength $contacts] % 2 != 0} {
         error "contacts must be pairs of x and net"
     }
-    set block $n_w
-    if {[dict exists $widths block]} {
-        set block [dict get $widths block]
-        if {![string is double -strict $block] || $block < $block_w_min || $block > $n_w} {
-            error "N block width '$block' is outside $block_w_min to $n_w um"
-        }
-        units $block
-        dict unset widths block
-    }
     set n_top [expr {$n_y0 + $n_w}]
-    set block_top [expr {$n_y0 + $block}]
-    set li_top [expr {$block_top - $con_end + $li_end}]
     array set c [delay_pair 0.33 [dict merge $pair $sizes]]
     array set s [ant_fixed 2.30 1 $widths]
     hm1 $t_clk $c(1) $s(3)
     hm1 $y_clkd $c(4) $s(3)
     set end [lindex $contacts end-1]
-    diffusion n $s(10) $end $n_y0 $block
+    diffusion n $s(10) $end $n_y0 $n_w
 
-    # a short strip's contacts reach their met1 pads on li1
     foreach {x net} $contacts {
-        dcon n $x $n_y0 $block
+        dcon n $x $n_y0 $n_w
         switch -- $net {
-            F { set y $y_f }
-            A { set y $y_a }
+            F {
+                mcon $x $y_f
+                hm1 $y_f $s(8) $x
+            }
+            A {
+                mcon $x $y_a
+                hm1 $y_a $s(10) $x
+            }
             default { error "strip contact net must be F or A, not '$net'" }
         }
-        if {$y + 0.085 > $li_top} {
-            vli $x [expr {$li_top - 0.1}] [expr {$y + 0.085}]
-        }
-        mcon $x $y
-        hm1 $y [expr {$net eq "F" ? $s(8) : $s(10)}] $x
     }
 
     set k 0
     foreach {name x} $gates {
         set y [expr {$k % 2 ? 2.55 : 1.87}]
-        fet n $x $n_y0 $block
-        vpoly $x $block_top $y
+        fet n $x $n_y0 $n_w
+        vpoly $x $n_top $y
         pcon $x $y
         pin $name $x [expr {$y - 0.165}] 4.60 input
         incr k
@@ -580,14 +560,49 @@ proc ocpla::ant_single {gates contacts {sizes {}} {widths {}}} {
     pin X $s(2) [expr {$n_top + 0.02}] [expr {$p_y0 - 0.02}] output
 }
 
-# ANT OR stage, X = OR of n inputs named A, B, ... in order (1 to 9): the
-# N block is n parallel devices from node A to the foot F on one strip
-# right of node A, gates on the site grid from 6.67 um with contacts F, A,
-# F, ... between them and after the last.  The PLA rows of the macro are
-# drawn by it too.
+# ANT OR stage, X = OR of n inputs named A, B, ... in order (1 to 9), also
+# drawn for the PLA rows of the macro.  The N devices of the stage share one
+# strip from y = 0.36 um, each contact serving the gates on both sides: the
+# block of n inputs, then N3, N1, N2, N5 and N4.  The strip widens from the
+# block to 1.0 um at N3 and to the output width at N2.  ND1 and ND2 sit on a
+# short strip over N1 with PD1 and PD2 straight above them, so N1, ND1 and
+# PD1 share one poly column.  P1 and P3 sit over the block, P2 over N4.
+#
+#   N strip      A | in | F | in ... A | N3 | F | N1 | VGND | N2 | K | N5 | J | N4 | X
+#   pair strips                  CLKB | ND1 PD1 | rail | ND2 PD2 | CLKD
+#   P row        A | P1 | VPWR | P3 | K                       VPWR | P2 | X
 
 namespace eval ocpla {
     variable or_max 9
+
+    # strip widths; N4, N5 and N2 at most what clears the pair strip
+    variable or_block_w 0.6
+    variable or_out_w_max 1.3
+    variable or_mid_w 1.0
+    variable or_pair_w 0.42
+
+    # rows
+    variable or_pair_y0 1.93
+    variable or_p_y0 4.06
+    variable or_p_top 5.06
+
+    # met1 tracks
+    variable or_y_f 0.735
+    variable or_y_a 1.06
+    variable or_y_k 1.635
+    variable or_y_top 4.60
+
+    # pad rows
+    variable or_pad_low 1.635
+    variable or_pad_high 2.175
+    variable or_pin_top 3.30
+    variable or_y_n5 2.14
+    variable or_y_n4 2.68
+    variable or_y_clkb 2.625
+    variable or_y_clk 3.165
+    variable or_y_node 3.30
+    variable or_y_clkb_top 3.72
+    variable or_y_p3 3.70
 }
 
 # input pins of an n-input OR stage
@@ -599,27 +614,249 @@ proc ocpla::or_inputs {n} {
     return [lrange {A B C D E F G H I} 0 [expr {$n - 1}]]
 }
 
-# cell width: the last strip contact, then a site to the edge
+# Fewer than three inputs leave too little room over the block for P1 and
+# P3, so the row gains sites on the left.
+proc ocpla::or_lead {n} {
+    set count [llength [or_inputs $n]]
+    return [expr {$count < 3 ? 3 - $count : 0}]
+}
+
+# cell width: a site per input and seven more
 proc ocpla::or_width {n} {
     set count [llength [or_inputs $n]]
-    return [format %.2f [expr {6.90 + 0.46 * ($count - 1) + 0.46}]]
+    return [format %.2f [expr {0.46 * ($count + 7 + [or_lead $n])}]]
+}
+
+# Column plan, usable without Magic: the block's gates, pins, contacts and
+# contact nets as lists, and the x of every other column under cols.  Gates
+# sit 0.16 um left of their pins, so that the strip ends 0.135 um inside
+# the cell.
+proc ocpla::or_plan {n} {
+    set count [llength [or_inputs $n]]
+    set g0 [expr {0.53 + 0.46 * [or_lead $n]}]
+    set plan {}
+    for {set k 0} {$k < $count} {incr k} {
+        set g [expr {$g0 + 0.46 * $k}]
+        dict lappend plan gates [format %.3f $g]
+        dict lappend plan pins [format %.3f [expr {$g + 0.16}]]
+        dict lappend plan contacts [format %.3f [expr {$g - 0.23}]]
+        dict lappend plan nets [expr {($count - $k) % 2 ? "F" : "A"}]
+    }
+    set last [lindex [dict get $plan gates] end]
+    dict lappend plan contacts [format %.3f [expr {$last + 0.23}]]
+    dict lappend plan nets A
+
+    # N1 clears the strip step; N2 clears the pair strip
+    set n3 [expr {$last + 0.475}]
+    set n1 [expr {$n3 + 0.43}]
+    set n2 [expr {$n1 + 0.92}]
+    set n4 [expr {$n2 + 0.85}]
+    foreach {key x} [list \
+            n3 $n3  f $n3+0.215  n1 $n1  vgnd $n1+0.215 \
+            clkb $n1-0.215  nd2 $n1+0.43  clkd $n1+0.645 \
+            vgnd2 $n2-0.215  n2 $n2  k $n2+0.215  n5 $n2+0.43 \
+            n4 $n4  x $n4+0.215 \
+            p2_vpwr $n4-0.26  p2 $n4-0.045  p2_x $n4+0.17 \
+            p_a $n1-1.595  p1 $n1-1.38  p_vpwr $n1-1.165  p3 $n1-0.95  p_k $n1-0.735 \
+            node_pad $n2+0.42  node_riser $g0-0.29  n4_pad $n4-0.13  clkd_riser $n2-0.045 \
+            clk_pin $n1+0.175  x_pin $n4+0.245] {
+        dict set plan cols $key [format %.3f [expr $x]]
+    }
+    return $plan
+}
+
+# diffusion between contact columns xa and xb, ends 0.125 um past them
+proc ocpla::or_diff {type xa xb y0 w} {
+    lassign [fet_layers $type] diff
+    rect $diff [expr {$xa - 0.125}] $y0 [expr {$xb + 0.125}] [expr {$y0 + $w}]
+}
+
+# diffusion contact on the strip at y0, w wide, with li1 from y1 to y2; a
+# contact cut short at its low or high end keeps its li1 off a nearby pad
+proc ocpla::or_dcon {type x y0 w y1 y2 {short {}}} {
+    variable con_end
+    lassign [fet_layers $type] diff fet dc
+    set c1 [expr {$y0 + $con_end + ($short eq "low" ? 0.08 : 0)}]
+    set c2 [expr {$y0 + $w - $con_end - ($short eq "high" ? 0.08 : 0)}]
+    rect $dc [expr {$x - 0.085}] $c1 [expr {$x + 0.085}] $c2
+    vli $x $y1 $y2
 }
 
 # begins, draws and pins the whole cell; returns its width
 proc ocpla::ant_or {name n {sizes {}} {widths {}}} {
+    variable pair
+    variable outputs
+    variable n_y0
+    variable height
+    foreach v [info vars [namespace current]::or_*] {
+        variable [namespace tail $v]
+    }
+
     set inputs [or_inputs $n]
     set width [or_width $n]
+
+    # sizes this geometry takes
+    set sizes [dict merge $pair $sizes]
+    foreach key {wn wp n1 p1 n2 p2} want [list $or_pair_w $or_pair_w 0.15 0.15 0.15 0.15] {
+        if {![dict exists $sizes $key] || [dict get $sizes $key] != $want} {
+            error "the OR stage draws its delay pair 0.42 um wide and 0.15 um long only"
+        }
+    }
+    set widths [dict merge $outputs $widths]
+    if {[dict size $widths] != 2} {
+        error "output widths must be n and p, not '[dict keys $widths]'"
+    }
+    set wn [dict get $widths n]
+    if {![string is double -strict $wn] || $wn < 1.0 || $wn > $or_out_w_max} {
+        error "output width '$wn' is outside 1.0 to $or_out_w_max um"
+    }
+    units $wn
+    if {[dict get $widths p] != 1.0} {
+        error "the OR stage draws P2 1.0 um wide only"
+    }
+
     begin $name $width [lsort [concat $inputs {CLK VGND VNB VPB VPWR X}]]
-    set gates {}
-    set contacts {}
+    set plan [or_plan $n]
+    array set c [dict get $plan cols]
+    set contacts [dict get $plan contacts]
+    set block_top [expr {$n_y0 + $or_block_w}]
+    set mid_top [expr {$n_y0 + $or_mid_w}]
+    set out_top [expr {$n_y0 + $wn}]
+    set pair_top [expr {$or_pair_y0 + $or_pair_w}]
+    set pd_y0 [expr {$or_p_top - $or_pair_w}]
+    set p_w [expr {$or_p_top - $or_p_y0}]
+    set li_low [expr {$n_y0 - 0.02}]
+
+    # N strip in three widths
+    rect ndiff [expr {[lindex $contacts 0] - 0.125}] $n_y0 [expr {[lindex $contacts end] + 0.125}] $block_top
+    rect ndiff [expr {$c(n3) - 0.325}] $n_y0 [expr {$c(vgnd2) - 0.125}] $mid_top
+    rect ndiff [expr {$c(vgnd2) - 0.125}] $n_y0 [expr {$c(x) + 0.125}] $out_top
+
+    # N block, pads alternately low and high, the last high beside N3's pad
     set k 0
-    foreach pin $inputs {
-        set x [expr {6.67 + 0.46 * $k}]
-        lappend gates $pin [format %.2f $x]
-        lappend contacts [format %.2f [expr {$x + 0.23}]] [expr {$k % 2 ? "A" : "F"}]
+    set pads {}
+    foreach g [dict get $plan gates] {
+        fet n $g $n_y0 $or_block_w
+        set y [expr {($n - 1 - $k) % 2 ? $or_pad_low : $or_pad_high}]
+        vpoly $g $block_top $y
+        pcon $g $y
+        lappend pads $y
         incr k
     }
-    ant_single $gates $contacts $sizes $widths
+    set fs {}
+    foreach x $contacts net [dict get $plan nets] {
+        if {$net eq "A"} {
+            or_dcon n $x $n_y0 $or_block_w $li_low [expr {$or_y_a + 0.085}]
+            mcon $x $or_y_a
+        } else {
+            or_dcon n $x $n_y0 $or_block_w $li_low [expr {$block_top + 0.02}]
+            mcon $x $or_y_f
+            lappend fs $x
+        }
+    }
+
+    # N3, N1, N2, N5, N4
+    fet n $c(n3) $n_y0 $or_mid_w
+    fet n $c(n1) $n_y0 $or_mid_w
+    foreach key {n2 n5 n4} { fet n $c($key) $n_y0 $wn }
+    or_dcon n $c(f) $n_y0 $or_mid_w $li_low [expr {$mid_top - 0.06}] high
+    mcon $c(f) $or_y_f
+    or_dcon n $c(vgnd) $n_y0 $or_mid_w 0 [expr {$pair_top - 0.06}]
+    or_dcon n $c(vgnd2) $n_y0 $wn 0 [expr {$out_top + 0.02}]
+    or_dcon n $c(k) $n_y0 $wn $li_low [expr {$out_top + 0.02}]
+    or_dcon n $c(x) $n_y0 $wn $li_low 3.985
+
+    # F and node A over the block
+    hm1 $or_y_f [lindex $fs 0] $c(f)
+    hm1 $or_y_a $c(node_riser) [lindex $contacts end]
+
+    # pair strip over N1, its VGND straight down
+    or_diff n $c(clkb) $c(clkd) $or_pair_y0 $or_pair_w
+    fet n $c(n1) $or_pair_y0 $or_pair_w
+    fet n $c(nd2) $or_pair_y0 $or_pair_w
+    or_dcon n $c(vgnd) $or_pair_y0 $or_pair_w 0 [expr {$pair_top - 0.06}] high
+    or_dcon n $c(clkb) $or_pair_y0 $or_pair_w [expr {$or_pair_y0 + 0.06}] [expr {$or_y_clkb + 0.085}] low
+    or_dcon n $c(clkd) $or_pair_y0 $or_pair_w [expr {$or_pair_y0 - 0.02}] [expr {$pair_top - 0.06}] high
+
+    # P row, P2 kept off the right edge for the nwell
+    or_diff p $c(p_a) $c(p_k) $or_p_y0 $p_w
+    fet p $c(p1) $or_p_y0 $p_w
+    fet p $c(p3) $or_p_y0 $p_w
+    or_dcon p $c(p_a) $or_p_y0 $p_w [expr {$or_y_p3 - 0.085}] [expr {$or_p_top + 0.02}]
+    or_dcon p $c(p_vpwr) $or_p_y0 $p_w [expr {$or_p_y0 - 0.02}] $height
+    or_dcon p $c(p_k) $or_p_y0 $p_w [expr {$or_p_y0 - 0.02}] [expr {$or_p_top + 0.02}]
+    or_diff p $c(clkb) $c(clkd) $pd_y0 $or_pair_w
+    fet p $c(n1) $pd_y0 $or_pair_w
+    fet p $c(nd2) $pd_y0 $or_pair_w
+    or_dcon p $c(clkb) $pd_y0 $or_pair_w [expr {$or_y_clkb_top - 0.085}] [expr {$or_p_top + 0.02}]
+    or_dcon p $c(vgnd) $pd_y0 $or_pair_w [expr {$pd_y0 - 0.02}] $height
+    or_dcon p $c(clkd) $pd_y0 $or_pair_w 4.215 [expr {$or_p_top + 0.02}]
+    or_diff p $c(p2_vpwr) $c(p2_x) $or_p_y0 $p_w
+    fet p $c(p2) $or_p_y0 $p_w
+    or_dcon p $c(p2_vpwr) $or_p_y0 $p_w [expr {$or_p_y0 - 0.02}] $height
+    or_dcon p $c(p2_x) $or_p_y0 $p_w [expr {$or_p_y0 - 0.02}] [expr {$or_p_top + 0.02}]
+    li [expr {$c(p2_x) - 0.085}] 3.80 [expr {$c(x) + 0.085}] 4.12
+
+    # CLK: one column from N1 to PD1, P1 by poly, N4 on met1.  N4's pad
+    # stands left of its column, clear of X.
+    vpoly $c(n1) $mid_top $pd_y0
+    poly [expr {$c(p1) - 0.075}] [expr {$or_y_clk - 0.075}] [expr {$c(n1) + 0.075}] [expr {$or_y_clk + 0.075}]
+    vpoly $c(p1) [expr {$or_y_clk - 0.075}] $or_p_y0
+    pcon $c(n1) $or_y_clk
+    mcon $c(n1) $or_y_clk
+    li $c(n1) [expr {$or_y_clk - 0.165}] $c(clk_pin) [expr {$or_y_clk + 0.165}]
+    vm1 $c(n1) $or_y_n4 $or_y_clk
+    hm1 $or_y_n4 $c(n1) $c(n4_pad)
+    vpoly $c(n4) $out_top $or_y_n4
+    poly [expr {$c(n4_pad) - 0.135}] [expr {$or_y_n4 - 0.165}] [expr {$c(n4) + 0.075}] [expr {$or_y_n4 + 0.165}]
+    pcon $c(n4_pad) $or_y_n4
+    mcon $c(n4_pad) $or_y_n4
+
+    # CLKB: ND2 and PD2 column, pads below and above the CLK pad
+    vpoly $c(nd2) $pair_top $pd_y0
+    foreach y [list $or_y_clkb $or_y_clkb_top] {
+        pcon $c(nd2) $y
+        hli $y $c(clkb) $c(nd2)
+    }
+
+    # CLKD: pair drains to N5's pad
+    li [expr {$c(clkd) - 0.085}] 1.99 [expr {$c(n5) + 0.085}] [expr {$pair_top - 0.06}]
+    vpoly $c(n5) $out_top $or_y_n5
+    pcon $c(n5) $or_y_n5
+    vli $c(clkd_riser) 2.10 4.385
+    li [expr {$c(clkd) - 0.085}] 4.215 [expr {$c(clkd_riser) + 0.085}] 4.385
+
+    # node A: N2's column to P2 by poly, P3's pad on li, the rest on met1
+    vpoly $c(n2) $out_top [expr {$or_y_node + 0.075}]
+    poly [expr {$c(n2) - 0.075}] [expr {$or_y_node - 0.165}] [expr {$c(p2) + 0.075}] [expr {$or_y_node + 0.165}]
+    vpoly $c(p2) [expr {$or_y_node - 0.075}] $or_p_y0
+    pcon $c(node_pad) $or_y_node
+    mcon $c(node_pad) $or_y_node
+    vm1 $c(node_pad) $or_y_node $or_y_top
+    vpoly $c(p3) $or_y_p3 $or_p_y0
+    pcon $c(p3) $or_y_p3
+    hli $or_y_p3 $c(p_a) $c(p3)
+    mcon $c(p_a) $or_y_top
+    hm1 $or_y_top [expr {min($c(node_riser), $c(p_a))}] $c(node_pad)
+    vm1 $c(node_riser) $or_y_a $or_y_top
+
+    # K: N3's pad, the strip and P3's drain
+    vpoly $c(n3) $mid_top $or_y_k
+    pcon $c(n3) $or_y_k
+    mcon $c(n3) $or_y_k
+    mcon $c(k) $or_y_k
+    hm1 $or_y_k $c(n3) $c(k)
+    vm1 $c(n3) $or_y_k 4.20
+    mcon $c(p_k) 4.20
+    m1 [expr {$c(p_k) - 0.145}] 4.085 [expr {$c(n3) + 0.07}] 4.315
+
+    # pins; a pin beside a high pad stays on its own low pad
+    foreach pin $inputs x [dict get $plan pins] y $pads {
+        set top [expr {$y == $or_pad_low ? $y + 0.165 : $or_pin_top}]
+        pin $pin $x [expr {$y - 0.165}] $top input
+    }
+    pin CLK $c(clk_pin) [expr {$or_y_clk - 0.165}] [expr {$or_y_clk + 0.165}] input
+    pin X $c(x_pin) 1.80 3.95 output
     rail_pins
     return $width
 }

@@ -27,7 +27,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pen
 | ocpla__ant_gp_2 | P_N = !(A ^ B), G_N = !(A & B), evaluated while CLK is high | A, A_N, B, B_N, CLK, P_N, G_N, VPWR, VGND, VPB, VNB | 14.72 x 5.44 | 80.08 |
 | ocpla__ant_ao21_2 | X = G \| (P & C), evaluated while CLK is high | G, P, C, CLK, X, VPWR, VGND, VPB, VNB | 8.28 x 5.44 | 45.04 |
 | ocpla__ant_xor2_2 | X = A ^ B, evaluated while CLK is high | A, A_N, B, B_N, CLK, X, VPWR, VGND, VPB, VNB | 8.74 x 5.44 | 47.55 |
-| ocpla__ant_or4_2 | X = A \| B \| C \| D, evaluated while CLK is high | A, B, C, D, CLK, X, VPWR, VGND, VPB, VNB | 8.74 x 5.44 | 47.55 |
+| ocpla__ant_or4_2 | X = A \| B \| C \| D, evaluated while CLK is high | A, B, C, D, CLK, X, VPWR, VGND, VPB, VNB | 5.06 x 5.44 | 27.53 |
 
 Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-20 on commit 60f79ae). clkbuf_8 is one input finger (0.55 um N, 2.1 um P) driving four output fingers (0.6 um N, 2.1 um P each), sized with benches/clkbuf_8_sizing.sp so that rise and fall match into 50 fF (schematic, tt: 124.9 / 125.8 ps, slews 58.2 / 57.2 ps). The fills carry only rails, wells, implants and the cell boundary (LEF class CORE SPACER); fill_1's nwell reaches 0.19 um past both sides, as the kit's does, to keep its 0.84 um width. The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two), and ant_or4_2 is drawn by the procedure that will draw the macro's PLA rows. Each output follows its N-block while CLK is high and holds while CLK is low, so it is a latch open on CLK high. The stage pulls its output down through N4 on CLK and N5 on CLKD, a copy of CLK delayed by two inverters inside the cell (one pair in ant_gp_2, shared by both stages), so that a held-high output is not pulled down before a passing N-block has turned N2 off. With 0.5 fF on the output and a 10 ps CLK edge, a held-high output dips by at most 7.2% of the supply at tt and 7.9% at ss (see below). ant_ao21_2 and ant_or4_2 take single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches and the macro) is listed in signoff/pending.
 
@@ -56,7 +56,7 @@ Known limits of the Liberty, each listed in signoff/pending or doc/design_review
 - An ANT output falls only once CLKD has risen and then through three devices in series (N4, N5 and N2), so its fall from CLK is still slower than its rise (173.1 against 164.0 ps for ant_ao21_2 at tt, 53 ps and 12.2 fF), and far slower than the paper's stage (45.5 ps in `make stage`). N4, N5 and N2 are 1.35 um wide.
 - The low CLK pulse (precharge) is not characterised.
 
-Figures at tt from lib/ocpla__tt_025C_1v80.lib (ant_gp_2, ant_ao21_2 and ant_xor2_2 from the characterisation run of 2026-12-20 for commit 21bc825, ant_or4_2 from the run of 2026-12-21 on its 0.6 um N block; inv_4 and clkbuf_8 from earlier runs, whose tables the later runs left unchanged), at 53 ps input slew, beside the kit's tt Liberty at the same slew. clkbuf_8 and the kit's clkbuf_8 share one load grid, so their rows are table points. Energy is the internal energy of a rising plus a falling output. The ANT cells also spend their clock energy in every cycle (ant_gp_2 91 fJ, ant_ao21_2 86 fJ, ant_xor2_2 86 fJ, ant_or4_2 86 fJ). The kit's a21o_2, xor2_2 and or4_2 tables are interpolated to 12.2 fF along their own load grids. The kit's or4_2 is a NOR4 and an inverter, so its X falls only once the NOR4's output has risen through four pfets in series.
+Figures at tt from lib/ocpla__tt_025C_1v80.lib (ant_gp_2, ant_ao21_2 and ant_xor2_2 from the characterisation run of 2026-12-20 for commit 21bc825, ant_or4_2 from the run of 2026-12-21 on its 11-site layout; inv_4 and clkbuf_8 from earlier runs, whose tables the later runs left unchanged), at 53 ps input slew, beside the kit's tt Liberty at the same slew. clkbuf_8 and the kit's clkbuf_8 share one load grid, so their rows are table points. Energy is the internal energy of a rising plus a falling output. The ANT cells also spend their clock energy in every cycle (ant_gp_2 91 fJ, ant_ao21_2 86 fJ, ant_xor2_2 86 fJ, ant_or4_2 79 fJ). The kit's a21o_2, xor2_2 and or4_2 tables are interpolated to 12.2 fF along their own load grids. The kit's or4_2 is a NOR4 and an inverter, so its X falls only once the NOR4's output has risen through four pfets in series.
 
 | Cell | Area (um2) | Load | Delay rise / fall (ps) | Input capacitance (fF) | Energy (fJ) |
 | --- | --- | --- | --- | --- | --- |
@@ -75,8 +75,8 @@ Figures at tt from lib/ocpla__tt_025C_1v80.lib (ant_gp_2, ant_ao21_2 and ant_xor
 | sky130_fd_sc_hd__a21o_2, A1 to X | 8.76 | 12.2 fF | 145.1 / 215.8 | A1 2.36, A2 2.31, B1 2.38 | 34.5 |
 | ocpla__ant_xor2_2, CLK to X | 47.55 | 12.2 fF | 163.2 / 170.7 | CLK 7.30, A 1.14, A_N 1.15, B 1.76, B_N 1.78 | 45.7 |
 | sky130_fd_sc_hd__xor2_2, A to X | 16.27 | 12.2 fF | 213.4 / 87.4 | A 8.98, B 8.17 | 31.2 |
-| ocpla__ant_or4_2, CLK to X | 47.55 | 12.2 fF | 155.4 / 158.2 | CLK 7.09, A 1.20, B 1.29, C 1.25, D 1.20 | 45.7 |
-| ocpla__ant_or4_2, A to X (CLK high) | | 12.2 fF | 160.8 / none | | 35.6 (rise only) |
+| ocpla__ant_or4_2, CLK to X | 27.53 | 12.2 fF | 147.0 / 146.2 | CLK 6.38, A 0.87, B 1.06, C 0.88, D 1.06 | 42.5 |
+| ocpla__ant_or4_2, A to X (CLK high) | | 12.2 fF | 154.7 / none | | 35.1 (rise only) |
 | sky130_fd_sc_hd__or4_2, A to X | 8.76 | 12.2 fF | 142.1 / 719.7 | A 1.43, B 1.72, C 1.51, D 1.35 | 31.3 |
 
 The ANT cells' delays run from CLK, with their inputs set up while CLK was low, and the kit cells' from the input named.
@@ -114,9 +114,9 @@ The dip rows bind at tt and ss with 0.5 fF on the output and CLK edges of dip_cl
 | ant_gp_2_dip | 6.17 | 6.89 | 10 |
 | ant_ao21_2_dip | 7.17 | 7.90 | 10 |
 | ant_xor2_2_dip | 7.10 | 7.80 | 10 |
-| ant_or4_2_dip | 7.20 | 7.94 | 10 |
+| ant_or4_2_dip | 6.92 | 7.78 | 10 |
 
-These are from `make signoff` of 2026-12-20 on the cells of commit 21bc825, and for ant_or4_2 from `make signoff` of 2026-12-21 on its 0.6 um N block. The benches' inputs move 1 ps apart, one source after another, since with three sources breaking at one instant ngspice 45 stopped the ant_or4_2 bench at ss with "timestep too small"; the other three cells gave the same figures before and after that change. With a 53 ps edge the cells as first drawn gave 2.28% to 2.31% at tt and 2.82% to 2.86% at ss (commit 60f79ae), and before N5 the same benches gave 102.5% at tt and 102.3% to 102.4% at ss (`signoff sim` on the cells of commit b6f4a04, built outside the repository), an output pulled just below ground. The plan puts the larger dip at a sharp edge down to J, which loses part of its charge while node A precharges before CLKD has fallen and then shares charge with the output when CLK rises. J was not probed in this work. `make dip-check` runs the ant_ao21_2 bench and a plain two-cycle deck of C, G, P = 1, 0, 1 with the same 10 ps edge on the same extracted netlist and load, and fails if their dips differ by more than 20% (7.097% and 7.112% on the cells of commit 21bc825).
+These are from `make signoff` of 2026-12-20 on the cells of commit 21bc825, and for ant_or4_2 from `make signoff` of 2026-12-21 on its 11-site layout. The benches' inputs move 1 ps apart, one source after another, since with three sources breaking at one instant ngspice 45 stopped the ant_or4_2 bench at ss with "timestep too small"; the other three cells gave the same figures before and after that change. With a 53 ps edge the cells as first drawn gave 2.28% to 2.31% at tt and 2.82% to 2.86% at ss (commit 60f79ae), and before N5 the same benches gave 102.5% at tt and 102.3% to 102.4% at ss (`signoff sim` on the cells of commit b6f4a04, built outside the repository), an output pulled just below ground. The plan puts the larger dip at a sharp edge down to J, which loses part of its charge while node A precharges before CLKD has fallen and then shares charge with the output when CLK rises. J was not probed in this work. `make dip-check` runs the ant_ao21_2 bench and a plain two-cycle deck of C, G, P = 1, 0, 1 with the same 10 ps edge on the same extracted netlist and load, and fails if their dips differ by more than 20% (7.097% and 7.112% on the cells of commit 21bc825).
 
 The width sweep shows what the output devices buy into a heavier load. ant_ao21_2 at its drawn pair, from the same run:
 
@@ -145,20 +145,22 @@ benches/ant_stage.sp (`make stage`) keeps the paper's stage beside ours on ant_a
 
 ## ant_or4_2 and the PLA rows
 
-ant_or4_2 is one PLA row of four inputs. `ocpla::ant_or NAME N` draws an ANT OR stage of 1 to 9 parallel input devices (pins A to I) and refuses any other N. It puts the N block on one strip right of node A, with the gates on the site grid and F and A contacts in turn between them, beside the fixed part that every single-stage cell shares. A row is 7.36 um wide for one input and grows by one site an input (8.74 um for four, 11.04 um for nine). This misses the plan's density. ant_or4_2 is 47.55 um2 against at most 26 um2 (three times the kit's or4_2), and it stays in signoff/pending until the stage is redrawn with two rows of N devices.
+ant_or4_2 is one PLA row of four inputs. `ocpla::ant_or NAME N` draws an ANT OR stage of 1 to 9 parallel input devices (pins A to I) and refuses any other N. It does not use the fixed part of the other single-stage cells, whose columns stand 0.345 um apart. Every N device of the stage shares one strip from y = 0.36 um, each contact serving the gates on both sides: the N block (0.6 um), then N3 and N1 (1.0 um), then N2, N5 and N4 (1.3 um). ND1 and ND2 sit on a short strip over N1, with PD1 and PD2 straight above them, so that N1, ND1 and PD1 share one CLK poly column. P1 and P3 stand over the N block and P2 over N4. A row is 4.60 um wide for one to three inputs (three sites on the left are then partly empty, to keep room for P1 and P3) and grows by one site an input, 5.06 um for four and 7.36 um for nine. Magic DRC passes for every N from 1 to 9, but only the four-input row has a schematic for LVS.
 
-benches/ant_or4_2_sizing.sp (`make or-sizing`, about 9 minutes with three corners in parallel) sweeps P1 (0.42 to 1.0 um), P2 (1.0 to 1.8 um) and the N block (0.42 to 1.35 um) on schematic devices with the extracted wiring, at the drawn pair and output devices. For each size it gives the rise and fall from CLK into 10 fF at tt, ss and ss at -40 C, and one figure for each locked row: the held-low drift, the charge-sharing rise of X, the held-high dip, the glitch tolerated and the time node A takes to precharge. benches/or_sizing.tcl keeps the sizes within 1.25 times every row's limit and picks the least larger of rise and fall at tt. It picks P1 1.0 um, P2 1.0 um and a 0.6 um N block (151.9 ps), which are drawn. The margin is thin. The same row with a 1.0 um N block gives 152.4 ps, and on the extracted cells the 0.6 um block made the rise from CLK slower (155.4 against 149.0 ps at tt and 12.2 fF in lib/) and the rise from an input slower still (160.8 against 145.4 ps). It lowered each input's capacitance from about 1.6 to 1.2 fF, which the macro's stage-1 outputs drive about 20 times each, and it lowered fmax_tt from 1930.26 to 1868.61 MHz. A P1 under 0.8 um leaves node A short of precharge within half a period at 1.25 times the fmax floor.
+ant_or4_2 is 27.53 um2 against the plan's 26 um2 (three times the kit's or4_2), so it stays in signoff/pending. The nine devices of the main strip need 4.41 um with the edge clearances, and ND2 finds no free column beside them within 10 sites. The compact stage has costs. N4, N5 and N2 are 1.3 um wide, where the width sweep of the other cells went to 1.35 um, because the pair strip must keep its spacing to them and to the nwell. The pins of A and C are their gate-contact pads only (0.17 by 0.33 um), CLK's pin is 0.33 um tall, and D's pin has the K riser of met1 0.16 um away, though the routed block reaches all of them. CLK runs on a poly column of about 4.8 um from N1 through ND1 to PD1, about 15 squares from its contact to N1, and node A reaches N2 and P2 through about 11 squares of poly. The extraction takes no resistance, so these are not in lib/. The extracted wiring on node A is 3.03 fF against 2.87 fF in the 19-site row that came first, but its diffusion falls from 1.68 to 0.91 um2.
+
+benches/ant_or4_2_sizing.sp (`make or-sizing`, about 9 minutes with three corners in parallel) sweeps P1 (0.42 to 1.0 um), P2 (1.0 to 1.8 um) and the N block (0.42 to 1.35 um) on schematic devices with the extracted wiring, at the drawn pair and output devices. For each size it gives the rise and fall from CLK into 10 fF at tt, ss and ss at -40 C, and one figure for each locked row: the held-low drift, the charge-sharing rise of X, the held-high dip, the glitch tolerated and the time node A takes to precharge. benches/or_sizing.tcl keeps the sizes within 1.25 times every row's limit and picks the least larger of rise and fall at tt. It picks P1 1.0 um, P2 1.0 um and a 0.6 um N block (151.9 ps), which are drawn. The margin is thin. The same row with a 1.0 um N block gives 152.4 ps. In the 19-site row that came first, the extracted 0.6 um block made the rise from CLK slower (155.4 against 149.0 ps at tt and 12.2 fF, characterisation runs of 2026-12-21) and the rise from an input slower still (160.8 against 145.4 ps). It lowered each input's capacitance from about 1.6 to 1.2 fF, which the macro's stage-1 outputs drive about 20 times each, and it lowered fmax_tt from 1930.26 to 1868.61 MHz (`signoff sim` and `make signoff` of 2026-12-21). A P1 under 0.8 um leaves node A short of precharge within half a period at 1.25 times the fmax floor.
 
 ant_or4_2_share (benches/ant_or4_2_share.sp, written by benches/share_deck.tcl and read by benches/share.tcl) judges charge sharing. After a lead-in evaluate and a quiet cycle with every input low, it runs all 24 orders of A, B, C and D, one a cycle at the rated clock: each input in turn is raised and dropped while CLK is low (10 ps edges), and an evaluate in which none passes follows. X is held low throughout, with load_ff on it. worst_pct is the largest rise of X over the low phase and the following evaluate.
 
 | Corner | worst_pct | Order | Node A lowest | Quiet cycle |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | 3.404 | DABC | 1.593 V (11.47% below the supply) | 3.413 |
-| ss_100C_1v60 | 3.191 | CABD | 1.425 V (10.97%) | 3.214 |
+| tt_025C_1v80 | 3.535 | ADBC | 1.609 V (10.62% below the supply) | 3.546 |
+| ss_100C_1v60 | 3.322 | CBAD | 1.437 V (10.20%) | 3.348 |
 
-These are from `make signoff` of 2026-12-21 on the 0.6 um N block. The figure is not charge sharing. In plain reruns of the deck outside the repository X did not rise above its starting level during the low phase, at either corner or load, while the inputs pulled node A down, and the worst order is within 0.03 points of the quiet cycle, in which no input moves. The rise comes at the CLK edge that starts the evaluate and lasts until CLKD turns N5 on. A probe of the extracted cell at tt with 0.5 fF (outside the repository) took a held-low X from -0.42 V to +0.24 V, peaking 8 ps before CLKD reaches half the supply, and the share deck with dip_load_ff gave 13.5% at tt and 10.5% at ss. No locked row bounds this rise of a held-low output, so it is a caveat row of signoff/pending.
+These are from `make signoff` of 2026-12-21 on the 11-site layout. The figure is not charge sharing. In plain reruns of the deck outside the repository X did not rise above its starting level during the low phase, at either corner or load, while the inputs pulled node A down, and the worst order is within 0.03 points of the quiet cycle, in which no input moves. The rise comes at the CLK edge that starts the evaluate and lasts until CLKD turns N5 on. A plain deck of the quiet cycle on the extracted cell with 0.5 fF (outside the repository) took a held-low X from -0.41 V to +0.28 V at tt (15.5% of the supply above ground), peaking 7 ps before CLKD reaches half the supply, and to +0.19 V at ss (12.2%). On the 19-site row the share deck with dip_load_ff gave 13.5% at tt and 10.5% at ss. No locked row bounds this rise of a held-low output, so it is a caveat row of signoff/pending.
 
-`make share-check` (in make check) compares node A's dip with the capacitive divider of A and F. The totals on A and F come from a plain deck of the extracted cell that drives each node over its swing and integrates the charge (8.49 fF on A and 3.11 fF on F, of which the Cw lines are 2.35 and 0.52 fF). With P1's gate tied to VPWR so that A floats, and D rising onto a low F, the divider gives a 0.446 V dip and the plain deck 0.435 V (1.03 times). The check fails outside 0.80 to 1.25 times. A swapped sense would give 3.01 times and the Cw lines alone 0.77 times. In the bench's own conditions, with P1 on, A dips 0.198 V, 0.46 of the floating dip. The check also runs the bench at tt through `signoff sim` and the quiet cycle as a plain deck, and fails if X's rise differs by more than 10% (3.413% in both). These are from the run of 2026-12-21.
+`make share-check` (in make check) compares node A's dip with the capacitive divider of A and F. The totals on A and F come from a plain deck of the extracted cell that drives each node over its swing and integrates the charge (8.24 fF on A and 2.81 fF on F, of which the Cw lines are 2.59 and 0.51 fF). With P1's gate tied to VPWR so that A floats, and D rising onto a low F, the divider gives a 0.429 V dip and the plain deck 0.403 V (1.07 times). The check fails outside 0.80 to 1.25 times. A swapped sense would give 3.39 times and the Cw lines alone 0.77 times. In the bench's own conditions, with P1 on, A dips 0.188 V, 0.47 of the floating dip. The check also runs the bench at tt through `signoff sim` and the quiet cycle as a plain deck, and fails if X's rise differs by more than 10% (3.546% in both). These are from the run of 2026-12-21.
 
 ## Rail pairs
 
@@ -195,8 +197,8 @@ Each ANT cell has three margin benches, which feed its locked hold, glitch and f
 | ant_ao21_2 | ss_100C_1v60 | 0.6176 | 0.0089 | 78.516 | G rising, C G P = 100 | 1288.05 (100 C), 1213.27 (-40 C) |
 | ant_xor2_2 | tt_025C_1v80 | 0.1934 | 0.0357 | 69.141 | B rising, A B = 00 | 1822.06 |
 | ant_xor2_2 | ss_100C_1v60 | 0.6336 | 0.0100 | 87.891 | B rising, A B = 00 | 1288.05 (100 C), 1213.27 (-40 C) |
-| ant_or4_2 | tt_025C_1v80 | 0.0895 | 0.0001 | 75.391 | A rising, A B C D = 0000 | 1868.61 |
-| ant_or4_2 | ss_100C_1v60 | 0.7072 | 0.0010 | 94.141 | A rising, A B C D = 0000 | 1335.07 (100 C), 1233.73 (-40 C) |
+| ant_or4_2 | tt_025C_1v80 | 0.1741 | 0.0036 | 73.828 | A rising, A B C D = 0000 | 1956.07 |
+| ant_or4_2 | ss_100C_1v60 | 1.0427 | 0.0019 | 91.406 | A rising, A B C D = 0000 | 1398.91 (100 C), 1299.49 (-40 C) |
 
 These are from `make signoff` of 2026-12-20 on the cells of commit 21bc825, and for ant_or4_2 of 2026-12-21. On the cells of commit 7e491a3, before the pair and the output devices were resized, the fmax rows gave 1656.96 (ant_gp_2) and 1535.23 MHz (ant_ao21_2 and ant_xor2_2) at tt and 1087.05 and 1011.85 MHz at ss at 100 C, the slower of the two temperatures then. The limits are a drift of at most 10%, a tolerance of at least 20%, and an fmax of at least 1500 MHz at tt and 750 MHz at ss.
 
@@ -232,21 +234,21 @@ block/flow.tcl runs OpenROAD. It sizes the core for 50% from the cell area on `o
 
 | Figure | Value |
 | --- | --- |
-| Core | 35.42 x 38.08 um (1348.8 um2, 7 rows) |
+| Core | 34.50 x 38.08 um (1313.8 um2, 7 rows) |
 | Utilisation | 58.3% of the core in cells and taps, before fill |
-| Instances | 23 cells, 23 taps, 87 fills |
-| Signal wire length | 450.4 um (met1 218.4, met2 184.4, met3 47.6) |
+| Instances | 23 cells, 23 taps, 93 fills |
+| Signal wire length | 455.8 um (met1 174.8, met2 209.4, met3 71.6) |
 
 | Corner | Phase | Setup slack (ns) | Closing margin (ns), at | Hold slack (ns) |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | ph1 | 0.000 | 0.754, sum1/B_N | 0.263 |
-| tt_025C_1v80 | ph2 | 0.000 | 0.947, sum0/B_N | 0.183 |
-| tt_025C_1v80 | outputs | 1.243 | 1.243, CO | 0.739 |
-| ss_100C_1v60 | ph1 | 0.000 | 0.649, sum1/B_N | 0.257 |
-| ss_100C_1v60 | ph2 | 0.000 | 0.894, sum0/B_N | 0.297 |
-| ss_100C_1v60 | outputs | 1.062 | 1.062, CO | 0.906 |
+| tt_025C_1v80 | ph1 | 0.000 | 0.754, sum1/B_N | 0.260 |
+| tt_025C_1v80 | ph2 | 0.000 | 0.942, sum0/B_N | 0.185 |
+| tt_025C_1v80 | outputs | 1.242 | 1.242, CO | 0.740 |
+| ss_100C_1v60 | ph1 | 0.000 | 0.649, sum1/B_N | 0.256 |
+| ss_100C_1v60 | ph2 | 0.000 | 0.886, sum0/B_N | 0.299 |
+| ss_100C_1v60 | outputs | 1.060 | 1.060, CO | 0.907 |
 
-The figures are from build/block/flow.txt and build/block/sta.txt of `make block` and `make block-sta` of 2026-12-21, on the block with ant_or4_2 as hold_p1 (its 0.6 um N block; the other cells as in commit 21bc825). The routed block has no transistor-level run yet (the slice2_vectors bench of signoff/pending), so its highest clock before and after the resizing is not known. Each kind was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
+The figures are from build/block/flow.txt and build/block/sta.txt of `make block` and `make block-sta` of 2026-12-21, on the block with the 11-site ant_or4_2 as hold_p1 (the other cells as in commit 21bc825). The routed block has no transistor-level run yet (the slice2_vectors bench of signoff/pending), so its highest clock before and after the resizing is not known. Each kind was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
 
 - ph2 is one inverter behind ph1, so both phases are high for the inverter's delay after every rising edge of CLK. In that window a ph1 output that changes (a rise as soon as its node A falls) passes through a static inv_4 into ph2 inputs that still evaluate. The macro's non-overlapping generator (design review R8) is not built, and the block is not simulated at the transistor level.
 - OpenSTA takes a falling operand as data for a latch that closes on the next rising edge, so it does not flag an operand that falls while CLK is high (design review C1). The 0.4 ns input delay from the falling edge is an assumption about the driver, not a result.
