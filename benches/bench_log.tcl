@@ -106,3 +106,18 @@ proc bench_log::corner_logs {folder corners name parser} {
     }
     return $logs
 }
+
+# whether each named value lies in its range of limits, a dict of
+# {low high} by name; a name without a range is free
+proc bench_log::within {names values limits} {
+    foreach name $names value $values {
+        if {![dict exists $limits $name]} {
+            continue
+        }
+        lassign [dict get $limits $name] low high
+        if {$value < $low - 1e-6 || $value > $high + 1e-6} {
+            return 0
+        }
+    }
+    return 1
+}

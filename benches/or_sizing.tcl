@@ -116,16 +116,7 @@ proc or_sizing::misses {values} {
 # whether a size falls within limits, a dict of p1, p2 and nb ranges as in
 # drawable; no limits allow every size
 proc or_sizing::within {size limits} {
-    foreach name {p1 p2 nb} value $size {
-        if {![dict exists $limits $name]} {
-            continue
-        }
-        lassign [dict get $limits $name] low high
-        if {$value < $low - 1e-6 || $value > $high + 1e-6} {
-            return 0
-        }
-    }
-    return 1
+    return [bench_log::within {p1 p2 nb} $size $limits]
 }
 
 # limits in words, as "P2 is drawn at 1.00 um only"

@@ -99,16 +99,7 @@ proc sizing::pick_length {rows limit} {
 # whether widths n and p fall within limits, a dict of n and p ranges as
 # in drawable; no limits allow every width
 proc sizing::within {n p limits} {
-    foreach name {n p} value [list $n $p] {
-        if {![dict exists $limits $name]} {
-            continue
-        }
-        lassign [dict get $limits $name] low high
-        if {$value < $low - 1e-6 || $value > $high + 1e-6} {
-            return 0
-        }
-    }
-    return 1
+    return [bench_log::within {n p} [list $n $p] $limits]
 }
 
 # Widths with the least larger of rise and fall among those within limits;
