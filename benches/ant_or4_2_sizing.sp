@@ -11,42 +11,42 @@
 * their coupling to the stage and the pair
 .subckt wiring clk clkb clkd d0 d1 d2 d3 a f k j x vgnd
 cclka clk a 0.232f
-cclkf clk f 0.010f
+cclkf clk f 0.011f
 cclkj clk j 0.005f
-cclkk clk k 0.196f
+cclkk clk k 0.182f
 cclkx clk x 0.059f
 cclkd clk clkd 0.125f
-cclkb clk clkb 0.297f
-cbd clkb clkd 0.094f
+cclkb clk clkb 0.302f
+cbd clkb clkd 0.093f
 cba clkb a 0.126f
 cbf clkb f 0.006f
-cbk clkb k 0.107f
+cbk clkb k 0.104f
 cda clkd a 0.167f
-cdk clkd k 0.048f
+cdk clkd k 0.047f
 cdx clkd x 0.049f
 caf a f 0.443f
-cak a k 0.207f
+cak a k 0.213f
 cxa x a 0.053f
-cfk f k 0.041f
+cfk f k 0.040f
 cjk j k 0.010f
 cxj x j 0.010f
 cxk x k 0.048f
 c0a d0 a 0.031f
 c1a d1 a 0.040f
 c2a d2 a 0.026f
-c3a d3 a 0.031f
+c3a d3 a 0.032f
 c0f d0 f 0.012f
 c1f d1 f 0.009f
 c2f d2 f 0.014f
 c3f d3 f 0.010f
 c1k d1 k 0.004f
-c2k d2 k 0.014f
-c3k d3 k 0.068f
-c3b d3 clkb 0.039f
+c2k d2 k 0.017f
+c3k d3 k 0.078f
+c3b d3 clkb 0.045f
 c3d d3 clkd 0.004f
-ca a vgnd 1.675f
-cf f vgnd 0.402f
-ck k vgnd 0.540f
+ca a vgnd 1.672f
+cf f vgnd 0.403f
+ck k vgnd 0.541f
 cj j vgnd 0.012f
 cx x vgnd 0.381f
 cb clkb vgnd 0.421f
@@ -69,7 +69,7 @@ xnb a d1 f vgnd sky130_fd_pr__nfet_01v8_lvt w={nb} l=0.15 ad={0.155*nb} pd={0.31
 xnc f d2 a vgnd sky130_fd_pr__nfet_01v8_lvt w={nb} l=0.15 ad={0.155*nb} pd={0.31+nb} as={0.155*nb} ps={0.31+nb}
 xnd a d3 f vgnd sky130_fd_pr__nfet_01v8_lvt w={nb} l=0.15 ad={0.24583*nb} pd={0.725+nb} as={0.155*nb} ps={0.31+nb}
 xpd1 clkb clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1113 pd=1.37 as=0.0588 ps=0.7
-xnd1 clkb clk vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1113 pd=1.37 as=0.0588 ps=0.7
+xnd1 clkb clk vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.22 ad=0.1113 pd=1.37 as=0.0588 ps=0.7
 xpd2 clkd clkb vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1113 pd=1.37 as=0.0588 ps=0.7
 xnd2 clkd clkb vgnd vgnd sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1113 pd=1.37 as=0.0588 ps=0.7
 xw clk clkb clkd d0 d1 d2 d3 a f k j x vgnd wiring

@@ -5,7 +5,7 @@
 .include "models.spice"
 
 * drawn sizes: first nfet of the pair (length), N4 N5 N2 (width), P2 (width)
-.param ao_l=0.26 gp_l=0.15 xo_l=0.24 or_l=0.15
+.param ao_l=0.26 gp_l=0.15 xo_l=0.24 or_l=0.22
 .param ao_wn=1.35 gp_wn=1.35 xo_wn=1.35 or_wn=1.3
 .param ao_wp=1.0 gp_wp=1.2 xo_wp=1.0 or_wp=1.0
 
@@ -30,24 +30,24 @@ cx x vgnd 0.351f
 * CLKB are lumped to ground
 .subckt or_wiring clk clkd a f k j x vgnd
 cclka clk a 0.232f
-cclkf clk f 0.010f
+cclkf clk f 0.011f
 cclkj clk j 0.005f
-cclkk clk k 0.196f
+cclkk clk k 0.182f
 cclkx clk x 0.059f
 cclkd clk clkd 0.125f
 cda clkd a 0.167f
-cdk clkd k 0.048f
+cdk clkd k 0.047f
 cdx clkd x 0.049f
 caf a f 0.443f
-cak a k 0.207f
+cak a k 0.213f
 cxa x a 0.053f
-cfk f k 0.041f
+cfk f k 0.040f
 cjk j k 0.010f
 cxj x j 0.010f
 cxk x k 0.048f
-ca a vgnd 1.929f
-cf f vgnd 0.454f
-ck k vgnd 0.733f
+ca a vgnd 1.927f
+cf f vgnd 0.455f
+ck k vgnd 0.744f
 cj j vgnd 0.012f
 cx x vgnd 0.381f
 cd clkd vgnd 0.430f

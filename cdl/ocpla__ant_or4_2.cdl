@@ -24,7 +24,7 @@ MND F D3 A VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.6 l=0.15
 *.PININFO A:I B:I C:I CLK:I D:I VGND:B VNB:B VPB:B VPWR:B X:O
 XS CLK CLKD A B C D X VGND VNB VPB VPWR ocpla__ant_or4_2_stage
 MPD1 CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
-MND1 CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.42 l=0.15
+MND1 CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.42 l=0.22
 MPD2 CLKD CLKB VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
 MND2 CLKD CLKB VGND VNB sky130_fd_pr__nfet_01v8_lvt m=1 w=0.42 l=0.15
 .ENDS ocpla__ant_or4_2

@@ -113,7 +113,7 @@ This table lists the design's review findings and how each one is covered. R1 to
      - N5, gated by CLKD, in series with N4 (X to J through N4 on CLK, J to K through N5 on CLKD), where CLKD is CLK through a pair of inverters inside the cell (one pair in ant_gp_2, shared by both stages). The pull-down opens only once a passing N-block has turned N2 off. N4 stays on CLK and cuts the output off as soon as CLK falls. Drawn in every ANT cell by ``ocpla::ant_fixed`` and ``ocpla::delay_pair``, and in their CDL. The cost is a slower fall: CLK to X at 53 ps and 12.2 fF went from 56.4 ps to 249.7 ps at tt and from 81.5 ps to 381.8 ps at ss on ant_ao21_2 as first drawn (lib/, characterisation run for commit 60f79ae), and the rise from 150.4 to 178.4 ps at tt. With the pair sized by its dip and the output devices widened (R16, R18, R22) the fall is 173.1 ps at tt and 268.9 ps at ss, and the rise 164.0 ps at tt (characterisation run for commit 21bc825).
      - The dip rows ant_gp_2_dip, ant_ao21_2_dip and ant_xor2_2_dip (benches/ant_CELL_dip.sp, every ordered pair of input states at 0.5 fF) passed at 2.28%, 2.31% and 2.30% of the supply at tt and 2.82%, 2.86% and 2.83% at ss with a 53 ps CLK edge on commit 60f79ae, against about 102% before N5. With the 10 ps edge of dip_clk_slew_ps and the resized cells they pass at 6.17%, 7.17% and 7.10% at tt and 6.89%, 7.90% and 7.80% at ss (``make signoff`` on the cells of commit 21bc825). benches/ant_stage.sp (``make stage``) keeps the paper's stage beside ours. ``signoff run --only arcs`` passes every setup item and the ss pulse item of ant_gp_2 (both from ``signoff run signoff/ocpla.toml`` of 2026-12-20 on commit 60f79ae). tests/dip_check.tcl compares the ant_ao21_2 bench with a plain deck.
    * - F2. A held-low ANT output rises at the start of evaluate
-     - Found by ant_or4_2_share. When an output was low and its stage does not pass again, the rising CLK edge lifts it until CLKD turns N5 on and N2 pulls it back through K. In the bench's quiet cycle, with no input moving, X rose 3.55% of the supply at tt and 3.35% at ss with 10 fF (`make signoff` of 2026-12-21). A plain deck of that cycle on the extracted ant_or4_2 with 0.5 fF took X from -0.41 V to +0.28 V at tt (15.5% of the supply), peaking 7 ps before CLKD reached half the supply, and to +0.19 V at ss (12.2%).
+     - Found by ant_or4_2_share. When an output was low and its stage does not pass again, the rising CLK edge lifts it until CLKD turns N5 on and N2 pulls it back through K. In the bench's quiet cycle, with no input moving, X rose 3.54% of the supply at tt and 3.34% at ss with 10 fF (`make signoff` of 2026-12-21). A plain deck of that cycle on the extracted ant_or4_2 with 0.5 fF took X from -0.41 V to +0.28 V at tt (15.5% of the supply), peaking 7 ps before CLKD reached half the supply, and to +0.19 V at ss (12.1%).
      - medium
      - None yet. The dip rows bound the held-high case only, and no row bounds this one. A rise on a held-low output is a false edge for anything that reads it while its stage evaluates, which rule 2 keeps out of the next ANT stage's evaluate but not out of a static reader.
      - Printed by ant_or4_2_share (its quiet cycle) on every signoff run. The other ANT cells were not measured. Caveat row ``plan:caveat:held_low_rise`` of the pending list.

@@ -6,4 +6,4 @@ package require ocpla
 # benches/ant_switch_sizing.sp and the 0.6 um N block in
 # benches/ant_or4_2_sizing.sp.  N4, N5 and N2 are 1.3 um wide, the widest
 # that keeps the pair strip over N1 clear of them and of the nwell.
-ocpla::ant_or ocpla__ant_or4_2 4 {n1 0.15} {n 1.3 p 1.0}
+ocpla::ant_or ocpla__ant_or4_2 4 {n1 0.22} {n 1.3 p 1.0}

@@ -279,15 +279,42 @@ test or-6 {nine-input row: inputs A to I, N strip to 7.225 um} -setup reset -bod
     set right [tcl::mathfunc::max {*}[lmap p [painted ndiff] {lindex $p 2}]]
     list $width [ocpla::or_inputs 9] [expr {$right / 200.0}]
 } -result {7.36 {A B C D E F G H I} 7.225}
-test or-7 {OR stage output widths: 1.3 um drawn, just past either limit refused} -setup reset -body {
+test or-7 {OR stage output widths: 1.3 um drawn, just either side refused} -setup reset -body {
     set drawn [catch {ocpla::ant_or c 4 {} {n 1.3}}]
     reset
-    list $drawn [catch {ocpla::ant_or c 4 {} {n 1.305}} a] $a [catch {ocpla::ant_or c 4 {} {n 0.995}} b] $b
-} -result {0 1 {output width '1.305' is outside 1.0 to 1.3 um} 1 {output width '0.995' is outside 1.0 to 1.3 um}}
+    list $drawn [catch {ocpla::ant_or c 4 {} {n 1.305}} a] $a [catch {ocpla::ant_or c 4 {} {n 1.295}} b] $b \
+        [catch {ocpla::ant_or c 4 {} {n wide}} c] $c
+} -result {0 1 {the OR stage draws N4, N5 and N2 1.3 um wide only, not '1.305'} 1 {the OR stage draws N4, N5 and N2 1.3 um wide only, not '1.295'} 1 {the OR stage draws N4, N5 and N2 1.3 um wide only, not 'wide'}}
 test or-8 {OR stage refuses a pair and a P2 it cannot draw} -setup reset -body {
-    list [catch {ocpla::ant_or c 4 {n1 0.16}} a] $a [catch {ocpla::ant_or c 4 {} {p 1.2}} b] $b \
+    list [catch {ocpla::ant_or c 4 {n2 0.16}} a] $a [catch {ocpla::ant_or c 4 {} {p 1.2}} b] $b \
         [catch {ocpla::ant_or c 4 {} {n 1.3 k 1.0}} c] $c
-} -result {1 {the OR stage draws its delay pair 0.42 um wide and 0.15 um long only} 1 {the OR stage draws P2 1.0 um wide only} 1 {output widths must be n and p, not 'n p k'}}
+} -result {1 {the OR stage draws its delay pair 0.42 um wide, and all but ND1 0.15 um long} 1 {the OR stage draws P2 1.0 um wide only} 1 {output widths must be n and p, not 'n p k'}}
+test or-9 {four-input row with a 0.26 um ND1: still 11 sites, ND1 on the pair strip} -setup reset -body {
+    set width [ocpla::ant_or c 4 {n1 0.26} {n 1.3}]
+    set pair {}
+    foreach p [painted nmoslvt] {
+        if {[lindex $p 1] == 386} {
+            lappend pair [expr {([lindex $p 2] - [lindex $p 0]) / 200.0}] [expr {([lindex $p 3] - [lindex $p 1]) / 200.0}]
+        }
+    }
+    list $width [ocpla::sites $width] $pair
+} -result {5.06 11 {0.26 0.42 0.15 0.42}}
+test or-10 {OR stage ND1 just past either limit refused} -setup reset -body {
+    list [catch {ocpla::ant_or c 4 {n1 0.265}} a] $a [catch {ocpla::ant_or c 4 {n1 0.145}} b] $b
+} -result {1 {the OR stage draws ND1 0.15 to 0.26 um long, not '0.265'} 1 {the OR stage draws ND1 0.15 to 0.26 um long, not '0.145'}}
+test or-11 {OR stage with a garbled ND1 length is refused} -setup reset -body {
+    list [catch {ocpla::ant_or c 4 {n1 0.2x}} a] $a [catch {ocpla::ant_or c 4 {n1 {}}} b] $b \
+        [catch {ocpla::ant_or c 4 {n1 0.2225}} c] $c
+} -result {1 {the OR stage draws ND1 0.15 to 0.26 um long, not '0.2x'} 1 {the OR stage draws ND1 0.15 to 0.26 um long, not ''} 1 {0.2225 um is off the 5 nm grid}}
+test or-12 {OR stage still refuses a longer PD1 beside a longer ND1} -setup reset -body {
+    list [catch {ocpla::ant_or c 4 {p1 0.2}} a] $a [catch {ocpla::ant_or c 4 {n1 0.22 p1 0.2}} b] $b
+} -result {1 {the OR stage draws its delay pair 0.42 um wide, and all but ND1 0.15 um long} 1 {the OR stage draws its delay pair 0.42 um wide, and all but ND1 0.15 um long}}
+test or-13 {OR pair columns: unchanged at 0.15 um, ND1 grows left to its limit, then right} -body {
+    lmap nd1 {0.15 0.22 0.26} {
+        set cols [dict get [ocpla::or_plan 4 $nd1] cols]
+        lmap key {clkb nd1_left nd1_right rail nd2 clkd n2_col} { dict get $cols $key }
+    }
+} -result {{2.600 2.740 2.890 3.030 3.245 3.460 3.735} {2.530 2.670 2.890 3.030 3.245 3.460 3.735} {2.495 2.635 2.895 3.035 3.250 3.465 3.740}}
 test mcon-1 {garbled mcon pad direction} -setup reset -body {
     ocpla::mcon 0.69 2.0 horizontal
 } -returnCodes error -result {mcon pad direction must be h or v}

@@ -25,8 +25,8 @@ module ocpla__ant_or4_2 (
             X = A | B | C | D;
     // specify block written by char/specify.tcl from ocpla__tt_025C_1v80.lib
     specify
-    $width(posedge CLK, 0.127);
-    (CLK => X) = (0.147, 0.146);
+    $width(posedge CLK, 0.135);
+    (CLK => X) = (0.149, 0.155);
     (A => X) = 0.155;
     (B => X) = 0.155;
     (C => X) = 0.155;

@@ -568,6 +568,12 @@ proc ocpla::ant_single {gates contacts {sizes {}} {widths {}}} {
 # short strip over N1 with PD1 and PD2 straight above them, so N1, ND1 and
 # PD1 share one poly column.  P1 and P3 sit over the block, P2 over N4.
 #
+# ND1 may be drawn longer than the column, 0.15 to 0.26 um.  It widens the
+# column leftwards over the pair strip, and past 0.255 um rightwards too,
+# pushing ND2 and CLKD right and N2's column with them.  To leave it room,
+# N3's pad stands left of its column and the last input's column leans
+# left above its endcap.
+#
 #   N strip      A | in | F | in ... A | N3 | F | N1 | VGND | N2 | K | N5 | J | N4 | X
 #   pair strips                  CLKB | ND1 PD1 | rail | ND2 PD2 | CLKD
 #   P row        A | P1 | VPWR | P3 | K                       VPWR | P2 | X
@@ -575,11 +581,13 @@ proc ocpla::ant_single {gates contacts {sizes {}} {widths {}}} {
 namespace eval ocpla {
     variable or_max 9
 
-    # strip widths; N4, N5 and N2 at most what clears the pair strip
+    # Strip widths.  N4, N5 and N2 are as wide as the pair strip allows;
+    # narrower ones leave the li1 at K under its minimum area.
     variable or_block_w 0.6
-    variable or_out_w_max 1.3
+    variable or_out_w 1.3
     variable or_mid_w 1.0
     variable or_pair_w 0.42
+    variable or_nd1_max 0.26
 
     # rows
     variable or_pair_y0 1.93
@@ -628,10 +636,10 @@ proc ocpla::or_width {n} {
 }
 
 # Column plan, usable without Magic: the block's gates, pins, contacts and
-# contact nets as lists, and the x of every other column under cols.  Gates
-# sit 0.16 um left of their pins, so that the strip ends 0.135 um inside
-# the cell.
-proc ocpla::or_plan {n} {
+# contact nets as lists, and the x of every other column under cols, for
+# ND1 length nd1.  Gates sit 0.16 um left of their pins, so that the strip
+# ends 0.135 um inside the cell.
+proc ocpla::or_plan {n {nd1 0.15}} {
     set count [llength [or_inputs $n]]
     set g0 [expr {0.53 + 0.46 * [or_lead $n]}]
     set plan {}
@@ -651,10 +659,26 @@ proc ocpla::or_plan {n} {
     set n1 [expr {$n3 + 0.43}]
     set n2 [expr {$n1 + 0.92}]
     set n4 [expr {$n2 + 0.85}]
+
+    # ND1 keeps its right edge on the column and grows left to its limit,
+    # 0.21 um past N3's pad, then right.  N2's column may step right by
+    # 0.01 um at most, short of N5's pad.
+    set k_pad [expr {$n3 - 0.095}]
+    set nd1_left [expr {max($k_pad + 0.345, $n1 + 0.075 - $nd1)}]
+    set nd1_right [expr {$nd1_left + $nd1}]
+    set rail [expr {$nd1_right + 0.14}]
+    set clkd [expr {$rail + 0.43}]
+    set n2_col [expr {max($n2, $clkd + 0.275)}]
+    if {$n2_col > $n2 + 0.01 + 1e-9} {
+        error "ND1 of $nd1 um leaves N2's column no room"
+    }
+
     foreach {key x} [list \
             n3 $n3  f $n3+0.215  n1 $n1  vgnd $n1+0.215 \
-            clkb $n1-0.215  nd2 $n1+0.43  clkd $n1+0.645 \
-            vgnd2 $n2-0.215  n2 $n2  k $n2+0.215  n5 $n2+0.43 \
+            k_pad $k_pad  last_col $last-0.04 \
+            nd1_left $nd1_left  nd1_right $nd1_right  clkb $nd1_left-0.14 \
+            rail $rail  nd2 $rail+0.215  clkd $clkd  pd_clkb $n1-0.215 \
+            vgnd2 $n2-0.215  n2 $n2  n2_col $n2_col  k $n2+0.215  n5 $n2+0.43 \
             n4 $n4  x $n4+0.215 \
             p2_vpwr $n4-0.26  p2 $n4-0.045  p2_x $n4+0.17 \
             p_a $n1-1.595  p1 $n1-1.38  p_vpwr $n1-1.165  p3 $n1-0.95  p_k $n1-0.735 \
@@ -682,12 +706,31 @@ proc ocpla::or_dcon {type x y0 w y1 y2 {short {}}} {
     vli $x $y1 $y2
 }
 
+# poly column from a strip edge at y1, x1, to y2, x2; a step between the
+# two stays 0.075 um off the strip and 0.15 um tall
+proc ocpla::or_jog {x1 x2 y1 y2} {
+    set step [expr {$y1 + 0.075}]
+    vpoly $x1 $y1 [expr {$step + 0.15}]
+    poly [expr {min($x1, $x2) - 0.075}] $step [expr {max($x1, $x2) + 0.075}] [expr {$step + 0.15}]
+    vpoly $x2 $step $y2
+}
+
+# gate from x1 to x2 on the strip at y0, w wide, with its endcaps
+proc ocpla::or_gate {type x1 x2 y0 w} {
+    variable endcap
+    lassign [fet_layers $type] diff fet
+    set y1 [expr {$y0 + $w}]
+    rect $fet $x1 $y0 $x2 $y1
+    poly $x1 [expr {$y0 - $endcap}] $x2 $y0
+    poly $x1 $y1 $x2 [expr {$y1 + $endcap}]
+}
+
 # begins, draws and pins the whole cell; returns its width
 proc ocpla::ant_or {name n {sizes {}} {widths {}}} {
     variable pair
-    variable outputs
     variable n_y0
     variable height
+    variable endcap
     foreach v [info vars [namespace current]::or_*] {
         variable [namespace tail $v]
     }
@@ -697,18 +740,23 @@ proc ocpla::ant_or {name n {sizes {}} {widths {}}} {
 
     # sizes this geometry takes
     set sizes [dict merge $pair $sizes]
-    foreach key {wn wp n1 p1 n2 p2} want [list $or_pair_w $or_pair_w 0.15 0.15 0.15 0.15] {
+    foreach key {wn wp p1 n2 p2} want [list $or_pair_w $or_pair_w 0.15 0.15 0.15] {
         if {![dict exists $sizes $key] || [dict get $sizes $key] != $want} {
-            error "the OR stage draws its delay pair 0.42 um wide and 0.15 um long only"
+            error "the OR stage draws its delay pair 0.42 um wide, and all but ND1 0.15 um long"
         }
     }
-    set widths [dict merge $outputs $widths]
+    set nd1 [dict get $sizes n1]
+    if {![string is double -strict $nd1] || $nd1 < 0.15 || $nd1 > $or_nd1_max} {
+        error "the OR stage draws ND1 0.15 to $or_nd1_max um long, not '$nd1'"
+    }
+    units $nd1
+    set widths [dict merge [list n $or_out_w p 1.0] $widths]
     if {[dict size $widths] != 2} {
         error "output widths must be n and p, not '[dict keys $widths]'"
     }
     set wn [dict get $widths n]
-    if {![string is double -strict $wn] || $wn < 1.0 || $wn > $or_out_w_max} {
-        error "output width '$wn' is outside 1.0 to $or_out_w_max um"
+    if {![string is double -strict $wn] || $wn != $or_out_w} {
+        error "the OR stage draws N4, N5 and N2 $or_out_w um wide only, not '$wn'"
     }
     units $wn
     if {[dict get $widths p] != 1.0} {
@@ -716,7 +764,7 @@ proc ocpla::ant_or {name n {sizes {}} {widths {}}} {
     }
 
     begin $name $width [lsort [concat $inputs {CLK VGND VNB VPB VPWR X}]]
-    set plan [or_plan $n]
+    set plan [or_plan $n $nd1]
     array set c [dict get $plan cols]
     set contacts [dict get $plan contacts]
     set block_top [expr {$n_y0 + $or_block_w}]
@@ -738,7 +786,11 @@ proc ocpla::ant_or {name n {sizes {}} {widths {}}} {
     foreach g [dict get $plan gates] {
         fet n $g $n_y0 $or_block_w
         set y [expr {($n - 1 - $k) % 2 ? $or_pad_low : $or_pad_high}]
-        vpoly $g $block_top $y
+        if {$k == $n - 1} {
+            or_jog $g $c(last_col) $block_top $y
+        } else {
+            vpoly $g $block_top $y
+        }
         pcon $g $y
         lappend pads $y
         incr k
@@ -772,9 +824,9 @@ proc ocpla::ant_or {name n {sizes {}} {widths {}}} {
 
     # pair strip over N1, its VGND straight down
     or_diff n $c(clkb) $c(clkd) $or_pair_y0 $or_pair_w
-    fet n $c(n1) $or_pair_y0 $or_pair_w
+    or_gate n $c(nd1_left) $c(nd1_right) $or_pair_y0 $or_pair_w
     fet n $c(nd2) $or_pair_y0 $or_pair_w
-    or_dcon n $c(vgnd) $or_pair_y0 $or_pair_w 0 [expr {$pair_top - 0.06}] high
+    or_dcon n $c(rail) $or_pair_y0 $or_pair_w 0 [expr {$pair_top - 0.06}] high
     or_dcon n $c(clkb) $or_pair_y0 $or_pair_w [expr {$or_pair_y0 + 0.06}] [expr {$or_y_clkb + 0.085}] low
     or_dcon n $c(clkd) $or_pair_y0 $or_pair_w [expr {$or_pair_y0 - 0.02}] [expr {$pair_top - 0.06}] high
 
@@ -785,11 +837,11 @@ proc ocpla::ant_or {name n {sizes {}} {widths {}}} {
     or_dcon p $c(p_a) $or_p_y0 $p_w [expr {$or_y_p3 - 0.085}] [expr {$or_p_top + 0.02}]
     or_dcon p $c(p_vpwr) $or_p_y0 $p_w [expr {$or_p_y0 - 0.02}] $height
     or_dcon p $c(p_k) $or_p_y0 $p_w [expr {$or_p_y0 - 0.02}] [expr {$or_p_top + 0.02}]
-    or_diff p $c(clkb) $c(clkd) $pd_y0 $or_pair_w
+    or_diff p $c(pd_clkb) $c(clkd) $pd_y0 $or_pair_w
     fet p $c(n1) $pd_y0 $or_pair_w
     fet p $c(nd2) $pd_y0 $or_pair_w
-    or_dcon p $c(clkb) $pd_y0 $or_pair_w [expr {$or_y_clkb_top - 0.085}] [expr {$or_p_top + 0.02}]
-    or_dcon p $c(vgnd) $pd_y0 $or_pair_w [expr {$pd_y0 - 0.02}] $height
+    or_dcon p $c(pd_clkb) $pd_y0 $or_pair_w [expr {$or_y_clkb_top - 0.085}] [expr {$or_p_top + 0.02}]
+    or_dcon p $c(rail) $pd_y0 $or_pair_w [expr {$pd_y0 - 0.02}] $height
     or_dcon p $c(clkd) $pd_y0 $or_pair_w 4.215 [expr {$or_p_top + 0.02}]
     or_diff p $c(p2_vpwr) $c(p2_x) $or_p_y0 $p_w
     fet p $c(p2) $or_p_y0 $p_w
@@ -814,9 +866,9 @@ proc ocpla::ant_or {name n {sizes {}} {widths {}}} {
 
     # CLKB: ND2 and PD2 column, pads below and above the CLK pad
     vpoly $c(nd2) $pair_top $pd_y0
-    foreach y [list $or_y_clkb $or_y_clkb_top] {
+    foreach y [list $or_y_clkb $or_y_clkb_top] x [list $c(clkb) $c(pd_clkb)] {
         pcon $c(nd2) $y
-        hli $y $c(clkb) $c(nd2)
+        hli $y $x $c(nd2)
     }
 
     # CLKD: pair drains to N5's pad
@@ -827,8 +879,8 @@ proc ocpla::ant_or {name n {sizes {}} {widths {}}} {
     li [expr {$c(clkd) - 0.085}] 4.215 [expr {$c(clkd_riser) + 0.085}] 4.385
 
     # node A: N2's column to P2 by poly, P3's pad on li, the rest on met1
-    vpoly $c(n2) $out_top [expr {$or_y_node + 0.075}]
-    poly [expr {$c(n2) - 0.075}] [expr {$or_y_node - 0.165}] [expr {$c(p2) + 0.075}] [expr {$or_y_node + 0.165}]
+    or_jog $c(n2) $c(n2_col) $out_top [expr {$or_y_node + 0.075}]
+    poly [expr {$c(n2_col) - 0.075}] [expr {$or_y_node - 0.165}] [expr {$c(p2) + 0.075}] [expr {$or_y_node + 0.165}]
     vpoly $c(p2) [expr {$or_y_node - 0.075}] $or_p_y0
     pcon $c(node_pad) $or_y_node
     mcon $c(node_pad) $or_y_node
@@ -840,15 +892,18 @@ proc ocpla::ant_or {name n {sizes {}} {widths {}}} {
     hm1 $or_y_top [expr {min($c(node_riser), $c(p_a))}] $c(node_pad)
     vm1 $c(node_riser) $or_y_a $or_y_top
 
-    # K: N3's pad, the strip and P3's drain
-    vpoly $c(n3) $mid_top $or_y_k
-    pcon $c(n3) $or_y_k
-    mcon $c(n3) $or_y_k
+    # K: N3's pad, the strip and P3's drain.  N3's column stops in its pad
+    # 0.21 um under ND1's endcap, and the pad reaches down over the column
+    # to keep the poly 0.15 um wide round the corner.
+    vpoly $c(n3) $mid_top [expr {$or_pair_y0 - $endcap - 0.21}]
+    poly [expr {$c(k_pad) - 0.135}] [expr {$mid_top + 0.075}] [expr {$c(k_pad) + 0.135}] $or_y_k
+    pcon $c(k_pad) $or_y_k
+    mcon $c(k_pad) $or_y_k
     mcon $c(k) $or_y_k
-    hm1 $or_y_k $c(n3) $c(k)
-    vm1 $c(n3) $or_y_k 4.20
+    hm1 $or_y_k $c(k_pad) $c(k)
+    vm1 $c(k_pad) $or_y_k 4.20
     mcon $c(p_k) 4.20
-    m1 [expr {$c(p_k) - 0.145}] 4.085 [expr {$c(n3) + 0.07}] 4.315
+    m1 [expr {$c(p_k) - 0.145}] 4.085 [expr {$c(k_pad) + 0.07}] 4.315
 
     # pins; a pin beside a high pad stays on its own low pad
     foreach pin $inputs x [dict get $plan pins] y $pads {

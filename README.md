@@ -75,8 +75,8 @@ Figures at tt from lib/ocpla__tt_025C_1v80.lib (ant_gp_2, ant_ao21_2 and ant_xor
 | sky130_fd_sc_hd__a21o_2, A1 to X | 8.76 | 12.2 fF | 145.1 / 215.8 | A1 2.36, A2 2.31, B1 2.38 | 34.5 |
 | ocpla__ant_xor2_2, CLK to X | 47.55 | 12.2 fF | 163.2 / 170.7 | CLK 7.30, A 1.14, A_N 1.15, B 1.76, B_N 1.78 | 45.7 |
 | sky130_fd_sc_hd__xor2_2, A to X | 16.27 | 12.2 fF | 213.4 / 87.4 | A 8.98, B 8.17 | 31.2 |
-| ocpla__ant_or4_2, CLK to X | 27.53 | 12.2 fF | 147.0 / 146.2 | CLK 6.38, A 0.87, B 1.06, C 0.88, D 1.06 | 42.5 |
-| ocpla__ant_or4_2, A to X (CLK high) | | 12.2 fF | 154.7 / none | | 35.1 (rise only) |
+| ocpla__ant_or4_2, CLK to X | 27.53 | 12.2 fF | 149.0 / 155.4 | CLK 6.55, A 0.87, B 1.06, C 0.88, D 1.08 | 42.5 |
+| ocpla__ant_or4_2, A to X (CLK high) | | 12.2 fF | 154.8 / none | | 35.1 (rise only) |
 | sky130_fd_sc_hd__or4_2, A to X | 8.76 | 12.2 fF | 142.1 / 719.7 | A 1.43, B 1.72, C 1.51, D 1.35 | 31.3 |
 
 The ANT cells' delays run from CLK, with their inputs set up while CLK was low, and the kit cells' from the input named.
@@ -92,9 +92,9 @@ benches/ant_switch_sizing.sp (`make sizing`) sizes the pair by its dip. It runs 
 | ant_ao21_2 | 0.42 / 0.26 | 1.35 | 1.0 | 6.47 / 8.82 | 6.75 / 6.91 | 158.5 / 162.4 | 242.4 / 250.5 |
 | ant_xor2_2 | 0.42 / 0.24 | 1.35 | 1.0 | 7.69 / 9.60 | 6.77 / 6.91 | 157.8 / 160.2 | 241.3 / 246.8 |
 | ant_gp_2 (two N5 on CLKD) | 0.42 / 0.15 | 1.35 | 1.2 | 5.51 / 5.64 | 5.51 / 5.69 | 165.9 / 171.0 | 248.5 / 262.2 |
-| ant_or4_2 (one input passing, 1.0 um N block) | 0.42 / 0.15 | 1.35 | 1.0 | 6.65 / 6.75 | 6.83 / 7.03 | 143.9 / 149.0 | 215.3 / 229.3 |
+| ant_or4_2 (one input of four passing) | 0.42 / 0.22 | 1.3 | 1.0 | 6.22 / 8.01 | 6.46 / 6.65 | 148.2 / 152.2 | 225.6 / 235.3 |
 
-These are the drawn rows of `make sizing` on commit 21bc825 (2026-12-20, 52 minutes with the four corners in parallel). The hot corner sets every length. ant_ao21_2 and ant_xor2_2 have the same stage and N-block in the deck and differ only in their samples: at 0.24 um the worst of ant_ao21_2's is 10.98% and that of ant_xor2_2's 9.60%, so the rule gives them different pairs, and ant_xor2_2's is the closest to the limit. ant_gp_2's two stages load CLKD with two N5 gates, and its dip stays under 6% even at the shortest length. ant_or4_2 was added to the deck on 2026-12-21 with its own extracted wiring and a 1.0 um N block, and was run at 0.15, 0.18 and 0.20 um only (a copy of the deck cut to its cell, tt and ss whole, the fast corners stopped after three lengths since the shortest already passed). Its slowest passing N block is one device, so the shortest length passes with the dip hardly changed by the pair (6.65% nominal at ff hot at all three lengths). With the 0.6 um N block that it now has, the worst sample at 0.15 um is 7.99% at ff_100C_1v95 (same copy of the deck). The deck now carries the 0.6 um block, which `make sizing` has not yet run in full. The deck steps at 2 ps at most. At 10 ps it read the sharp-edge dips up to 2 points shallow (ant_ao21_2 at 0.22 um: 7.91% against 9.92% at 0.5 ps and 9.88% at 2 ps, nominal at ff hot), and the cells of commit a9b746c were drawn from that run with pairs 0.02 um shorter. The deck's devices are schematic ones: run on the extracted cells of commit 21bc825 without mismatch, the dip benches gave 6.63% (ant_ao21_2 and ant_xor2_2) and 5.61% (ant_gp_2) at ff_100C_1v95 and 6.79%, 6.76% and 5.69% at ff_n40C_1v95, about 0.1 to 0.2 points above the deck's nominal figures (probe outside the repository, 2026-12-20). The mismatch samples were drawn in the deck only.
+These are the drawn rows of `make sizing` on commit 21bc825 (2026-12-20, 52 minutes with the four corners in parallel). The hot corner sets every length. ant_ao21_2 and ant_xor2_2 have the same stage and N-block in the deck and differ only in their samples: at 0.24 um the worst of ant_ao21_2's is 10.98% and that of ant_xor2_2's 9.60%, so the rule gives them different pairs, and ant_xor2_2's is the closest to the limit. ant_gp_2's two stages load CLKD with two N5 gates, and its dip stays under 6% even at the shortest length. The ant_or4_2 row is from a copy of the deck cut to that cell (2026-12-21, on its 11-site extraction): tt and ss whole, and the fast corners at 0.20 and 0.22 um only, each with its 40 samples. It has its own stage and wiring in the deck, since its N block (0.6 um), its output devices (1.3 um) and its wiring differ from the other cells'. At 0.20 um the worst sample at ff_100C_1v95 is 10.46% (sample 9), so the rule takes 0.22 um, and among the widths the compact row can draw (N4, N5 and N2 up to 1.3 um, P2 at 1.0 um only) it takes 1.3 / 1.0. With a 0.15 um pair the same copy gave 13.75% nominal and 16.89% in the worst sample at ff hot, and a plain dip bench on the extracted cell 10.46% nominal. `make sizing` has not been run in full with ant_or4_2 in it; one mismatch run takes about 12 s against 9 s before, so it should take about 70 minutes. The deck steps at 2 ps at most. At 10 ps it read the sharp-edge dips up to 2 points shallow (ant_ao21_2 at 0.22 um: 7.91% against 9.92% at 0.5 ps and 9.88% at 2 ps, nominal at ff hot), and the cells of commit a9b746c were drawn from that run with pairs 0.02 um shorter. The deck's devices are schematic ones: run on the extracted cells of commit 21bc825 without mismatch, the dip benches gave 6.63% (ant_ao21_2 and ant_xor2_2) and 5.61% (ant_gp_2) at ff_100C_1v95 and 6.79%, 6.76% and 5.69% at ff_n40C_1v95, about 0.1 to 0.2 points above the deck's nominal figures (probe outside the repository, 2026-12-20). The mismatch samples were drawn in the deck only.
 
 The pair was first drawn by a threshold on node A, with both of the devices that set its delay 0.30 um long (and 0.20 um in ant_gp_2). That cost most of the fall time, because the long second pfet made CLKD rise slowly. On the extracted cells, CLK to X into 12.2 fF at 53 ps (lib/):
 
@@ -114,7 +114,7 @@ The dip rows bind at tt and ss with 0.5 fF on the output and CLK edges of dip_cl
 | ant_gp_2_dip | 6.17 | 6.89 | 10 |
 | ant_ao21_2_dip | 7.17 | 7.90 | 10 |
 | ant_xor2_2_dip | 7.10 | 7.80 | 10 |
-| ant_or4_2_dip | 6.92 | 7.78 | 10 |
+| ant_or4_2_dip | 6.80 | 7.64 | 10 |
 
 These are from `make signoff` of 2026-12-20 on the cells of commit 21bc825, and for ant_or4_2 from `make signoff` of 2026-12-21 on its 11-site layout. The benches' inputs move 1 ps apart, one source after another, since with three sources breaking at one instant ngspice 45 stopped the ant_or4_2 bench at ss with "timestep too small"; the other three cells gave the same figures before and after that change. With a 53 ps edge the cells as first drawn gave 2.28% to 2.31% at tt and 2.82% to 2.86% at ss (commit 60f79ae), and before N5 the same benches gave 102.5% at tt and 102.3% to 102.4% at ss (`signoff sim` on the cells of commit b6f4a04, built outside the repository), an output pulled just below ground. The plan puts the larger dip at a sharp edge down to J, which loses part of its charge while node A precharges before CLKD has fallen and then shares charge with the output when CLK rises. J was not probed in this work. `make dip-check` runs the ant_ao21_2 bench and a plain two-cycle deck of C, G, P = 1, 0, 1 with the same 10 ps edge on the same extracted netlist and load, and fails if their dips differ by more than 20% (7.097% and 7.112% on the cells of commit 21bc825).
 
@@ -145,22 +145,22 @@ benches/ant_stage.sp (`make stage`) keeps the paper's stage beside ours on ant_a
 
 ## ant_or4_2 and the PLA rows
 
-ant_or4_2 is one PLA row of four inputs. `ocpla::ant_or NAME N` draws an ANT OR stage of 1 to 9 parallel input devices (pins A to I) and refuses any other N. It does not use the fixed part of the other single-stage cells, whose columns stand 0.345 um apart. Every N device of the stage shares one strip from y = 0.36 um, each contact serving the gates on both sides: the N block (0.6 um), then N3 and N1 (1.0 um), then N2, N5 and N4 (1.3 um). ND1 and ND2 sit on a short strip over N1, with PD1 and PD2 straight above them, so that N1, ND1 and PD1 share one CLK poly column. P1 and P3 stand over the N block and P2 over N4. A row is 4.60 um wide for one to three inputs (three sites on the left are then partly empty, to keep room for P1 and P3) and grows by one site an input, 5.06 um for four and 7.36 um for nine. Magic DRC passes for every N from 1 to 9, but only the four-input row has a schematic for LVS.
+ant_or4_2 is one PLA row of four inputs. `ocpla::ant_or NAME N` draws an ANT OR stage of 1 to 9 parallel input devices (pins A to I) and refuses any other N. It does not use the fixed part of the other single-stage cells, whose columns stand 0.345 um apart. Every N device of the stage shares one strip from y = 0.36 um, each contact serving the gates on both sides: the N block (0.6 um), then N3 and N1 (1.0 um), then N2, N5 and N4 (1.3 um). ND1 and ND2 sit on a short strip over N1, with PD1 and PD2 straight above them, so that N1, ND1 and PD1 share one CLK poly column, which widens to ND1's 0.22 um over the pair strip. The procedure draws ND1 from 0.15 to 0.26 um long, N4, N5 and N2 at 1.3 um and P2 at 1.0 um only, and refuses other sizes. P1 and P3 stand over the N block and P2 over N4. A row is 4.60 um wide for one to three inputs (three sites on the left are then partly empty, to keep room for P1 and P3) and grows by one site an input, 5.06 um for four and 7.36 um for nine. Magic DRC passes for every N from 1 to 9, but only the four-input row has a schematic for LVS.
 
-ant_or4_2 is 27.53 um2 against the plan's 26 um2 (three times the kit's or4_2), so it stays in signoff/pending. The nine devices of the main strip need 4.41 um with the edge clearances, and ND2 finds no free column beside them within 10 sites. The compact stage has costs. N4, N5 and N2 are 1.3 um wide, where the width sweep of the other cells went to 1.35 um, because the pair strip must keep its spacing to them and to the nwell. The pins of A and C are their gate-contact pads only (0.17 by 0.33 um), CLK's pin is 0.33 um tall, and D's pin has the K riser of met1 0.16 um away, though the routed block reaches all of them. CLK runs on a poly column of about 4.8 um from N1 through ND1 to PD1, about 15 squares from its contact to N1, and node A reaches N2 and P2 through about 11 squares of poly. The extraction takes no resistance, so these are not in lib/. The extracted wiring on node A is 3.03 fF against 2.87 fF in the 19-site row that came first, but its diffusion falls from 1.68 to 0.91 um2.
+ant_or4_2 is 27.53 um2 against the plan's 26 um2 (three times the kit's or4_2), so it stays in signoff/pending. The nine devices of the main strip need 4.41 um with the edge clearances, and ND2 finds no free column beside them within 10 sites. The compact stage has costs. N4, N5 and N2 are 1.3 um wide, where the width sweep of the other cells went to 1.35 um, because the pair strip must keep its spacing to them and to the nwell. Four spacings around ND1 sit exactly at their minimum, and an ND1 longer than 0.265 um needs a wider cell. The pins of A and C are their gate-contact pads only (0.17 by 0.33 um), CLK's pin is 0.33 um tall, and D's pin has the K riser of met1 0.16 um away, though the routed block reaches all of them. CLK runs on a poly column of about 4.8 um from N1 through ND1 to PD1, about 15 squares from its contact to N1, and node A reaches N2 and P2 through about 11 squares of poly. The extraction takes no resistance, so these are not in lib/. The extracted wiring on node A is 3.03 fF against 2.87 fF in the 19-site row that came first, but its diffusion falls from 1.68 to 0.91 um2.
 
-benches/ant_or4_2_sizing.sp (`make or-sizing`, about 9 minutes with three corners in parallel) sweeps P1 (0.42 to 1.0 um), P2 (1.0 to 1.8 um) and the N block (0.42 to 1.35 um) on schematic devices with the extracted wiring, at the drawn pair and output devices. For each size it gives the rise and fall from CLK into 10 fF at tt, ss and ss at -40 C, and one figure for each locked row: the held-low drift, the charge-sharing rise of X, the held-high dip, the glitch tolerated and the time node A takes to precharge. benches/or_sizing.tcl keeps the sizes within 1.25 times every row's limit and picks the least larger of rise and fall at tt. It picks P1 1.0 um, P2 1.0 um and a 0.6 um N block (151.9 ps), which are drawn. The margin is thin. The same row with a 1.0 um N block gives 152.4 ps. In the 19-site row that came first, the extracted 0.6 um block made the rise from CLK slower (155.4 against 149.0 ps at tt and 12.2 fF, characterisation runs of 2026-12-21) and the rise from an input slower still (160.8 against 145.4 ps). It lowered each input's capacitance from about 1.6 to 1.2 fF, which the macro's stage-1 outputs drive about 20 times each, and it lowered fmax_tt from 1930.26 to 1868.61 MHz (`signoff sim` and `make signoff` of 2026-12-21). A P1 under 0.8 um leaves node A short of precharge within half a period at 1.25 times the fmax floor.
+benches/ant_or4_2_sizing.sp (`make or-sizing`, about 9 minutes with three corners in parallel) sweeps P1 (0.42 to 1.0 um), P2 (1.0 to 1.8 um) and the N block (0.42 to 1.35 um) on schematic devices with the extracted wiring, at the drawn pair and output devices. For each size it gives the rise and fall from CLK into 10 fF at tt, ss and ss at -40 C, and one figure for each locked row: the held-low drift, the charge-sharing rise of X, the held-high dip, the glitch tolerated and the time node A takes to precharge. benches/or_sizing.tcl keeps the sizes within 1.25 times every row's limit and picks the least larger of rise and fall at tt. On the 11-site cell with its 0.22 um pair it picks P1 1.0 um, P2 1.0 um and a 0.6 um N block (149.1 ps), which are drawn (`make or-sizing` of 2026-12-21, 66 of 101 rows past a margin). The margin is thin. P1 0.8 um gives 149.2 ps, and N blocks of 0.8 and 1.0 um give 149.3 ps. The sweep first ran on the 19-site row, where it picked the same sizes (151.9 ps against 152.4 ps for a 1.0 um block). In the 19-site row that came first, the extracted 0.6 um block made the rise from CLK slower (155.4 against 149.0 ps at tt and 12.2 fF, characterisation runs of 2026-12-21) and the rise from an input slower still (160.8 against 145.4 ps). It lowered each input's capacitance from about 1.6 to 1.2 fF, which the macro's stage-1 outputs drive about 20 times each, and it lowered fmax_tt from 1930.26 to 1868.61 MHz (`signoff sim` and `make signoff` of 2026-12-21). A P1 under 0.8 um leaves node A short of precharge within half a period at 1.25 times the fmax floor.
 
 ant_or4_2_share (benches/ant_or4_2_share.sp, written by benches/share_deck.tcl and read by benches/share.tcl) judges charge sharing. After a lead-in evaluate and a quiet cycle with every input low, it runs all 24 orders of A, B, C and D, one a cycle at the rated clock: each input in turn is raised and dropped while CLK is low (10 ps edges), and an evaluate in which none passes follows. X is held low throughout, with load_ff on it. worst_pct is the largest rise of X over the low phase and the following evaluate.
 
 | Corner | worst_pct | Order | Node A lowest | Quiet cycle |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | 3.535 | ADBC | 1.609 V (10.62% below the supply) | 3.546 |
-| ss_100C_1v60 | 3.322 | CBAD | 1.437 V (10.20%) | 3.348 |
+| tt_025C_1v80 | 3.530 | CBAD | 1.609 V (10.58% below the supply) | 3.540 |
+| ss_100C_1v60 | 3.315 | CBAD | 1.437 V (10.20%) | 3.341 |
 
-These are from `make signoff` of 2026-12-21 on the 11-site layout. The figure is not charge sharing. In plain reruns of the deck outside the repository X did not rise above its starting level during the low phase, at either corner or load, while the inputs pulled node A down, and the worst order is within 0.03 points of the quiet cycle, in which no input moves. The rise comes at the CLK edge that starts the evaluate and lasts until CLKD turns N5 on. A plain deck of the quiet cycle on the extracted cell with 0.5 fF (outside the repository) took a held-low X from -0.41 V to +0.28 V at tt (15.5% of the supply above ground), peaking 7 ps before CLKD reaches half the supply, and to +0.19 V at ss (12.2%). On the 19-site row the share deck with dip_load_ff gave 13.5% at tt and 10.5% at ss. No locked row bounds this rise of a held-low output, so it is a caveat row of signoff/pending.
+These are from `make signoff` of 2026-12-21 on the 11-site layout. The figure is not charge sharing. In plain reruns of the deck outside the repository X did not rise above its starting level during the low phase, at either corner or load, while the inputs pulled node A down, and the worst order is within 0.03 points of the quiet cycle, in which no input moves. The rise comes at the CLK edge that starts the evaluate and lasts until CLKD turns N5 on. A plain deck of the quiet cycle on the extracted cell with 0.5 fF (outside the repository) took a held-low X from -0.41 V to +0.28 V at tt (15.5% of the supply above ground), peaking 7 ps before CLKD reaches half the supply, and to +0.19 V at ss (12.1%). On the 19-site row the share deck with dip_load_ff gave 13.5% at tt and 10.5% at ss. No locked row bounds this rise of a held-low output, so it is a caveat row of signoff/pending.
 
-`make share-check` (in make check) compares node A's dip with the capacitive divider of A and F. The totals on A and F come from a plain deck of the extracted cell that drives each node over its swing and integrates the charge (8.24 fF on A and 2.81 fF on F, of which the Cw lines are 2.59 and 0.51 fF). With P1's gate tied to VPWR so that A floats, and D rising onto a low F, the divider gives a 0.429 V dip and the plain deck 0.403 V (1.07 times). The check fails outside 0.80 to 1.25 times. A swapped sense would give 3.39 times and the Cw lines alone 0.77 times. In the bench's own conditions, with P1 on, A dips 0.188 V, 0.47 of the floating dip. The check also runs the bench at tt through `signoff sim` and the quiet cycle as a plain deck, and fails if X's rise differs by more than 10% (3.546% in both). These are from the run of 2026-12-21.
+`make share-check` (in make check) compares node A's dip with the capacitive divider of A and F. The totals on A and F come from a plain deck of the extracted cell that drives each node over its swing and integrates the charge (8.24 fF on A and 2.81 fF on F, of which the Cw lines are 2.59 and 0.51 fF). With P1's gate tied to VPWR so that A floats, and D rising onto a low F, the divider gives a 0.429 V dip and the plain deck 0.402 V (1.07 times). The check fails outside 0.80 to 1.25 times. A swapped sense would give 3.40 times and the Cw lines alone 0.77 times. In the bench's own conditions, with P1 on, A dips 0.187 V, 0.46 of the floating dip. The check also runs the bench at tt through `signoff sim` and the quiet cycle as a plain deck, and fails if X's rise differs by more than 10% (3.540% in both). These are from the run of 2026-12-21.
 
 ## Rail pairs
 
@@ -197,8 +197,8 @@ Each ANT cell has three margin benches, which feed its locked hold, glitch and f
 | ant_ao21_2 | ss_100C_1v60 | 0.6176 | 0.0089 | 78.516 | G rising, C G P = 100 | 1288.05 (100 C), 1213.27 (-40 C) |
 | ant_xor2_2 | tt_025C_1v80 | 0.1934 | 0.0357 | 69.141 | B rising, A B = 00 | 1822.06 |
 | ant_xor2_2 | ss_100C_1v60 | 0.6336 | 0.0100 | 87.891 | B rising, A B = 00 | 1288.05 (100 C), 1213.27 (-40 C) |
-| ant_or4_2 | tt_025C_1v80 | 0.1741 | 0.0036 | 73.828 | A rising, A B C D = 0000 | 1956.07 |
-| ant_or4_2 | ss_100C_1v60 | 1.0427 | 0.0019 | 91.406 | A rising, A B C D = 0000 | 1398.91 (100 C), 1299.49 (-40 C) |
+| ant_or4_2 | tt_025C_1v80 | 0.1683 | 0.0005 | 73.828 | A rising, A B C D = 0000 | 1943.08 |
+| ant_or4_2 | ss_100C_1v60 | 1.0311 | 0.0008 | 91.406 | A rising, A B C D = 0000 | 1385.66 (100 C), 1288.05 (-40 C) |
 
 These are from `make signoff` of 2026-12-20 on the cells of commit 21bc825, and for ant_or4_2 of 2026-12-21. On the cells of commit 7e491a3, before the pair and the output devices were resized, the fmax rows gave 1656.96 (ant_gp_2) and 1535.23 MHz (ant_ao21_2 and ant_xor2_2) at tt and 1087.05 and 1011.85 MHz at ss at 100 C, the slower of the two temperatures then. The limits are a drift of at most 10%, a tolerance of at least 20%, and an fmax of at least 1500 MHz at tt and 750 MHz at ss.
 
@@ -245,7 +245,7 @@ block/flow.tcl runs OpenROAD. It sizes the core for 50% from the cell area on `o
 | tt_025C_1v80 | ph2 | 0.000 | 0.942, sum0/B_N | 0.185 |
 | tt_025C_1v80 | outputs | 1.242 | 1.242, CO | 0.740 |
 | ss_100C_1v60 | ph1 | 0.000 | 0.649, sum1/B_N | 0.256 |
-| ss_100C_1v60 | ph2 | 0.000 | 0.886, sum0/B_N | 0.299 |
+| ss_100C_1v60 | ph2 | 0.000 | 0.887, sum0/B_N | 0.299 |
 | ss_100C_1v60 | outputs | 1.060 | 1.060, CO | 0.907 |
 
 The figures are from build/block/flow.txt and build/block/sta.txt of `make block` and `make block-sta` of 2026-12-21, on the block with the 11-site ant_or4_2 as hold_p1 (the other cells as in commit 21bc825). The routed block has no transistor-level run yet (the slice2_vectors bench of signoff/pending), so its highest clock before and after the resizing is not known. Each kind was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
