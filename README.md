@@ -145,11 +145,11 @@ benches/ant_stage.sp (`make stage`) keeps the paper's stage beside ours on ant_a
 
 ## ant_or4_2 and the PLA rows
 
-ant_or4_2 is one PLA row of four inputs. `ocpla::ant_or NAME N` draws an ANT OR stage of 1 to 9 parallel input devices (pins A to I) and refuses any other N. It does not use the fixed part of the other single-stage cells, whose columns stand 0.345 um apart. Every N device of the stage shares one strip from y = 0.36 um, each contact serving the gates on both sides: the N block (0.6 um), then N3 and N1 (1.0 um), then N2, N5 and N4 (1.3 um). ND1 and ND2 sit on a short strip over N1, with PD1 and PD2 straight above them, so that N1, ND1 and PD1 share one CLK poly column, which widens to ND1's 0.22 um over the pair strip. The procedure draws ND1 from 0.15 to 0.26 um long, N4, N5 and N2 at 1.3 um and P2 at 1.0 um only, and refuses other sizes. P1 and P3 stand over the N block and P2 over N4. A row is 4.60 um wide for one to three inputs (three sites on the left are then partly empty, to keep room for P1 and P3) and grows by one site an input, 5.06 um for four and 7.36 um for nine. Magic DRC passes for every N from 1 to 9, but only the four-input row has a schematic for LVS.
+ant_or4_2 is one PLA row of four inputs. `ocpla::ant_or NAME N` draws an ANT OR stage of 1 to 9 parallel input devices (pins A to I) and refuses any other N. It does not use the fixed part of the other single-stage cells, whose columns stand 0.345 um apart. Every N device of the stage shares one strip from y = 0.36 um, each contact serving the gates on both sides: the N block (0.6 um), then N3 and N1 (1.0 um), then N2, N5 and N4 (1.3 um). ND1 and ND2 sit on a short strip over N1, with PD1 and PD2 straight above them, so that N1, ND1 and PD1 share one CLK poly column, which widens to ND1's 0.22 um over the pair strip. The procedure draws ND1 from 0.15 to 0.26 um long, N4, N5 and N2 at 1.3 um and P2 at 1.0 um only, and refuses other sizes. P1 and P3 stand over the N block and P2 over N4. A row of one or two inputs gains sites on the left to keep room for P1 and P3, so rows of one to three inputs are 4.60 um wide, and each further input adds a site (5.06 um for four, 7.36 um for nine). Magic DRC passes for every N from 1 to 9, but only the four-input row has a schematic for LVS.
 
-ant_or4_2 is 27.53 um2 against the plan's 26 um2 (three times the kit's or4_2), so it stays in signoff/pending. The nine devices of the main strip need 4.41 um with the edge clearances, and ND2 finds no free column beside them within 10 sites. The compact stage has costs. N4, N5 and N2 are 1.3 um wide, where the width sweep of the other cells went to 1.35 um, because the pair strip must keep its spacing to them and to the nwell. Four spacings around ND1 sit exactly at their minimum, and an ND1 longer than 0.265 um needs a wider cell. The pins of A and C are their gate-contact pads only (0.17 by 0.33 um), CLK's pin is 0.33 um tall, and D's pin has the K riser of met1 0.16 um away, though the routed block reaches all of them. CLK runs on a poly column of about 4.8 um from N1 through ND1 to PD1, about 15 squares from its contact to N1, and node A reaches N2 and P2 through about 11 squares of poly. The extraction takes no resistance, so these are not in lib/. The extracted wiring on node A is 3.03 fF against 2.87 fF in the 19-site row that came first, but its diffusion falls from 1.68 to 0.91 um2.
+ant_or4_2 is 27.53 um2 against the plan's 26 um2 (three times the kit's or4_2), so it stays in signoff/pending. The nine devices of the main strip need 4.41 um with the edge clearances, and ND2 finds no free column beside them within 10 sites. The compact stage has costs. N4, N5 and N2 are 1.3 um wide, where the width sweep of the other cells went to 1.35 um, because the pair strip must keep its spacing to them and to the nwell. Four spacings around ND1 sit exactly at their minimum, and an ND1 longer than 0.265 um needs a wider cell. The pins of A and C are their gate-contact pads only (0.17 by 0.33 um), CLK's pin is 0.33 um tall, and D's pin has the K riser of met1 0.16 um away, though the routed block reaches all of them. CLK runs on a poly column of about 4.8 um from N1 through ND1 to PD1, about 15 squares from its contact to N1, and node A reaches N2 and P2 through about 11 squares of poly. The extraction takes no resistance, so these are not in lib/. Node A carries 3.04 fF of extracted wiring and 0.91 um2 of diffusion.
 
-benches/ant_or4_2_sizing.sp (`make or-sizing`, about 9 minutes with three corners in parallel) sweeps P1 (0.42 to 1.0 um), P2 (1.0 to 1.8 um) and the N block (0.42 to 1.35 um) on schematic devices with the extracted wiring, at the drawn pair and output devices. For each size it gives the rise and fall from CLK into 10 fF at tt, ss and ss at -40 C, and one figure for each locked row: the held-low drift, the charge-sharing rise of X, the held-high dip, the glitch tolerated and the time node A takes to precharge. benches/or_sizing.tcl keeps the sizes within 1.25 times every row's limit and picks the least larger of rise and fall at tt. On the 11-site cell with its 0.22 um pair it picks P1 1.0 um, P2 1.0 um and a 0.6 um N block (149.1 ps), which are drawn (`make or-sizing` of 2026-12-21, 66 of 101 rows past a margin). The margin is thin. P1 0.8 um gives 149.2 ps, and N blocks of 0.8 and 1.0 um give 149.3 ps. The sweep first ran on the 19-site row, where it picked the same sizes (151.9 ps against 152.4 ps for a 1.0 um block). In the 19-site row that came first, the extracted 0.6 um block made the rise from CLK slower (155.4 against 149.0 ps at tt and 12.2 fF, characterisation runs of 2026-12-21) and the rise from an input slower still (160.8 against 145.4 ps). It lowered each input's capacitance from about 1.6 to 1.2 fF, which the macro's stage-1 outputs drive about 20 times each, and it lowered fmax_tt from 1930.26 to 1868.61 MHz (`signoff sim` and `make signoff` of 2026-12-21). A P1 under 0.8 um leaves node A short of precharge within half a period at 1.25 times the fmax floor.
+benches/ant_or4_2_sizing.sp (`make or-sizing`, about 9 minutes with three corners in parallel) sweeps P1 (0.42 to 1.0 um), P2 (1.0 to 1.8 um) and the N block (0.42 to 1.35 um) on schematic devices with the extracted wiring, at the drawn pair and output devices. For each size it gives the rise and fall from CLK into 10 fF at tt, ss and ss at -40 C, and one figure for each locked row: the held-low drift, the charge-sharing rise of X, the held-high dip, the glitch tolerated and the time node A takes to precharge. benches/or_sizing.tcl keeps the sizes within 1.25 times every row's limit and picks the least larger of rise and fall at tt. On the 11-site cell with its 0.22 um pair it picks P1 1.0 um, P2 1.0 um and a 0.6 um N block (149.1 ps), which are drawn (`make or-sizing` of 2026-12-21, 66 of 101 rows past a margin). The margin is thin. P1 0.8 um gives 149.2 ps, and N blocks of 0.8 and 1.0 um give 149.3 ps. The sweep first ran on the 19-site row that came before, where it picked the same sizes (151.9 ps against 152.4 ps for a 1.0 um block). There the extracted 0.6 um block made the rise from CLK slower (155.4 against 149.0 ps at tt and 12.2 fF, characterisation runs of 2026-12-21) and the rise from an input slower still (160.8 against 145.4 ps). It lowered each input's capacitance from about 1.6 to 1.2 fF, which the macro's stage-1 outputs drive about 20 times each, and it lowered fmax_tt from 1930.26 to 1868.61 MHz (`signoff sim` and `make signoff` of 2026-12-21). A P1 under 0.8 um leaves node A short of precharge within half a period at 1.25 times the fmax floor.
 
 ant_or4_2_share (benches/ant_or4_2_share.sp, written by benches/share_deck.tcl and read by benches/share.tcl) judges charge sharing. After a lead-in evaluate and a quiet cycle with every input low, it runs all 24 orders of A, B, C and D, one a cycle at the rated clock: each input in turn is raised and dropped while CLK is low (10 ps edges), and an evaluate in which none passes follows. X is held low throughout, with load_ff on it. worst_pct is the largest rise of X over the low phase and the following evaluate.
 
