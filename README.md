@@ -29,7 +29,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pen
 | ocpla__ant_xor2_2 | X = A ^ B, evaluated while CLK is high | A, A_N, B, B_N, CLK, X, VPWR, VGND, VPB, VNB | 8.74 x 5.44 | 47.55 |
 | ocpla__ant_or4_2 | X = A \| B \| C \| D, evaluated while CLK is high | A, B, C, D, CLK, X, VPWR, VGND, VPB, VNB | 5.06 x 5.44 | 27.53 |
 
-Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-20 on commit 60f79ae). clkbuf_8 is one input finger (0.55 um N, 2.1 um P) driving four output fingers (0.6 um N, 2.1 um P each), sized with benches/clkbuf_8_sizing.sp so that rise and fall match into 50 fF (schematic, tt: 124.9 / 125.8 ps, slews 58.2 / 57.2 ps). The fills carry only rails, wells, implants and the cell boundary (LEF class CORE SPACER); fill_1's nwell reaches 0.19 um past both sides, as the kit's does, to keep its 0.84 um width. The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two), and ant_or4_2 is drawn by the procedure that will draw the macro's PLA rows. Each output follows its N-block while CLK is high and holds while CLK is low, so it is a latch open on CLK high. The stage pulls its output down through N4 on CLK and N5 on CLKD, a copy of CLK delayed by two inverters inside the cell (one pair in ant_gp_2, shared by both stages), so that a held-high output is not pulled down before a passing N-block has turned N2 off. With 0.5 fF on the output and a 10 ps CLK edge, a held-high output dips by at most 7.2% of the supply at tt and 7.9% at ss (see below). ant_ao21_2 and ant_or4_2 take single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches and the macro) is listed in signoff/pending.
+Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-20 on commit 60f79ae, and for ant_or4_2 of 2026-12-21 on commit 6a69aec). clkbuf_8 is one input finger (0.55 um N, 2.1 um P) driving four output fingers (0.6 um N, 2.1 um P each), sized with benches/clkbuf_8_sizing.sp so that rise and fall match into 50 fF (schematic, tt: 124.9 / 125.8 ps, slews 58.2 / 57.2 ps). The fills carry only rails, wells, implants and the cell boundary (LEF class CORE SPACER); fill_1's nwell reaches 0.19 um past both sides, as the kit's does, to keep its 0.84 um width. The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two), and ant_or4_2 is drawn by the procedure that will draw the macro's PLA rows. Each output follows its N-block while CLK is high and holds while CLK is low, so it is a latch open on CLK high. The stage pulls its output down through N4 on CLK and N5 on CLKD, a copy of CLK delayed by two inverters inside the cell (one pair in ant_gp_2, shared by both stages), so that a held-high output is not pulled down before a passing N-block has turned N2 off. With 0.5 fF on the output and a 10 ps CLK edge, a held-high output dips by at most 7.2% of the supply at tt and 7.9% at ss (see below). ant_ao21_2 and ant_or4_2 take single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches and the macro) is listed in signoff/pending.
 
 ## Characterisation
 
@@ -274,6 +274,6 @@ The figures are from build/block/flow.txt and build/block/sta.txt of `make block
 
 ## Build and test
 
-The project needs the `signoff` command of the chip machine, with Magic 8.3, Netgen, KLayout, ngspice, OpenROAD (openroad and sta) and Icarus Verilog on PATH, OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) for its sky130hd rcx rules, Python 3.11 with numpy and pytest, and the sky130A kit under PDK_ROOT (default /opt/pdk). `bash .ci/run` installs what is missing and runs `make check`, which prints the wall and CPU time of each stage.
+The project needs the `signoff` command of the chip machine, with Magic 8.3, Netgen, KLayout, ngspice, OpenROAD (openroad and sta) and Icarus Verilog on PATH, OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) for its sky130hd rcx rules, Python 3.11 with numpy and pytest, and the sky130A kit under PDK_ROOT (default /opt/pdk). `bash .ci/run` installs what is missing and runs `make check`, which prints the wall and CPU time of each stage. On a clean clone of commit 6a69aec with an empty HOME on two cores (`taskset -c 0,1`, 2026-12-21), make check took 846 s, of which characterisation took 425 s and signoff 271 s.
 
 `make stage` runs benches/ant_stage.sp at tt and ss (make check runs it too). `make sizing` runs benches/ant_switch_sizing.sp at the four corners that benches/sizing.tcl reads and prints its tables. It is not part of make check, and its fast corners took about 50 minutes each on one core before ant_or4_2 was added (about 70 minutes with it, estimated from one mismatch run). `make or-sizing` runs benches/ant_or4_2_sizing.sp at tt, ss and ss at -40 C. `make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing.
