@@ -92,9 +92,9 @@ benches/ant_switch_sizing.sp (`make sizing`) sizes the pair by its dip. It runs 
 | ant_ao21_2 | 0.42 / 0.26 | 1.35 | 1.0 | 6.47 / 8.82 | 6.75 / 6.91 | 158.5 / 162.4 | 242.4 / 250.5 |
 | ant_xor2_2 | 0.42 / 0.24 | 1.35 | 1.0 | 7.69 / 9.60 | 6.77 / 6.91 | 157.8 / 160.2 | 241.3 / 246.8 |
 | ant_gp_2 (two N5 on CLKD) | 0.42 / 0.15 | 1.35 | 1.2 | 5.51 / 5.64 | 5.51 / 5.69 | 165.9 / 171.0 | 248.5 / 262.2 |
-| ant_or4_2 (one input of four passing) | 0.42 / 0.22 | 1.3 | 1.0 | 6.22 / 8.01 | 6.46 / 6.65 | 148.2 / 152.2 | 225.6 / 235.3 |
+| ant_or4_2 (one input of four passing) | 0.42 / 0.22 | 1.3 | 1.0 | 6.22 / 9.47 | 6.46 / 6.60 | 148.2 / 152.2 | 225.7 / 235.3 |
 
-These are the drawn rows of `make sizing` on commit 21bc825 (2026-12-20, 52 minutes with the four corners in parallel). The hot corner sets every length. ant_ao21_2 and ant_xor2_2 have the same stage and N-block in the deck and differ only in their samples: at 0.24 um the worst of ant_ao21_2's is 10.98% and that of ant_xor2_2's 9.60%, so the rule gives them different pairs, and ant_xor2_2's is the closest to the limit. ant_gp_2's two stages load CLKD with two N5 gates, and its dip stays under 6% even at the shortest length. The ant_or4_2 row is from a copy of the deck cut to that cell (2026-12-21, on its 11-site extraction): tt and ss whole, and the fast corners at 0.20 and 0.22 um only, each with its 40 samples. It has its own stage and wiring in the deck, since its N block (0.6 um), its output devices (1.3 um) and its wiring differ from the other cells'. At 0.20 um the worst sample at ff_100C_1v95 is 10.46% (sample 9), so the rule takes 0.22 um, and among the widths the compact row can draw (N4, N5 and N2 up to 1.3 um, P2 at 1.0 um only) it takes 1.3 / 1.0. With a 0.15 um pair the same copy gave 13.75% nominal and 16.89% in the worst sample at ff hot, and a plain dip bench on the extracted cell 10.46% nominal. `make sizing` has not been run in full with ant_or4_2 in it; one mismatch run takes about 12 s against 9 s before, so it should take about 70 minutes. The deck steps at 2 ps at most. At 10 ps it read the sharp-edge dips up to 2 points shallow (ant_ao21_2 at 0.22 um: 7.91% against 9.92% at 0.5 ps and 9.88% at 2 ps, nominal at ff hot), and the cells of commit a9b746c were drawn from that run with pairs 0.02 um shorter. The deck's devices are schematic ones: run on the extracted cells of commit 21bc825 without mismatch, the dip benches gave 6.63% (ant_ao21_2 and ant_xor2_2) and 5.61% (ant_gp_2) at ff_100C_1v95 and 6.79%, 6.76% and 5.69% at ff_n40C_1v95, about 0.1 to 0.2 points above the deck's nominal figures (probe outside the repository, 2026-12-20). The mismatch samples were drawn in the deck only.
+These are the drawn rows of `make sizing` on commit 21bc825 (2026-12-20, 52 minutes with the four corners in parallel). The hot corner sets every length. ant_ao21_2 and ant_xor2_2 have the same stage and N-block in the deck and differ only in their samples: at 0.24 um the worst of ant_ao21_2's is 10.98% and that of ant_xor2_2's 9.60%, so the rule gives them different pairs, and ant_xor2_2's is the closest to the limit. ant_gp_2's two stages load CLKD with two N5 gates, and its dip stays under 6% even at the shortest length. The ant_or4_2 row is from `make sizing` of 2026-12-21 on commit 424e244 (60 minutes, the four corners in parallel on six cores), which gave the other three cells' rows unchanged and passed every cell's drawn sizes. ant_or4_2 has its own stage and wiring in the deck, since its N block (0.6 um), its output devices (1.3 um) and its wiring differ from the other cells'. At 0.20 um its worst sample at ff_100C_1v95 is 12.06% (sample 13), so the rule takes 0.22 um (9.47%), and among the widths the compact row can draw (N4, N5 and N2 up to 1.3 um, P2 at 1.0 um only) it takes 1.3 / 1.0. With a 0.15 um pair the worst sample was 19.09% at ff hot, and a plain dip bench on the extracted cell gave 10.46% nominal. The deck's pair carries the same 1.4 fF on CLKB for every cell, where ant_or4_2's extraction has 1.09 fF; in a copy of the deck with the extracted value, no mismatch and the wiring of the cell before ND1 was lengthened, the nominal ff hot dip of ant_or4_2 at 0.20 um rose from 7.82% to 9.58%, so its pick may be short. The deck steps at 2 ps at most. At 10 ps it read the sharp-edge dips up to 2 points shallow (ant_ao21_2 at 0.22 um: 7.91% against 9.92% at 0.5 ps and 9.88% at 2 ps, nominal at ff hot), and the cells of commit a9b746c were drawn from that run with pairs 0.02 um shorter. The deck's devices are schematic ones: run on the extracted cells of commit 21bc825 without mismatch, the dip benches gave 6.63% (ant_ao21_2 and ant_xor2_2) and 5.61% (ant_gp_2) at ff_100C_1v95 and 6.79%, 6.76% and 5.69% at ff_n40C_1v95, about 0.1 to 0.2 points above the deck's nominal figures (probe outside the repository, 2026-12-20). The mismatch samples were drawn in the deck only.
 
 The pair was first drawn by a threshold on node A, with both of the devices that set its delay 0.30 um long (and 0.20 um in ant_gp_2). That cost most of the fall time, because the long second pfet made CLKD rise slowly. On the extracted cells, CLK to X into 12.2 fF at 53 ps (lib/):
 
@@ -276,4 +276,4 @@ The figures are from build/block/flow.txt and build/block/sta.txt of `make block
 
 The project needs the `signoff` command of the chip machine, with Magic 8.3, Netgen, KLayout, ngspice, OpenROAD (openroad and sta) and Icarus Verilog on PATH, OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) for its sky130hd rcx rules, Python 3.11 with numpy and pytest, and the sky130A kit under PDK_ROOT (default /opt/pdk). `bash .ci/run` installs what is missing and runs `make check`, which prints the wall and CPU time of each stage. On a clean clone of commit 6a69aec with an empty HOME on two cores (`taskset -c 0,1`, 2026-12-21), make check took 846 s, of which characterisation took 425 s and signoff 271 s.
 
-`make stage` runs benches/ant_stage.sp at tt and ss (make check runs it too). `make sizing` runs benches/ant_switch_sizing.sp at the four corners that benches/sizing.tcl reads and prints its tables. It is not part of make check, and its fast corners took about 50 minutes each on one core before ant_or4_2 was added (about 70 minutes with it, estimated from one mismatch run). `make or-sizing` runs benches/ant_or4_2_sizing.sp at tt, ss and ss at -40 C. `make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing.
+`make stage` runs benches/ant_stage.sp at tt and ss (make check runs it too). `make sizing` runs benches/ant_switch_sizing.sp at the four corners that benches/sizing.tcl reads and prints its tables. It is not part of make check, and its fast corners took 60 minutes each on one core with ant_or4_2 in it (2026-12-21). `make or-sizing` runs benches/ant_or4_2_sizing.sp at tt, ss and ss at -40 C. `make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing.
