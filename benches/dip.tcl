@@ -50,6 +50,13 @@ proc dip::worst {vdd lows} {
 }
 
 # Writes a plain deck to folder/name.sp and runs it; ngspice's output
+# model lines of a plain deck: the kit's full library at one process, and
+# the temperature
+proc dip::models {process celsius} {
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    return ".lib \"$pdk/sky130A/libs.tech/combined/sky130.lib.spice\" $process\n.temp $celsius\n"
+}
+
 proc dip::simulate {folder name text} {
     file mkdir $folder
     set path [file join $folder $name.sp]

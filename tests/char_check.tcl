@@ -107,8 +107,7 @@ proc check::run_deck {name text expect} {
 }
 
 proc check::deck_head {title {cell ocpla__ant_gp_2} {ports "a a_n b b_n clk g_n p_n 0 0 vpwr vpwr"}} {
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    return "* $title\n.lib \"$pdk/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.temp 25\n.include \"[file normalize build/extracted/$cell.spice]\"\nvpwr vpwr 0 1.8\nxdut $ports $cell\n"
+    return "* $title\n[dip::models tt 25].include \"[file normalize build/extracted/$cell.spice]\"\nvpwr vpwr 0 1.8\nxdut $ports $cell\n"
 }
 
 # G_N held high through a second evaluate with A = 0 and B = 1, the last

@@ -132,6 +132,16 @@ test deck-skews {each source of ant_gp_2 1 ps after the one before} {
     set skews
 } {a 0 a_n 1 b 2 b_n 3}
 
+# plain-deck models
+test models-root {the kit's library under PDK_ROOT, at the process and temperature given} -setup {
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set ::env(PDK_ROOT) /kits/here
+} -body {
+    dip::models ss -40
+} -cleanup {
+    if {$saved eq ""} { unset ::env(PDK_ROOT) } else { set ::env(PDK_ROOT) $saved }
+} -result ".lib \"/kits/here/sky130A/libs.tech/combined/sky130.lib.spice\" ss\n.temp -40\n"
+
 # committed decks
 test decks-current {the committed decks are the generator's} -setup {
     set folder [makeDirectory dip_decks]

@@ -14,13 +14,12 @@ namespace eval dip_check {
 # C and P high, G low, in two evaluates in a row
 proc dip_check::plain {} {
     variable vdd
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set netlist [file normalize build/extracted/ocpla__ant_ao21_2.spice]
     if {![file exists $netlist]} {
         error "missing $netlist"
     }
     set text "* ant_ao21_2 held-high dip, plain deck\n"
-    append text ".lib \"$pdk/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.temp 25\n"
+    append text [dip::models tt 25]
     append text ".include \"$netlist\"\n"
     append text "vpwr vpwr 0 $vdd\nxdut c clk g p 0 0 vpwr vpwr x ocpla__ant_ao21_2\n"
     append text "vc c 0 $vdd\nvg g 0 0\nvp p 0 $vdd\n"

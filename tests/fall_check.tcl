@@ -180,11 +180,10 @@ proc fall_check::instance {text cell} {
 # though only by a fraction of a ps.
 proc fall_check::deck {netlist instance slew load} {
     variable vdd
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set ramp [format %.6g [expr {$slew / 0.6}]]
     set half [expr {$vdd / 2}]
     set text "* ant_ao21_2 CLK to X fall, plain deck\n"
-    append text ".lib \"$pdk/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.temp 25\n"
+    append text [dip::models tt 25]
     append text ".include \"$netlist\"\n"
     append text "vpwr vpwr 0 $vdd\n$instance\n"
 

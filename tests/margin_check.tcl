@@ -46,10 +46,9 @@ proc margin_check::netlist {cell} {
 
 # ngspice on a plain deck with the full model library; the @ lines it echoes
 proc margin_check::run {name corner cell body} {
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set text "* $cell margin check $name, plain deck\n"
-    append text ".lib \"$pdk/sky130A/libs.tech/combined/sky130.lib.spice\" [corner $corner process]\n"
-    append text ".temp [corner $corner temp]\n.include \"[netlist $cell]\"\n"
+    append text [dip::models [corner $corner process] [corner $corner temp]]
+    append text ".include \"[netlist $cell]\"\n"
     append text "vpwr vpwr 0 [corner $corner vdd]\n$body.end\n"
     set output [dip::simulate [file join build margin_check] $name $text]
     set result [dict create]

@@ -39,7 +39,6 @@ proc pair_hold_check::bench {} {
 proc pair_hold_check::plain {name prior held next move_ps} {
     variable cell
     variable vdd
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set netlist [file normalize build/extracted/ocpla__$cell.spice]
     if {![file exists $netlist]} {
         error "missing $netlist"
@@ -51,7 +50,7 @@ proc pair_hold_check::plain {name prior held next move_ps} {
     set from [expr {min($move, 2.0)}]
 
     set text "* ant_xor2_2 rail-pair move, plain deck\n"
-    append text ".lib \"$pdk/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.temp 25\n"
+    append text [dip::models tt 25]
     append text ".include \"$netlist\"\n"
     append text "vpwr vpwr 0 $vdd\nxdut a a_n b b_n clk 0 0 vpwr vpwr x ocpla__$cell\ncx x 0 0.5f\n"
     append text "vclk clk 0 pulse(0 $vdd 0.475n 50p 50p 0.45n 1n)\n"

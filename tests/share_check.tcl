@@ -98,9 +98,8 @@ proc share_check::floating {} {
 proc share_check::run {name netlist body} {
     variable folder
     variable vdd
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set text "* ant_or4_2 share check $name, plain deck\n"
-    append text ".lib \"$pdk/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.temp 25\n"
+    append text [dip::models tt 25]
     append text ".include \"$netlist\"\nvpwr vpwr 0 $vdd\n$body"
     set output [dip::simulate $folder $name $text]
     share::errors $output
