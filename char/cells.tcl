@@ -18,8 +18,10 @@ namespace eval char {
     }
 
     # stage: nodes A and K behind each output of an ANT cell, as extracted.
-    # rdrive: a rough output resistance in kohm, which only sets how long
-    # each step of a bench waits for the output to settle
+    # rdrive: a rough output resistance in kohm, and settle: the wait in ps
+    # at no load (default 300), which only set how long each step of a bench
+    # waits for the output to settle.  fa_2's SUM falls through three pfets
+    # in series and two stages, 370 ps at ss into 0.5 fF.
     variable cells {
         ocpla__tap {
             kind tap
@@ -36,6 +38,26 @@ namespace eval char {
             outputs {X {A}}
             grid clock
             rdrive 1
+        }
+        ocpla__fa_2 {
+            kind static
+            inputs {A B CIN}
+            outputs {COUT {(A&B)|(A&CIN)|(B&CIN)} SUM {(A&!B&!CIN)|(!A&B&!CIN)|(!A&!B&CIN)|(A&B&CIN)}}
+            rdrive 8
+            settle 1000
+        }
+        ocpla__ha_2 {
+            kind static
+            inputs {A B}
+            outputs {COUT {A&B} SUM {(A&!B)|(!A&B)}}
+            rdrive 6
+            settle 600
+        }
+        ocpla__conb_1 {
+            kind static
+            inputs {}
+            outputs {HI {1} LO {0}}
+            rdrive 4
         }
         ocpla__ant_gp_2 {
             kind ant

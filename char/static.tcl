@@ -38,6 +38,10 @@ proc char::static_table {cell corner netlist pin side} {
     set spec [cell $cell]
     set vdd [dict get [corner $corner] vdd]
     set rdrive [dict get $spec rdrive]
+    set settle [expr {[dict exists $spec settle] ? [dict get $spec settle] : 300}]
+    if {![string is double -strict $settle] || $settle <= 0} {
+        error "$cell: garbled settle '$settle'"
+    }
     set name table_${pin}_[join [dict values $side] {}]
 
     set deck [header "$cell $name" $corner $netlist]
@@ -56,7 +60,7 @@ proc char::static_table {cell corner netlist pin side} {
     append deck "let vdd = $vdd\nlet half = vdd / 2\nlet low = 0.2 * vdd\nlet high = 0.8 * vdd\n"
     append deck "let i = 0\nwhile i < [llength $slews]\nlet j = 0\nwhile j < [llength [load_grid $cell]]\n"
     append deck "let ramp = slews\[i\] / 0.6\n"
-    append deck "let settle = 300e-12 + 3 * ramp + 6 * $rdrive * 1e3 * loads\[j\]\n"
+    append deck "let settle = ${settle}e-12 + 3 * ramp + 6 * $rdrive * 1e3 * loads\[j\]\n"
     append deck "let t1 = 20e-12\nlet t1e = t1 + ramp\nlet t2 = t1e + settle\nlet t2e = t2 + ramp\nlet t3 = t2e + settle\nlet t3m = t3 - 1e-12\n"
     append deck "let step = ramp / 20\nlet most = 10e-12 + ramp / 20\n"
     append deck "alter @vin\[pwl\] = \[ 0 0 \$&t1 0 \$&t1e \$&vdd \$&t2 \$&vdd \$&t2e 0 \]\n"
@@ -215,6 +219,19 @@ proc char::sides {spec pin function} {
     return $sides
 }
 
+# outputs that rise when $pin rises (window 1) or falls (window 2) at $side
+proc char::rising {spec pin side window} {
+    set count 0
+    foreach {out function} [dict get $spec outputs] {
+        set high [evaluate $function [dict merge $side [list $pin 1]]]
+        set low [evaluate $function [dict merge $side [list $pin 0]]]
+        if {($window == 1 && $high > $low) || ($window == 2 && $low > $high)} {
+            incr count
+        }
+    }
+    return $count
+}
+
 proc char::static_jobs {cell corner netlist} {
     set spec [cell $cell]
     set jobs {}
@@ -257,7 +274,10 @@ proc char::static_model {cell corner results area} {
         set total [expr {$total + $power}]
         incr index
     }
-    dict set model leakage $leakage
+    # a tie cell has one state and no when
+    if {[llength [dict get $spec inputs]] > 0} {
+        dict set model leakage $leakage
+    }
     dict set model cell_leakage [expr {$total / [llength $states]}]
 
     # inputs: charge over swing at the middle of the grid
@@ -302,10 +322,10 @@ proc char::static_model {cell corner results area} {
                     check_settled "$cell $out $edge" $values v${o}_$window $rows $columns [expr {$edge eq "rise"}] $vdd
                     dict lappend tables cell_$edge [matrix $values d${o}_$window $rows $columns 1e9]
                     dict lappend tables ${edge}_transition [matrix $values s${o}_$window $rows $columns 1e9]
+                    # less the charge of every output load that rises in the window
                     set energy [matrix $values energy$window $rows $columns 1e12]
-                    if {$edge eq "rise"} {
-                        set energy [lmap row $energy {lmap e $row c $load_index {expr {$e - $c * $vdd * $vdd}}}]
-                    }
+                    set rising [rising $spec $pin $side $window]
+                    set energy [lmap row $energy {lmap e $row c $load_index {expr {$e - $rising * $c * $vdd * $vdd}}}]
                     dict lappend tables ${edge}_power $energy
                 }
             }

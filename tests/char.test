@@ -19,6 +19,12 @@ set netlist [makeFile {.subckt ocpla__ant_gp_2 A A_N B B_N CLK G_N P_N VGND VNB 
 .ends
 .subckt ocpla__clkbuf_8 A VGND VNB VPB VPWR X
 .ends
+.subckt ocpla__fa_2 A B CIN COUT SUM VGND VNB VPB VPWR
+.ends
+.subckt ocpla__ha_2 A B COUT SUM VGND VNB VPB VPWR
+.ends
+.subckt ocpla__conb_1 HI LO VGND VNB VPB VPWR
+.ends
 } char_ports.spice]
 
 # reader
@@ -235,6 +241,41 @@ test starts-plan {sessions per cell and corner} {
         [llength [char::plan ocpla__clkbuf_8 tt_025C_1v80 $netlist]]
 } {2 11 0 20 11 2}
 
+test starts-plan-static {a table per pin and side state that moves an output, and one leakage session} {
+    list [llength [char::plan ocpla__fa_2 tt_025C_1v80 $netlist]] \
+        [llength [char::plan ocpla__ha_2 tt_025C_1v80 $netlist]] \
+        [llength [char::plan ocpla__conb_1 ss_100C_1v60 $netlist]]
+} {13 5 1}
+
+# loads charged in a window, for the internal energy
+test rising-both {two outputs rising with the pin} {
+    char::rising {inputs {A B} outputs {X {A} Y {A&B}}} A {B 1} 1
+} 2
+test rising-side {the side state leaves one output still} {
+    char::rising {inputs {A B} outputs {X {A} Y {A&B}}} A {B 0} 1
+} 1
+test rising-window {an inverting output rises when the pin falls} {
+    list [char::rising {inputs {A} outputs {Y {!A}}} A {} 1] \
+        [char::rising {inputs {A} outputs {Y {!A}}} A {} 2]
+} {0 1}
+test rising-half-adder {ha_2: COUT rises with A at B = 1 while SUM falls} {
+    set spec [char::cell ocpla__ha_2]
+    list [char::rising $spec A {B 1} 1] [char::rising $spec A {B 1} 2] \
+        [char::rising $spec A {B 0} 1] [char::rising $spec A {B 0} 2]
+} {1 1 1 0}
+
+# tie cell: one state, no when
+test tie-leakage {a cell with no input gets cell leakage and no leakage state} {
+    set model [char::static_model ocpla__conb_1 tt_025C_1v80 \
+        {ocpla__conb_1/leakage {leak/0 2.5e-12}} 3.0]
+    list [dict exists $model leakage] [format %.4f [dict get $model cell_leakage]] \
+        [dict get $model pins HI function] [dict get $model pins LO function] \
+        [dict get $model pins HI timing]
+} {0 0.0025 1 0 {}}
+test tie-leakage-missing {a tie cell without its leakage result fails} -body {
+    char::static_model ocpla__conb_1 tt_025C_1v80 {ocpla__conb_1/leakage {}} 3.0
+} -returnCodes error -match glob -result {*leak/0*}
+
 # load grids
 test grid-own {clkbuf_8 takes the kit's clkbuf_8 loads} {
     list [lindex [char::load_grid ocpla__clkbuf_8] end] [lindex [char::load_grid ocpla__inv_4] end]
@@ -244,6 +285,21 @@ test grid-deck {the clkbuf_8 table session sweeps its own loads} {
     regexp -line {^compose loads values .*$} [dict get $job deck] line
     lindex $line end
 } {9.09128e-13}
+test settle-own {fa_2 waits its own settle at no load, inv_4 the default} {
+    lmap cell {ocpla__fa_2 ocpla__inv_4} {
+        set job [lindex [char::plan $cell tt_025C_1v80 $netlist] 0]
+        regexp -line {^let settle = (\S+) } [dict get $job deck] -> base
+        set base
+    }
+} {1000e-12 300e-12}
+test settle-garbled {a garbled settle fails} -setup {
+    set saved $char::cells
+    dict set char::cells ocpla__inv_4 settle 3o0
+} -body {
+    char::plan ocpla__inv_4 tt_025C_1v80 $netlist
+} -cleanup {
+    set char::cells $saved
+} -returnCodes error -result {ocpla__inv_4: garbled settle '3o0'}
 test grid-unknown {a cell naming no known grid fails} -setup {
     set saved $char::cells
     dict set char::cells ocpla__clkbuf_8 grid nokit_grid
