@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 
-CHAR_CELLS := ocpla__tap ocpla__inv_4 ocpla__clkbuf_8 ocpla__ant_gp_2 ocpla__ant_ao21_2 ocpla__ant_xor2_2 ocpla__ant_or4_2 ocpla__fa_2
+CHAR_CELLS := ocpla__tap ocpla__inv_4 ocpla__clkbuf_8 ocpla__ant_gp_2 ocpla__ant_ao21_2 ocpla__ant_xor2_2 ocpla__ant_or4_2 ocpla__fa_2 ocpla__ha_2 ocpla__conb_1
 FILLS := ocpla__fill_1 ocpla__fill_4
 CELLS := $(CHAR_CELLS) $(FILLS)
 PACKAGE := tcl/ocpla/ocpla.tcl tcl/ocpla/pkgIndex.tcl tcl/build_cell.tcl

@@ -100,6 +100,22 @@ detailed_placement
 filler_placement $fill_cells
 check_placement
 
+# every row covered end to end once filled
+set row_spans {}
+foreach row [$block getRows] {
+    set box [$row getBBox]
+    lappend row_spans [list [$box yMin] [$box xMin] [$box xMax]]
+}
+set cell_spans {}
+foreach inst [$block getInsts] {
+    set box [$inst getBBox]
+    lappend cell_spans [list [$box yMin] [$box xMin] [$box xMax]]
+}
+set gaps [report::row_gaps $row_spans $cell_spans]
+if {[llength $gaps] > 0} {
+    error "rows not continuous after fill: [join [lrange $gaps 0 4] {; }]"
+}
+
 # routing
 set_routing_layers -signal met1-met4
 global_route -congestion_iterations 30
@@ -131,10 +147,13 @@ set core [$block getCoreArea]
 set core_um2 [expr {[ord::dbu_to_microns [$core dx]] * [ord::dbu_to_microns [$core dy]]}]
 set counts [dict create logic 0 tap 0 fill 0]
 set placed_um2 0.0
+set fill_um2 0.0
 foreach inst [$block getInsts] {
     set master [$inst getMaster]
     if {[$master getType] eq "CORE_SPACER"} {
         dict incr counts fill
+        set fill_um2 [expr {$fill_um2 + [ord::dbu_to_microns [$master getWidth]] \
+            * [ord::dbu_to_microns [$master getHeight]]}]
         continue
     }
     if {[$master getType] eq "CORE_WELLTAP"} {
@@ -154,6 +173,8 @@ puts $f "slice2 from $netlist"
 puts $f [format "core area        %.1f um2 (%.2f x %.2f um, %d rows)" $core_um2 \
     [ord::dbu_to_microns [$core dx]] [ord::dbu_to_microns [$core dy]] $rows]
 puts $f [format "utilisation      %.1f %% (cells and taps, without fill)" [expr {100.0 * $placed_um2 / $core_um2}]]
+puts $f [format "with fill        %.1f %% (%d rows, no gap)" [expr {100.0 * ($placed_um2 + $fill_um2) / $core_um2}] \
+    [llength $row_spans]]
 puts $f [format "instances        %d (%d logic, %d taps, %d fill)" [llength [$block getInsts]] \
     [dict get $counts logic] [dict get $counts tap] [dict get $counts fill]]
 puts $f [format "wire length      %.1f um (signal nets)" $wire_um]

@@ -22,11 +22,13 @@ block-function: $(BLOCK_FUNCTION_SOURCES) model/adder.py model/check_block.py
 		|| { tail -20 $(BLOCK_FUNCTION_DIR)/compile.txt; exit 1; }; \
 	for spacing in 2 1; do \
 		result=$(BLOCK_FUNCTION_DIR)/results_$$spacing.txt; \
-		$(VVP) -n $(BLOCK_FUNCTION_DIR)/slice2_tb.vvp +result=$$result +spacing=$$spacing \
+		static=$(BLOCK_FUNCTION_DIR)/static_$$spacing.txt; \
+		$(VVP) -n $(BLOCK_FUNCTION_DIR)/slice2_tb.vvp +result=$$result +static=$$static +spacing=$$spacing \
 			> $(BLOCK_FUNCTION_DIR)/sim_$$spacing.txt 2>&1 \
 			|| { tail -20 $(BLOCK_FUNCTION_DIR)/sim_$$spacing.txt; exit 1; }; \
 		grep '^slice2_tb:' $(BLOCK_FUNCTION_DIR)/sim_$$spacing.txt; \
 		$(PYTHON) model/check_block.py $$result || exit 1; \
+		$(PYTHON) model/check_block.py --no-carry-in $$static || exit 1; \
 	done; \
 	end=$$(date +%s%N); \
 	echo "block-function: wall $$(( (end - start) / 1000000 )) ms"

@@ -64,3 +64,49 @@ proc report::borrow_margin {text} {
     }
     return [expr {$max - $actual}]
 }
+
+# Stretches of each row that no cell covers, and cells that overlap.
+# rows and cells are lists of {y x1 x2}, in database units.
+proc report::row_gaps {rows cells} {
+    if {[llength $rows] == 0} {
+        error "no rows to check"
+    }
+    set spans {}
+    foreach cell $cells {
+        lassign $cell y x1 x2
+        foreach v [list $y $x1 $x2] {
+            if {![string is integer -strict $v]} {
+                error "garbled cell span '$cell'"
+            }
+        }
+        dict lappend spans $y [list $x1 $x2]
+    }
+    set problems {}
+    set known {}
+    foreach row $rows {
+        lassign $row y x1 x2
+        lappend known $y
+        set at $x1
+        set placed [expr {[dict exists $spans $y] ? [dict get $spans $y] : {}}]
+        foreach span [lsort -integer -index 0 $placed] {
+            lassign $span a b
+            if {$a > $at} {
+                lappend problems "row at y $y: gap from x $at to $a"
+            } elseif {$a < $at} {
+                lappend problems "row at y $y: overlap from x $a to $at"
+            }
+            set at [expr {max($at, $b)}]
+        }
+        if {$at < $x2} {
+            lappend problems "row at y $y: gap from x $at to $x2"
+        } elseif {$at > $x2} {
+            lappend problems "row at y $y: cells past the row end at x $x2"
+        }
+    }
+    dict for {y placed} $spans {
+        if {$y ni $known} {
+            lappend problems "[llength $placed] cells at y $y, on no row"
+        }
+    }
+    return $problems
+}

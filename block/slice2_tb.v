@@ -13,16 +13,21 @@ module slice2_tb;
     reg CI = 1'b0;
     wire [1:0] S;
     wire CO;
+    wire [1:0] T;
+    wire TC;
 
-    slice2 dut (.CLK(CLK), .A(A), .B(B), .CI(CI), .S(S), .CO(CO));
+    slice2 dut (.CLK(CLK), .A(A), .B(B), .CI(CI), .S(S), .CO(CO), .T(T), .TC(TC));
 
     // rising edges at PERIOD/2 + n*PERIOD
     always #(PERIOD / 2.0) CLK = ~CLK;
 
     string result_path;
+    string static_path;
     string wave_path;
     integer spacing;
     integer result_file;
+    integer static_file;
+    reg applied;
     integer edge_count;
     integer vector;
     integer sampled;
@@ -47,6 +52,8 @@ module slice2_tb;
     initial begin
         if (!$value$plusargs("result=%s", result_path))
             result_path = "slice2_results.txt";
+        if (!$value$plusargs("static=%s", static_path))
+            static_path = "slice2_static.txt";
         if (!$value$plusargs("spacing=%d", spacing))
             spacing = 2;
         if (spacing < 1) begin
@@ -63,19 +70,28 @@ module slice2_tb;
             $display("slice2_tb: cannot open %0s", result_path);
             $finish;
         end
+        static_file = $fopen(static_path, "w");
+        if (static_file == 0) begin
+            $display("slice2_tb: cannot open %0s", static_path);
+            $finish;
+        end
 
         vector = 0;
         sampled = 0;
         for (edge_count = 0; sampled < VECTORS; edge_count = edge_count + 1) begin
             // operands move in the middle of the low phase
             wait_until(edge_count * PERIOD + PERIOD / 4.0);
+            applied = 1'b0;
             if (vector < VECTORS && edge_count % spacing == 0) begin
                 {A, B, CI} = vector[4:0];
                 vector = vector + 1;
+                applied = 1'b1;
             end
 
             // sum of the pair taken LATENCY edges back
             wait_until(edge_count * PERIOD + PERIOD / 2.0 - SAMPLE_AHEAD);
+            if (applied)
+                $fdisplay(static_file, "%0d %0d %0d %0d %0d", A, B, CI, T, TC);
             if (edge_count >= LATENCY && (edge_count - LATENCY) % spacing == 0
                     && sampled < vector) begin
                 $fdisplay(result_file, "%0d %0d %0d %0d %0d",
@@ -85,6 +101,7 @@ module slice2_tb;
         end
 
         $fclose(result_file);
+        $fclose(static_file);
         $display("slice2_tb: %0d vectors, spacing %0d, written to %0s",
                  sampled, spacing, result_path);
         $display("slice2_tb: S and CO move %.3f to %.3f ns after CLK rises",

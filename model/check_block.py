@@ -15,7 +15,7 @@ UNKNOWN = re.compile(r"[xXzZ]")
 SHOWN = 20
 
 
-def read_results(path, width):
+def read_results(path, width, carry_in=True):
     """Return (vectors matching the model, problems) for one result file."""
     try:
         text = Path(path).read_text()
@@ -53,7 +53,8 @@ def read_results(path, width):
             continue
         first_line[a, b, ci] = number
 
-        expected_s, expected_co = add(a, b, ci, width=width)
+        # the static path adds A and B only, and still sees every CI
+        expected_s, expected_co = add(a, b, ci if carry_in else 0, width=width)
         wrong = []
         if s != expected_s:
             wrong.append(f"wrong sum S = {s}, expected {expected_s}")
@@ -80,12 +81,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare slice2 testbench results with model/adder.py.")
     parser.add_argument("results", help="result file, one 'A B CI S CO' line per vector")
     parser.add_argument("--width", type=int, default=2, help="adder width in bits (default 2)")
+    parser.add_argument("--no-carry-in", action="store_true", help="expect A + B, for the static path")
     args = parser.parse_args(argv)
 
     expected = 2 ** (2 * args.width + 1)
-    matched, problems = read_results(args.results, args.width)
+    matched, problems = read_results(args.results, args.width, carry_in=not args.no_carry_in)
 
-    headline = f"{matched} of {expected} vectors match the {args.width}-bit adder model"
+    model = "A + B" if args.no_carry_in else "adder"
+    headline = f"{matched} of {expected} vectors match the {args.width}-bit {model} model"
     if problems:
         print(f"check_block: FAIL, {headline} ({args.results})", file=sys.stderr)
         for problem in problems[:SHOWN]:

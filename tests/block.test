@@ -47,6 +47,31 @@ test wire-garbled {a garbled length fails} -body {
     report::wire_length "met1      22x.67um    53%"
 } -returnCodes error -result {wire length of met1: '22x.67' is not a number}
 
+# rows filled end to end
+set two_rows {{0 0 1000} {5440 0 1000}}
+test rows-full {rows covered end to end pass} {
+    report::row_gaps $two_rows {{0 0 460} {0 460 1000} {5440 0 1000}}
+} {}
+test rows-gap {one site left open, cells in either order} {
+    list [report::row_gaps $two_rows {{0 0 460} {0 920 1000} {5440 0 1000}}] \
+        [report::row_gaps $two_rows {{0 920 1000} {0 0 460} {5440 0 1000}}]
+} {{{row at y 0: gap from x 460 to 920}} {{row at y 0: gap from x 460 to 920}}}
+test rows-end {a row short of its end by one unit} {
+    report::row_gaps $two_rows {{0 0 1000} {5440 0 999}}
+} {{row at y 5440: gap from x 999 to 1000}}
+test rows-overlap {overlapping cells} {
+    report::row_gaps $two_rows {{0 0 500} {0 460 1000} {5440 0 1000}}
+} {{row at y 0: overlap from x 460 to 500}}
+test rows-stray {a cell on no row} {
+    report::row_gaps $two_rows {{0 0 1000} {5440 0 1000} {100 0 460}}
+} {{1 cells at y 100, on no row}}
+test rows-none {no rows fail} -body {
+    report::row_gaps {} {{0 0 1000}}
+} -returnCodes error -result {no rows to check}
+test rows-garbled {a garbled span fails} -body {
+    report::row_gaps $two_rows {{0 0 1o00}}
+} -returnCodes error -result {garbled cell span '0 0 1o00'}
+
 # borrowing
 set borrow {Time Borrowing Information
 --------------------------------------------

@@ -47,3 +47,21 @@ def test_missing_file_fails(tmp_path):
     run = check(tmp_path / "results.txt")
     assert run.returncode == 1
     assert "no such file" in run.stderr
+
+
+def test_static_path_passes():
+    run = check("--no-carry-in", CASES / "block_static_good.txt")
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.startswith("check_block: 32 of 32 vectors match the 2-bit A + B model")
+
+
+def test_static_path_adding_carry_in_fails():
+    run = check("--no-carry-in", CASES / "block_static_carry_in.txt")
+    assert run.returncode == 1
+    assert "line 2: 0 + 0 + 1: wrong sum S = 1, expected 0" in run.stderr
+
+
+def test_static_results_fail_as_adder_results():
+    run = check(CASES / "block_static_good.txt")
+    assert run.returncode == 1
+    assert "wrong sum" in run.stderr

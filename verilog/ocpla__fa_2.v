@@ -16,4 +16,13 @@ module ocpla__fa_2 (
 );
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     assign SUM = A ^ B ^ CIN;
+    // specify block written by char/specify.tcl from ocpla__tt_025C_1v80.lib
+    specify
+    (A => COUT) = (0.189, 0.193);
+    (B => COUT) = (0.195, 0.186);
+    (CIN => COUT) = (0.184, 0.175);
+    (A => SUM) = (0.297, 0.323);
+    (B => SUM) = (0.289, 0.318);
+    (CIN => SUM) = (0.276, 0.315);
+    endspecify
 endmodule
