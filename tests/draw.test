@@ -344,4 +344,26 @@ test rect-1 {empty rectangle} -setup reset -body {
     ocpla::rect li1 1.0 1.0 1.0 2.0
 } -returnCodes error -match glob -result {empty li1 rectangle*}
 
+# mcon cuts as LEF obstructions
+set lef_obs "MACRO x\n  PIN A\n  END A\n  OBS\n      LAYER li1 ;\n        RECT 0 0 1 1 ;\n  END\nEND x\nEND LIBRARY\n"
+set lef_bare "MACRO x\n  PIN A\n  END A\nEND x\nEND LIBRARY\n"
+test cuts-into-obs {cuts join the macro's obstructions} {
+    ocpla::cut_obs $lef_obs x {{0.1 0.1 0.27 0.27}}
+} "MACRO x\n  PIN A\n  END A\n  OBS\n      LAYER li1 ;\n        RECT 0 0 1 1 ;\n      LAYER mcon ;\n        RECT 0.100 0.100 0.270 0.270 ;\n  END\nEND x\nEND LIBRARY\n"
+test cuts-new-obs {a macro without obstructions gets them} {
+    ocpla::cut_obs $lef_bare x {{0.1 0.1 0.27 0.27}}
+} "MACRO x\n  PIN A\n  END A\n  OBS\n      LAYER mcon ;\n        RECT 0.100 0.100 0.270 0.270 ;\n  END\nEND x\nEND LIBRARY\n"
+test cuts-none {no cut leaves the text alone} {
+    expr {[ocpla::cut_obs $lef_obs x {}] eq $lef_obs}
+} 1
+test cuts-no-end {a LEF without the macro's END fails} -body {
+    ocpla::cut_obs $lef_obs y {{0.1 0.1 0.27 0.27}}
+} -returnCodes error -result {no END y in the LEF}
+test cuts-garbled {a garbled cut fails} -body {
+    ocpla::cut_obs $lef_obs x {{0.1 0.1 0.27}}
+} -returnCodes error -result {garbled cut '0.1 0.1 0.27'}
+test cuts-off-grid {a cut off the 5 nm grid fails} -body {
+    ocpla::cut_obs $lef_obs x {{0.1 0.1 0.27 0.2701}}
+} -returnCodes error -result {0.2701 um is off the 5 nm grid}
+
 cleanupTests

@@ -20,6 +20,7 @@ namespace eval ocpla {
     variable cell ""
     variable width 0
     variable hints {}
+    variable cuts {}
     variable ports {}
     namespace export cx
 }
@@ -123,6 +124,8 @@ proc ocpla::mcon {x y {dir h}} {
         m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
     }
     rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    variable cuts
+    lappend cuts [list [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]]
 }
 
 # Cell outline, rails, wells, implants and boundary
@@ -149,6 +152,7 @@ proc ocpla::begin {name w ports_in {class CORE}} {
     set cell $name
     set width $w
     set hints {}
+    variable cuts {}
     set ports $ports_in
 
     load $name -silent
@@ -981,6 +985,43 @@ proc ocpla::finish {gds lef} {
     file mkdir [file dirname $gds] [file dirname $lef]
     gds write $gds
     lef write $lef
+
+    # Magic writes no cut layer, so the router would not see our own mcons
+    variable cuts
+    set f [open $lef]
+    set text [read $f]
+    close $f
+    set f [open $lef w]
+    puts -nonewline $f [cut_obs $text $cell $cuts]
+    close $f
+}
+
+# LEF text with the mcon cuts added to the macro's obstructions
+proc ocpla::cut_obs {text cell cuts} {
+    if {[llength $cuts] == 0} {
+        return $text
+    }
+    set lines "      LAYER mcon ;\n"
+    foreach cut $cuts {
+        if {[llength $cut] != 4} {
+            error "garbled cut '$cut'"
+        }
+        foreach v $cut { units $v }
+        append lines "        RECT [join [lmap v $cut {format %.3f $v}] { }] ;\n"
+    }
+    set end "\nEND $cell\n"
+    set at [string first $end $text]
+    if {$at < 0} {
+        error "no END $cell in the LEF"
+    }
+    set head [string range $text 0 $at]
+    set tail [string range $text [expr {$at + 1}] end]
+    if {[regexp {\n  OBS\n(?:(?!\n  END\n).)*\n  END\n$} $head]} {
+        set head "[string range $head 0 end-6]$lines  END\n"
+    } else {
+        append head "  OBS\n$lines  END\n"
+    }
+    return $head$tail
 }
 
 proc ocpla::drc_count {} {
