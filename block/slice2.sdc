@@ -13,7 +13,11 @@ set_propagated_clock [get_clocks CLK]
 # rising edge, where a kit register would sample it.
 set io_delay [expr {0.2 * $period}]
 set_input_delay $io_delay -clock CLK -clock_fall [get_ports {A[*] B[*] CI}]
-set_output_delay $io_delay -clock CLK [get_ports {S[*] CO T[*] TC}]
+set_output_delay $io_delay -clock CLK [get_ports {S[*] CO}]
+
+# The static A + B has no latch of its own. It is timed as a full cycle
+# between registers on the falling edge, where its operands are launched.
+set_output_delay $io_delay -clock CLK -clock_fall [get_ports {T[*] TC}]
 
 set_input_transition 0.1 [all_inputs]
 set_load 0.01 [all_outputs]

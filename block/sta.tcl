@@ -33,7 +33,8 @@ read_sdc block/slice2.sdc
 
 # endpoints by phase
 # A phase is the set of ANT data pins whose CLK is on that net. The sum and
-# carry ports are kept apart as outputs.
+# carry ports are kept apart as outputs, and T and TC of the static path as
+# static.
 proc phase_pins {net} {
     set pins {}
     foreach clock_pin [get_pins -of_objects [get_nets $net]] {
@@ -56,7 +57,8 @@ proc phase_pins {net} {
 set groups [list \
     ph1 [phase_pins ph1] \
     ph2 [phase_pins ph2] \
-    outputs [get_ports {S[*] CO}]]
+    outputs [get_ports {S[*] CO}] \
+    static [get_ports {T[*] TC}]]
 
 # The margin of a latch check is taken to the edge that closes it: the fall
 # of its CLK pin for a rising input, the rise for a falling one.

@@ -23,13 +23,16 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pen
 | ocpla__tap | nwell to VPWR, substrate to VGND | VPWR, VGND | 0.92 x 5.44 | 5.00 |
 | ocpla__inv_4 | Y = !A | A, Y, VPWR, VGND, VPB, VNB | 1.84 x 5.44 | 10.01 |
 | ocpla__clkbuf_8 | X = A, balanced rise and fall | A, X, VPWR, VGND, VPB, VNB | 4.14 x 5.44 | 22.52 |
+| ocpla__fa_2 | COUT = A B \| A CIN \| B CIN, SUM = A ^ B ^ CIN (mirror adder) | A, B, CIN, COUT, SUM, VPWR, VGND, VPB, VNB | 9.20 x 5.44 | 50.05 |
+| ocpla__ha_2 | COUT = A & B, SUM = A ^ B | A, B, COUT, SUM, VPWR, VGND, VPB, VNB | 5.52 x 5.44 | 30.03 |
+| ocpla__conb_1 | HI = 1, LO = 0, through a cross-tied pair | HI, LO, VPWR, VGND, VPB, VNB | 1.84 x 5.44 | 10.01 |
 | ocpla__fill_1, ocpla__fill_4 | fill, one and four sites | VPWR, VGND, VPB, VNB | 0.46 and 1.84 x 5.44 | 2.50, 10.01 |
 | ocpla__ant_gp_2 | P_N = !(A ^ B), G_N = !(A & B), evaluated while CLK is high | A, A_N, B, B_N, CLK, P_N, G_N, VPWR, VGND, VPB, VNB | 14.72 x 5.44 | 80.08 |
 | ocpla__ant_ao21_2 | X = G \| (P & C), evaluated while CLK is high | G, P, C, CLK, X, VPWR, VGND, VPB, VNB | 8.28 x 5.44 | 45.04 |
 | ocpla__ant_xor2_2 | X = A ^ B, evaluated while CLK is high | A, A_N, B, B_N, CLK, X, VPWR, VGND, VPB, VNB | 8.74 x 5.44 | 47.55 |
 | ocpla__ant_or4_2 | X = A \| B \| C \| D, evaluated while CLK is high | A, B, C, D, CLK, X, VPWR, VGND, VPB, VNB | 5.06 x 5.44 | 27.53 |
 
-Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-20 on commit 60f79ae, and for ant_or4_2 of 2026-12-21 on commit 6a69aec). clkbuf_8 is one input finger (0.55 um N, 2.1 um P) driving four output fingers (0.6 um N, 2.1 um P each), sized with benches/clkbuf_8_sizing.sp so that rise and fall match into 50 fF (schematic, tt: 124.9 / 125.8 ps, slews 58.2 / 57.2 ps). The fills carry only rails, wells, implants and the cell boundary (LEF class CORE SPACER); fill_1's nwell reaches 0.19 um past both sides, as the kit's does, to keep its 0.84 um width. The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two), and ant_or4_2 is drawn by the procedure that will draw the macro's PLA rows. Each output follows its N-block while CLK is high and holds while CLK is low, so it is a latch open on CLK high. The stage pulls its output down through N4 on CLK and N5 on CLKD, a copy of CLK delayed by two inverters inside the cell (one pair in ant_gp_2, shared by both stages), so that a held-high output is not pulled down before a passing N-block has turned N2 off. With 0.5 fF on the output and a 10 ps CLK edge, a held-high output dips by at most 7.2% of the supply at tt and 7.9% at ss (see below). ant_ao21_2 and ant_or4_2 take single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches and the macro) is listed in signoff/pending.
+Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-20 on commit 60f79ae, for ant_or4_2 of 2026-12-21 on commit 6a69aec, and for fa_2, ha_2 and conb_1 of 2026-12-21 on commit 408b7d2). clkbuf_8 is one input finger (0.55 um N, 2.1 um P) driving four output fingers (0.6 um N, 2.1 um P each), sized with benches/clkbuf_8_sizing.sp so that rise and fall match into 50 fF (schematic, tt: 124.9 / 125.8 ps, slews 58.2 / 57.2 ps). The fills carry only rails, wells, implants and the cell boundary (LEF class CORE SPACER); fill_1's nwell reaches 0.19 um past both sides, as the kit's does, to keep its 0.84 um width. The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two), and ant_or4_2 is drawn by the procedure that will draw the macro's PLA rows. Each output follows its N-block while CLK is high and holds while CLK is low, so it is a latch open on CLK high. The stage pulls its output down through N4 on CLK and N5 on CLKD, a copy of CLK delayed by two inverters inside the cell (one pair in ant_gp_2, shared by both stages), so that a held-high output is not pulled down before a passing N-block has turned N2 off. With 0.5 fF on the output and a 10 ps CLK edge, a held-high output dips by at most 7.2% of the supply at tt and 7.9% at ss (see below). ant_ao21_2 and ant_or4_2 take single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches and the macro) is listed in signoff/pending.
 
 ## Characterisation
 
@@ -80,6 +83,44 @@ Figures at tt from lib/ocpla__tt_025C_1v80.lib (ant_gp_2, ant_ao21_2 and ant_xor
 | sky130_fd_sc_hd__or4_2, A to X | 8.76 | 12.2 fF | 142.1 / 719.7 | A 1.43, B 1.72, C 1.51, D 1.35 | 31.3 |
 
 The ANT cells' delays run from CLK, with their inputs set up while CLK was low, and the kit cells' from the input named.
+
+## Static cells
+
+fa_2, ha_2 and conb_1 are the static cells that a block around the macro needs. Each N device is nfet_01v8_lvt and each P device pfet_01v8, 0.15 um long, as in every row cell.
+
+fa_2 is the mirror adder. The carry gate makes con = !(A B | CIN (A | B)) and the sum gate sn = !(A B CIN | con (A | B | CIN)), each with a pull-up that mirrors its pull-down, and two inverters of two fingers each drive COUT and SUM. The carry gate has a strip of its own (contact columns 1 to 6), and the sum gate and both inverters share the other (columns 8 to 19), so the two can have different widths. The inputs run on li1 tracks between the strips, and con, sn, SUM and COUT cross from the N strip to the P strip on met1 at their contact columns. Gate pads of neighbouring gates sit two tracks apart.
+
+benches/fa_2_sizing.sp sizes it on schematic devices at tt, with 53 ps input edges and 10 fF on COUT. Each input moves with the other two unequal both ways (six copies), and the bench takes the worst rise and fall of COUT. With one width everywhere the fall is the slower, because con rises through two pfets in series while the inverter's N devices are the narrower. Widening every P device helps little, since the inverter's P devices then load con, so the carry gate gets wide P devices of its own.
+
+| Sum strip N / P (um) | Carry strip N / P (um) | COUT rise (ps) | COUT fall (ps) |
+| --- | --- | --- | --- |
+| 0.65 / 1.0 | 0.65 / 1.0 | 116.2 | 174.6 |
+| 0.84 / 1.2 | 0.84 / 1.2 | 107.2 | 170.6 |
+| 0.84 / 1.0 | 0.65 / 2.0 | 140.4 | 118.2 |
+| 0.84 / 1.0 | 0.65 / 1.8 | 136.9 | 124.3 |
+| 0.84 / 1.2 | 0.65 / 1.8 | 134.7 | 130.3 |
+| 0.84 / 1.0 (drawn) | 0.65 / 1.6 | 133.4 | 132.0 |
+
+These are the rows of `ngspice -b benches/fa_2_sizing.sp` of 2026-12-21. The extracted cell in lib/ gives 172.4 ps rise (from B) and 177.0 ps fall (from A) at 53 ps and 10 fF at tt, read by linear interpolation between the 5.2 and 16.8 fF points, so the balance holds within 3% after extraction. At ss the two are 264.8 and 247.3 ps. The sum gate's pull-up has three pfets in series, and SUM is the slower output (323.0 ps worst fall at tt into 16.8 fF).
+
+ha_2 is a NAND2 into COUT's inverter and an OAI21, !((A | B) & CN), into SUM's inverter, on 0.65 um N and 1.0 um P devices, with two fingers in each inverter. conb_1 is a pfet from VPWR to HI with its gate on LO and an nfet from VGND to LO with its gate on HI, so no gate sits on a rail. Plain decks of the extracted conb_1 (outside the repository) settled HI and LO to the rails from an operating point and from a supply ramped over 1 ns at tt and ss, and from a start at the wrong levels. During that ramp LO rose to 0.65 V at tt before it fell back.
+
+Figures from lib/ at 53 ps into 16.8 fF (a point of our static grid; the kit's tables are interpolated along their load grids), the worst over input pins, beside the kit's cells. Energy is the largest rise plus fall internal energy of one input pin. The characterisation run is that of 2026-12-21 for commit 408b7d2.
+
+| Cell, output | Area (um2) | tt rise / fall (ps) | ss rise / fall (ps) | Input capacitance, tt (fF) | Energy, tt (fJ) | Leakage, tt / ss (nW) |
+| --- | --- | --- | --- | --- | --- | --- |
+| ocpla__fa_2, COUT | 50.05 | 195.1 / 193.2 | 296.6 / 269.4 | A 12.76, B 12.47, CIN 9.43 | 117.2 | 1.75 / 9.73 |
+| ocpla__fa_2, SUM | | 297.4 / 323.0 | 420.3 / 478.0 | | 131.7 | |
+| sky130_fd_sc_hd__fa_2, COUT | 22.52 | 244.2 / 430.3 | 454.3 / 858.6 | A 7.70, B 6.95, CIN 5.09 | 41.9 | 0.0065 / 10.33 |
+| sky130_fd_sc_hd__fa_2, SUM | | 617.9 / 514.6 | 1190.4 / 1050.9 | | 42.1 | |
+| ocpla__ha_2, COUT | 30.03 | 155.3 / 147.9 | 231.7 / 201.9 | A 4.95, B 6.06 | 89.9 | 1.98 / 10.63 |
+| ocpla__ha_2, SUM | | 243.7 / 220.4 | 343.4 / 311.6 | | 89.9 | |
+| sky130_fd_sc_hd__ha_2, COUT | 15.01 | 215.0 / 216.8 | 400.8 / 395.6 | A 3.48, B 3.28 | 36.3 | 0.0062 / 9.13 |
+| sky130_fd_sc_hd__ha_2, SUM | | 367.9 / 318.8 | 685.0 / 625.0 | | 36.1 | |
+| ocpla__conb_1 | 10.01 | | | | | 0.0000 / 0.0000 |
+| sky130_fd_sc_hd__conb_1 | 3.75 | | | | | 0.0032 / 0.0030 |
+
+Our cells are about twice the kit's area, since every row is 16 tracks tall, and their wider devices make them faster than the kit's at both corners but give them 1.4 to 1.9 times the input capacitance and 2.5 to 3.1 times the internal energy. At tt their lvt nfets leak 270 to 320 times more than the kit's cells, while at ss the two are alike. conb_1 has no path between the rails but the well diode and the devices' junctions, and its leakage (1.6e-18 W at tt) prints as zero at the Liberty's seven decimals of a nW. In a cell with two outputs both move in the same window, so the energy of that window (less the charge of every load that rises in it) stands in the internal power of both outputs' arcs, and a sum over arcs counts it twice.
 
 ## Output switch and its dip
 
@@ -218,7 +259,7 @@ The glitch bench pulses one pin at a time, at one width, in the middle of the ev
 
 ## Routed block
 
-block/slice2.v is a 2-bit adder slice, {CO, S} = A + B + CI, that places and routes every row cell before the macro is drawn. clkbuf_8 buffers CLK into ph1 and one inv_4 inverts ph1 into ph2. The ANT stages alternate between the phases, and inv_4s make the operands' complements and invert between phases.
+block/slice2.v is a 2-bit adder slice, {CO, S} = A + B + CI, that places and routes every row cell before the macro is drawn. clkbuf_8 buffers CLK into ph1 and one inv_4 inverts ph1 into ph2. The ANT stages alternate between the phases, and inv_4s make the operands' complements and invert between phases. Beside it, a static path gives {TC, T} = A + B with no clock, from an ha_2 on bit 0 and an fa_2 on bit 1.
 
 | Phase | Instances | Computes |
 | --- | --- | --- |
@@ -226,29 +267,31 @@ block/slice2.v is a 2-bit adder slice, {CO, S} = A + B + CI, that places and rou
 | ph2, CLK low | sum0 (ant_xor2_2), carry1, hold_g1 (ant_ao21_2), hold_p1 (ant_or4_2) | S0 = P0 ^ CI, C1 = G0 \| P0 CI, G1 and P1 held |
 | ph1 of the next cycle | sum1 (ant_xor2_2), carry_out, hold_s0 (ant_ao21_2) | S1 = P1 ^ C1, CO = G1 \| P1 C1, S0 held |
 
-An ant_ao21_2 with G, P and C on one net, or an ant_or4_2 with its four inputs on one net, holds its input for one phase, standing in for the ANT buffer ant_or1_2, which is not drawn yet. Operands set up before a rising edge of CLK give their sum from the next high phase until the rising edge after it, where a register would sample it.
+One conb_1 ties the spare inputs of the cells that hold a signal for one phase, standing in for the ANT buffer ant_or1_2, which is not drawn yet: hold_ci is an ant_ao21_2 with G on LO and P on HI, so X = CI, hold_g1 and hold_s0 have P and C on LO, and hold_p1 is an ant_or4_2 with B, C and D on LO. Operands set up before a rising edge of CLK give their sum from the next high phase until the rising edge after it, where a register would sample it.
 
-block/flow.tcl runs OpenROAD. It sizes the core for 50% from the cell area on `ocpla_site`, lays tracks on the template's grid, and places ocpla__tap every 28 um in each row (offset by 14 um in alternate rows) and at both row ends. Power is met1 followpins 0.96 um wide, joined by met4 straps that are the VPWR and VGND pins. Then come global and detailed placement, fill_4 and fill_1 in every gap, and global and TritonRoute detailed routing on met1 to met4 with two threads and seed 1. Parasitics come from the rcx rules of OpenROAD-flow-scripts' sky130hd platform. block/stream.tcl has Magic write build/block/block.gds from the routed DEF with our cells' own GDS, and signoff's routed check reads it with build/block/block.odb.
+block/flow.tcl runs OpenROAD. It sizes the core for 50% from the cell area on `ocpla_site`, lays tracks on the template's grid, and places ocpla__tap every 28 um in each row (offset by 14 um in alternate rows) and at both row ends. Power is met1 followpins 0.96 um wide, joined by met4 straps that are the VPWR and VGND pins. Then come global and detailed placement and fill_4 and fill_1 in every gap. The flow then stops unless every row is covered end to end with no overlap (report::row_gaps in block/report.tcl), and the planted fault block_no_fill, which leaves the fill out, must stop it. Global and TritonRoute detailed routing follow, on met1 to met4 with two threads and seed 1. Magic's LEF writer leaves cut layers out, so the drawing package adds every mcon it draws to the cell's LEF obstructions. Without them the first route of this block with fa_2 put the router's own mcons within 0.19 um of two of fa_2's, on COUT and SUM (signoff's routed check: Magic mcon.2 at four places, KLayout ct.1_b and ct.2). Parasitics come from the rcx rules of OpenROAD-flow-scripts' sky130hd platform. block/stream.tcl has Magic write build/block/block.gds from the routed DEF with our cells' own GDS, and signoff's routed check reads it with build/block/block.odb.
 
-`make block-function` runs block/slice2_tb.v in Icarus over all 32 operand pairs and carry-ins, first two cycles apart and then one cycle apart, and model/check_block.py compares every sum with model/adder.py. `-gspecify` applies the cells' path delays, but Icarus does not evaluate their $setuphold and $width checks, so the run shows logic and phase alignment only. `make block-sta` times the routed netlist and its SPEF in OpenSTA at both corners with a 2 ns clock, the operands launched 0.4 ns after the falling edge, and prints the result without gating it. OpenSTA lets every ANT latch borrow time, so its setup slack reads 0. The closing column is the margin to the edge by which the data must have settled.
+`make block-function` runs block/slice2_tb.v in Icarus over all 32 operand pairs and carry-ins, first two cycles apart and then one cycle apart, and model/check_block.py compares every sum with model/adder.py. The testbench also writes T and TC of each pair 50 ps before the next rising edge, and `check_block.py --no-carry-in` compares them with A + B. `-gspecify` applies the cells' path delays, but Icarus does not evaluate their $setuphold and $width checks, so the run shows logic and phase alignment only. `make block-sta` times the routed netlist and its SPEF in OpenSTA at both corners with a 2 ns clock, the operands launched 0.4 ns after the falling edge, and prints the result without gating it. OpenSTA lets every ANT latch borrow time, so its setup slack reads 0. The closing column is the margin to the edge by which the data must have settled.
 
 | Figure | Value |
 | --- | --- |
-| Core | 34.50 x 38.08 um (1313.8 um2, 7 rows) |
-| Utilisation | 58.3% of the core in cells and taps, before fill |
-| Instances | 23 cells, 23 taps, 93 fills |
-| Signal wire length | 455.8 um (met1 174.8, met2 209.4, met3 71.6) |
+| Core | 39.10 x 38.08 um (1488.9 um2, 7 rows) |
+| Utilisation | 57.5% of the core in cells and taps before fill, 100.0% with fill (7 rows, no gap) |
+| Instances | 26 cells, 23 taps, 94 fills |
+| Signal wire length | 586.2 um (met1 241.3, met2 240.3, met3 104.7) |
 
-| Corner | Phase | Setup slack (ns) | Closing margin (ns), at | Hold slack (ns) |
+| Corner | Group | Setup slack (ns) | Closing margin (ns), at | Hold slack (ns) |
 | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | ph1 | 0.000 | 0.754, sum1/B_N | 0.260 |
-| tt_025C_1v80 | ph2 | 0.000 | 0.942, sum0/B_N | 0.185 |
-| tt_025C_1v80 | outputs | 1.242 | 1.242, CO | 0.740 |
-| ss_100C_1v60 | ph1 | 0.000 | 0.649, sum1/B_N | 0.256 |
-| ss_100C_1v60 | ph2 | 0.000 | 0.887, sum0/B_N | 0.299 |
-| ss_100C_1v60 | outputs | 1.060 | 1.060, CO | 0.907 |
+| tt_025C_1v80 | ph1 | 0.000 | 0.744, sum1/B_N | 0.270 |
+| tt_025C_1v80 | ph2 | 0.000 | 0.950, sum0/B_N | 0.180 |
+| tt_025C_1v80 | outputs | 1.244 | 1.244, S[0] | 0.744 |
+| tt_025C_1v80 | static | 0.749 | 0.749, T[1] | 0.986 |
+| ss_100C_1v60 | ph1 | 0.000 | 0.634, sum1/B_N | 0.278 |
+| ss_100C_1v60 | ph2 | 0.000 | 0.899, sum0/B_N | 0.292 |
+| ss_100C_1v60 | outputs | 1.064 | 1.064, S[0] | 0.913 |
+| ss_100C_1v60 | static | 0.521 | 0.521, T[1] | 1.062 |
 
-The figures are from build/block/flow.txt and build/block/sta.txt of `make block` and `make block-sta` of 2026-12-21, on the block with the 11-site ant_or4_2 as hold_p1 (the other cells as in commit 21bc825). The routed block has no transistor-level run yet (the slice2_vectors bench of signoff/pending), so its highest clock before and after the resizing is not known. Each kind was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
+The figures are from build/block/flow.txt and build/block/sta.txt of `make block` and `make block-sta` of 2026-12-21 on commit 0a43c85 with the static path's output delay taken from the falling edge (block/slice2.sdc). Before fa_2, ha_2 and conb_1 the block was 1313.8 um2 at 58.3% (23 cells, 93 fills, 455.8 um of wire). The static path is timed as a full cycle between falling-edge registers, since its operands are launched from the falling edge. Taken to the rising edge, as the sums are, it would have 0.2 ns and fail by 0.251 ns at tt. The utilisation was worked out again from the netlist and the LEFs: 26 cells (740.7 um2) and 23 taps (115.1 um2) over the 1488.9 um2 core give 57.48%. At tt the static path's arrival (the falling edge at 1.000 ns, 0.400 ns of input delay, 0.151 ns through ha_2 and 0.300 ns through fa_2) against the next falling edge less 0.400 ns gives the 0.749 ns in the table. The routed block has no transistor-level run yet (the slice2_vectors bench of signoff/pending), so its highest clock is not known. Each kind of figure was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
 
 - ph2 is one inverter behind ph1, so both phases are high for the inverter's delay after every rising edge of CLK. In that window a ph1 output that changes (a rise as soon as its node A falls) passes through a static inv_4 into ph2 inputs that still evaluate. The macro's non-overlapping generator (design review R8) is not built, and the block is not simulated at the transistor level.
 - OpenSTA takes a falling operand as data for a latch that closes on the next rising edge, so it does not flag an operand that falls while CLK is high (design review C1). The 0.4 ns input delay from the falling edge is an assumption about the driver, not a result.
@@ -258,13 +301,13 @@ The figures are from build/block/flow.txt and build/block/sta.txt of `make block
 
 | Path | Holds |
 | --- | --- |
-| tcl/ocpla/ | drawing package: template, devices, contacts, pins, the ANT stage |
+| tcl/ocpla/ | drawing package: template, devices, contacts, pins, the ANT stage, and the mcon cuts it adds to each LEF's obstructions |
 | layout/CELL.tcl | one Magic script per cell |
 | cdl/CELL.cdl | schematics, written apart from the layout |
 | verilog/CELL.v | behavioural models, with specify blocks written by char/specify.tcl |
 | char/ | characteriser and specify writer |
 | lib/ | Liberty at both corners, copied from build/lib by `make lib-update` and compared with the rebuilt ones |
-| benches/ | decks of the spec rows (the tap's, the dip, rail-pair hold, margin and share benches) with their generators and readers, the log reader they share (bench_log.tcl), the clkbuf_8 sweep, the ANT stage sizing deck with its reader (sizing.tcl), the ant_or4_2 width sweep with its reader (or_sizing.tcl), and the ant_stage comparison |
+| benches/ | decks of the spec rows (the tap's, the dip, rail-pair hold, margin and share benches) with their generators and readers, the log reader they share (bench_log.tcl), the clkbuf_8 and fa_2 sweeps, the ANT stage sizing deck with its reader (sizing.tcl), the ant_or4_2 width sweep with its reader (or_sizing.tcl), and the ant_stage comparison |
 | block/ | slice2 netlist, its testbench, the OpenROAD, Magic and OpenSTA scripts and their make fragments |
 | model/ | reference adder model and the slice2 result check |
 | lef/ | LEF of the site and of each cell, copied from build/lef by `make lef-update` and compared with the rebuilt ones |
