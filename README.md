@@ -291,7 +291,7 @@ block/flow.tcl runs OpenROAD. It sizes the core for 50% from the cell area on `o
 | ss_100C_1v60 | outputs | 1.064 | 1.064, S[0] | 0.913 |
 | ss_100C_1v60 | static | 0.521 | 0.521, T[1] | 1.062 |
 
-The figures are from build/block/flow.txt and build/block/sta.txt of `make block` and `make block-sta` of 2026-12-21 on commit 0a43c85 with the static path's output delay taken from the falling edge (block/slice2.sdc). Before fa_2, ha_2 and conb_1 the block was 1313.8 um2 at 58.3% (23 cells, 93 fills, 455.8 um of wire). The static path is timed as a full cycle between falling-edge registers, since its operands are launched from the falling edge. Taken to the rising edge, as the sums are, it would have 0.2 ns and fail by 0.251 ns at tt. The utilisation was worked out again from the netlist and the LEFs: 26 cells (740.7 um2) and 23 taps (115.1 um2) over the 1488.9 um2 core give 57.48%. At tt the static path's arrival (the falling edge at 1.000 ns, 0.400 ns of input delay, 0.151 ns through ha_2 and 0.300 ns through fa_2) against the next falling edge less 0.400 ns gives the 0.749 ns in the table. The routed block has no transistor-level run yet (the slice2_vectors bench of signoff/pending), so its highest clock is not known. Each kind of figure was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
+The figures are from build/block/flow.txt and build/block/sta.txt of `make block` and `make block-sta` of 2026-12-21 on commit a7ec6b7. Before fa_2, ha_2 and conb_1 the block was 1313.8 um2 at 58.3% (23 cells, 93 fills, 455.8 um of wire). The static path is timed as a full cycle between falling-edge registers, since its operands are launched from the falling edge. Taken to the rising edge, as the sums are, it would have 0.2 ns and fail by 0.251 ns at tt. The utilisation was worked out again from the netlist and the LEFs: 26 cells (740.7 um2) and 23 taps (115.1 um2) over the 1488.9 um2 core give 57.48%. At tt the static path's arrival (the falling edge at 1.000 ns, 0.400 ns of input delay, 0.151 ns through ha_2 and 0.300 ns through fa_2) against the next falling edge less 0.400 ns gives the 0.749 ns in the table. The routed block has no transistor-level run yet (the slice2_vectors bench of signoff/pending), so its highest clock is not known. Each kind of figure was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
 
 - ph2 is one inverter behind ph1, so both phases are high for the inverter's delay after every rising edge of CLK. In that window a ph1 output that changes (a rise as soon as its node A falls) passes through a static inv_4 into ph2 inputs that still evaluate. The macro's non-overlapping generator (design review R8) is not built, and the block is not simulated at the transistor level.
 - OpenSTA takes a falling operand as data for a latch that closes on the next rising edge, so it does not flag an operand that falls while CLK is high (design review C1). The 0.4 ns input delay from the falling edge is an assumption about the driver, not a result.
