@@ -58,12 +58,20 @@ ocpla::vli $o1 1.0 1.37
 ocpla::vli $o3 1.0 1.37
 ocpla::hli 1.285 [expr {$o1 - 0.085}] [expr {$o3 + 0.085}]
 
+# drain column from the N strip to the P strip, stepped aside to x_by
+# between y1 and y2 to clear a gate pad
+proc detour {x x_by y1 y2} {
+    set left [expr {min($x, $x_by) - 0.085}]
+    set right [expr {max($x, $x_by) + 0.085}]
+    ocpla::vli $x 1.0 [expr {$y1 + 0.085}]
+    ocpla::hli $y1 $left $right
+    ocpla::vli $x_by [expr {$y1 - 0.085}] [expr {$y2 + 0.085}]
+    ocpla::hli $y2 $left $right
+    ocpla::vli $x [expr {$y2 - 0.085}] 4.1
+}
+
 # SN: left column around the C pad, strap under the P strip
-ocpla::vli $o0 1.0 1.965
-ocpla::hli 1.88 0.165 [expr {$o0 + 0.085}]
-ocpla::vli 0.25 1.795 2.805
-ocpla::hli 2.72 0.165 [expr {$o0 + 0.085}]
-ocpla::vli $o0 2.635 4.1
+detour $o0 0.25 1.88 2.72
 ocpla::hli 3.785 [expr {$o0 - 0.085}] [expr {$o3 + 0.085}]
 ocpla::vli $o3 [expr {$y_sn - 0.085}] 4.1
 
@@ -76,13 +84,7 @@ ocpla::pcon $x_i1 $y_cn
 ocpla::hpoly $y_cn $x_i1 $x_i2
 
 # COUT around the inverter pad
-set x_out [ocpla::col 8]
-set x_by [ocpla::col 9]
-ocpla::vli $x_out 1.0 1.965
-ocpla::hli 1.88 [expr {$x_out - 0.085}] [expr {$x_by + 0.085}]
-ocpla::vli $x_by 1.795 2.805
-ocpla::hli 2.72 [expr {$x_out - 0.085}] [expr {$x_by + 0.085}]
-ocpla::vli $x_out 2.635 4.1
+detour [ocpla::col 8] [ocpla::col 9] 1.88 2.72
 
 # A: poly across the gap
 ocpla::hpoly $y_a $x_a2 $x_a1
@@ -103,13 +105,7 @@ ocpla::mcon $x_i3 $y_sn
 ocpla::hm1 $y_sn $o3 $x_i3
 
 # SUM around its pad
-set x_out [ocpla::col 10]
-set x_by [ocpla::col 11]
-ocpla::vli $x_out 1.0 2.915
-ocpla::hli 2.83 [expr {$x_out - 0.085}] [expr {$x_by + 0.085}]
-ocpla::vli $x_by 2.745 3.755
-ocpla::hli 3.67 [expr {$x_out - 0.085}] [expr {$x_by + 0.085}]
-ocpla::vli $x_out 3.585 4.1
+detour [ocpla::col 10] [ocpla::col 11] 2.83 3.67
 
 ocpla::pin A 2.07 [expr {$y_a - 0.165}] [expr {$y_a + 0.165}] input
 ocpla::pin B $x_b1 [expr {$y_b - 0.165}] [expr {$y_b + 0.165}] input
