@@ -10,6 +10,7 @@ from pathlib import Path
 from adder import add
 
 FIELDS = ("A", "B", "CI", "S", "CO")
+STATIC_FIELDS = ("A", "B", "CI", "T", "TC")
 NUMBER = re.compile(r"-?[0-9]+")
 UNKNOWN = re.compile(r"[xXzZ]")
 SHOWN = 20
@@ -24,6 +25,8 @@ def read_results(path, width, carry_in=True):
     if not text.strip():
         return 0, [f"{path}: file is empty"]
 
+    columns = FIELDS if carry_in else STATIC_FIELDS
+    sum_name, carry_name = columns[3:]
     top = 1 << width
     limits = (top, top, 2, top, 2)
     first_line = {}
@@ -32,15 +35,15 @@ def read_results(path, width, carry_in=True):
 
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
-        if len(fields) != len(FIELDS) or not all(NUMBER.fullmatch(field) for field in fields):
-            reason = "unknown value (x or z)" if UNKNOWN.search(line) else "expected A B CI S CO in decimal"
+        if len(fields) != len(columns) or not all(NUMBER.fullmatch(field) for field in fields):
+            reason = "unknown value (x or z)" if UNKNOWN.search(line) else f"expected {' '.join(columns)} in decimal"
             problems.append(f"line {number}: cannot read {line!r}, {reason}")
             continue
 
         values = [int(field) for field in fields]
         outside = [
             f"{name} = {value} is not 0 or 1" if limit == 2 else f"{name} = {value} does not fit in {width} bits"
-            for name, value, limit in zip(FIELDS, values, limits)
+            for name, value, limit in zip(columns, values, limits)
             if not 0 <= value < limit
         ]
         if outside:
@@ -57,9 +60,9 @@ def read_results(path, width, carry_in=True):
         expected_s, expected_co = add(a, b, ci if carry_in else 0, width=width)
         wrong = []
         if s != expected_s:
-            wrong.append(f"wrong sum S = {s}, expected {expected_s}")
+            wrong.append(f"wrong sum {sum_name} = {s}, expected {expected_s}")
         if co != expected_co:
-            wrong.append(f"wrong carry CO = {co}, expected {expected_co}")
+            wrong.append(f"wrong carry {carry_name} = {co}, expected {expected_co}")
         if wrong:
             problems.append(f"line {number}: {a} + {b} + {ci}: " + ", ".join(wrong))
         else:

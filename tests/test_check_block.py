@@ -58,7 +58,7 @@ def test_static_path_passes():
 def test_static_path_adding_carry_in_fails():
     run = check("--no-carry-in", CASES / "block_static_carry_in.txt")
     assert run.returncode == 1
-    assert "line 2: 0 + 0 + 1: wrong sum S = 1, expected 0" in run.stderr
+    assert "line 2: 0 + 0 + 1: wrong sum T = 1, expected 0" in run.stderr
 
 
 def test_static_results_fail_as_adder_results():
