@@ -271,7 +271,7 @@ One conb_1 ties the spare inputs of the cells that hold a signal for one phase, 
 
 block/flow.tcl runs OpenROAD. It sizes the core for 50% from the cell area on `ocpla_site`, lays tracks on the template's grid, and places ocpla__tap every 28 um in each row (offset by 14 um in alternate rows) and at both row ends. Power is met1 followpins 0.96 um wide, joined by met4 straps that are the VPWR and VGND pins. Then come global and detailed placement and fill_4 and fill_1 in every gap. The flow then stops unless every row is covered end to end with no overlap (report::row_gaps in block/report.tcl), and the planted fault block_no_fill, which leaves the fill out, must stop it. Global and TritonRoute detailed routing follow, on met1 to met4 with two threads and seed 1. Magic's LEF writer leaves cut layers out, so the drawing package adds every mcon it draws to the cell's LEF obstructions. Without them the first route of this block with fa_2 put the router's own mcons within 0.19 um of two of fa_2's, on COUT and SUM (signoff's routed check: Magic mcon.2 at four places, KLayout ct.1_b and ct.2). Parasitics come from the rcx rules of OpenROAD-flow-scripts' sky130hd platform. block/stream.tcl has Magic write build/block/block.gds from the routed DEF with our cells' own GDS, and signoff's routed check reads it with build/block/block.odb.
 
-`make block-function` runs block/slice2_tb.v in Icarus over all 32 operand pairs and carry-ins, first two cycles apart and then one cycle apart, and model/check_block.py compares every sum with model/adder.py. The testbench also writes T and TC of each pair 50 ps before the next rising edge, and `check_block.py --no-carry-in` compares them with A + B. `-gspecify` applies the cells' path delays, but Icarus does not evaluate their $setuphold and $width checks, so the run shows logic and phase alignment only. `make block-sta` times the routed netlist and its SPEF in OpenSTA at both corners with a 2 ns clock, the operands launched 0.4 ns after the falling edge, and prints the result without gating it. OpenSTA lets every ANT latch borrow time, so its setup slack reads 0. The closing column is the margin to the edge by which the data must have settled.
+`make block-function` runs block/slice2_tb.v in Icarus over all 32 operand pairs and carry-ins, first two cycles apart and then one cycle apart, and model/check_block.py compares every sum with model/adder.py. The testbench also writes T and TC of each pair 50 ps before the next rising edge, and `check_block.py --no-carry-in` compares them with A + B. The planted fault static_half_adder_swap exchanges SUM and COUT of the half adder and must fail that check. `-gspecify` applies the cells' path delays, but Icarus does not evaluate their $setuphold and $width checks, so the run shows logic and phase alignment only. `make block-sta` times the routed netlist and its SPEF in OpenSTA at both corners with a 2 ns clock, the operands launched 0.4 ns after the falling edge, and prints the result without gating it. OpenSTA lets every ANT latch borrow time, so its setup slack reads 0. The closing column is the margin to the edge by which the data must have settled.
 
 | Figure | Value |
 | --- | --- |
