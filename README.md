@@ -43,7 +43,7 @@ char/ is a Tcl characteriser. It writes ngspice decks on the netlists of `signof
 | tt_025C_1v80 | tt | 1.80 V | 25 C |
 | ss_100C_1v60 | ss | 1.60 V | 100 C |
 
-Delay and power tables are 7 by 7 over input slew (20% to 80%, a straight ramp) and output load, with 50% delay thresholds, on the kit's grids (inv_4's for inv_4, clkbuf_8's for clkbuf_8, ha_2's loads for ANT cells). inv_4 and clkbuf_8 have one table session per input and the leakage of every input state. An ANT cell is a latch open while CLK is high (`latch` with `enable : "CLK"`, one per output). Its CLK-to-output tables come from one session that runs a fixed sequence of input states at every table point, each evaluate starting from the other rail, and each point takes the slowest state. A single-rail input also gets a rise-only arc to the output (combinational, positive_unate) from one session per side state in which it moves the output, taking the slowest.
+Delay and power tables are 7 by 7 over input slew (20% to 80%, a straight ramp) and output load, with 50% delay thresholds, on the kit's grids (inv_4's for inv_4, fa_2 and ha_2, clkbuf_8's for clkbuf_8, ha_2's loads for ANT cells). A static cell has one table session per input and side state in which that input moves an output, each point taking the slowest side state, and the leakage of every input state. conb_1 has only its leakage. Where both outputs of fa_2 or ha_2 move in one window, the charge of every load that rises is taken out of that window's energy. An ANT cell is a latch open while CLK is high (`latch` with `enable : "CLK"`, one per output). Its CLK-to-output tables come from one session that runs a fixed sequence of input states at every table point, each evaluate starting from the other rail, and each point takes the slowest state. A single-rail input also gets a rise-only arc to the output (combinational, positive_unate) from one session per side state in which it moves the output, taking the slowest.
 
 Setup and hold are searched at three CLK slews, with the data at the same slew and 0.5 fF on the outputs (the lightest load, where an output follows its data soonest). A move with a falling pin, which is every move of a rail pair, is timed about the rising CLK edge (setup_rising, hold_rising). A rising single-rail input is followed while CLK is high and is timed about the falling edge (setup_falling, hold_falling). Each search runs in one session and bisects 8 times after checking its upper bound. The shortest high CLK pulse is searched the same way.
 
