@@ -20,8 +20,8 @@ namespace eval char {
     # stage: nodes A and K behind each output of an ANT cell, as extracted.
     # rdrive: a rough output resistance in kohm, and settle: the wait in ps
     # at no load (default 300), which only set how long each step of a bench
-    # waits for the output to settle.  fa_2's SUM falls through three pfets
-    # in series and two stages, 370 ps at ss into 0.5 fF.
+    # waits for the output to settle.  fa_2's sn rises through three pfets
+    # in series, so SUM falls 370 ps after A at ss even into 0.5 fF.
     variable cells {
         ocpla__tap {
             kind tap
