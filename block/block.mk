@@ -13,7 +13,7 @@ BLOCK_ENV := PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME) BLOCK_THREADS=$(BLOCK_T
 
 .PHONY: block block-sta
 
-block: $(BLOCK_ROUTED) $(BLOCK_DIR)/block.gds
+block: $(BLOCK_ROUTED) $(BLOCK_DIR)/block.gds $(BLOCK_DIR)/slice2.spice
 
 # place and route
 $(BLOCK_ROUTED) &: block/flow.tcl block/report.tcl block/slice2.v $(BLOCK_LEF) lib/ocpla__tt_025C_1v80.lib
@@ -31,6 +31,14 @@ $(BLOCK_DIR)/block.gds: $(BLOCK_DIR)/block.def block/stream.tcl block/report.tcl
 	$(call timed,block stream-out,$(BLOCK_ENV) $(MAGIC) block/stream.tcl < /dev/null \
 		> $(BLOCK_DIR)/stream.log 2>&1 || { tail -20 $(BLOCK_DIR)/stream.log; exit 1; })
 	@test -s $@ || { echo "missing $@, see $(BLOCK_DIR)/stream.log"; exit 1; }
+
+# flattened C-only netlist for the transistor-level bench
+$(BLOCK_DIR)/slice2.spice: $(BLOCK_DIR)/block.gds $(BLOCK_DIR)/block.def block/extract.tcl block/report.tcl
+	@rm -f $@
+	$(call timed,block extraction,$(BLOCK_ENV) $(MAGIC) block/extract.tcl < /dev/null \
+		> $(BLOCK_DIR)/extract.log 2>&1 || { tail -20 $(BLOCK_DIR)/extract.log; exit 1; })
+	@test -s $@ || { echo "missing $@, see $(BLOCK_DIR)/extract.log"; exit 1; }
+	@grep '^wrote' $(BLOCK_DIR)/extract.log
 
 # Slack is printed, not gated. Only a failing sta run or a missing view
 # stops the target.
