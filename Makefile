@@ -119,6 +119,7 @@ check:
 	$(call timed,pair hold check,$(MAKE) --no-print-directory pair-hold-check)
 	$(call timed,margin check,$(MAKE) --no-print-directory margin-check)
 	$(call timed,share check,$(MAKE) --no-print-directory share-check)
+	$(call timed,slice2 check,$(MAKE) --no-print-directory slice2-check)
 	$(call timed,review cases,$(MAKE) --no-print-directory review)
 	$(call timed,stage bench,$(MAKE) --no-print-directory stage)
 	@$(MAKE) --no-print-directory pending

@@ -11,7 +11,7 @@ BLOCK_CELL_GDS := $(patsubst lef/%.lef,build/gds/%.gds,$(wildcard lef/ocpla__*.l
 BLOCK_ROUTED := $(BLOCK_DIR)/block.odb $(BLOCK_DIR)/block.def $(BLOCK_DIR)/slice2.v $(BLOCK_DIR)/block.spef
 BLOCK_ENV := PDK_ROOT=$(PDK_ROOT) FLOW_HOME=$(FLOW_HOME) BLOCK_THREADS=$(BLOCK_THREADS)
 
-.PHONY: block block-sta
+.PHONY: block block-sta slice2-check
 
 block: $(BLOCK_ROUTED) $(BLOCK_DIR)/block.gds $(BLOCK_DIR)/slice2.spice
 
@@ -47,3 +47,23 @@ block-sta: $(BLOCK_DIR)/slice2.v $(BLOCK_DIR)/block.spef block/sta.tcl block/rep
 	$(call timed,block timing,$(BLOCK_ENV) $(STA) -no_init -no_splash -exit block/sta.tcl \
 		> $(BLOCK_DIR)/sta.txt 2>&1 || { cat $(BLOCK_DIR)/sta.txt; exit 1; })
 	@cat $(BLOCK_DIR)/sta.txt
+
+# the bench's settle margin at tt against a plain transient of the same netlist
+slice2-check: $(BLOCK_DIR)/slice2.spice build/extracted/ocpla__clkbuf_8.spice
+	$(TCLSH) tests/slice2_check.tcl
+
+# Highest clock of the extracted block through signoff sim of
+# slice2_vectors, not in make check; make -j2 block-fmax runs both corners
+# side by side.
+BLOCK_FMAX_CORNERS := tt_025C_1v80 ss_100C_1v60
+
+.PHONY: block-fmax $(BLOCK_FMAX_CORNERS:%=block-fmax-%)
+
+block-fmax: $(BLOCK_FMAX_CORNERS:%=block-fmax-%)
+	@cat $(BLOCK_FMAX_CORNERS:%=build/block-fmax/%.txt)
+
+$(BLOCK_FMAX_CORNERS:%=block-fmax-%): block-fmax-%: $(BLOCK_DIR)/slice2.spice block/fmax.tcl benches/slice2_vectors.sp benches/slice2_vectors.tcl
+	@mkdir -p build/block-fmax
+	$(call timed,block fmax $*,$(TCLSH) block/fmax.tcl $* > build/block-fmax/$*.txt.part) \
+		|| { cat build/block-fmax/$*.txt.part; exit 1; }
+	@mv build/block-fmax/$*.txt.part build/block-fmax/$*.txt

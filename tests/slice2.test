@@ -5,6 +5,16 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches slice2_vectors.tcl]
+source [file join $root tests slice2_check.tcl]
+
+set magicrc [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] sky130A libs.tech magic sky130A.magicrc]
+
+# block/extract.tcl on a folder, as {status output}
+proc extract_in {folder} {
+    set status [catch {exec env BLOCK_DIR=$folder magic -dnull -noconsole -rcfile $::magicrc \
+        [file join $::root block extract.tcl] < /dev/null 2>@1} output]
+    return [list $status $output]
+}
 
 proc contents {path} {
     set f [open $path]
@@ -351,5 +361,73 @@ test post-missing-log {the post script fails without run.log} -body {
 test post-vectors {the post script reads the committed vectors and fails a short run} -body {
     post [dict create run.log [run_log 1.8 1e-9 64] slice2_waves.txt [synthetic $toggling]]
 } -match glob -result {1 {} {slice2_vectors: pair 6: the run ends at * before its third rising CLK edge}}
+
+# hand check's agreement
+
+test check-agree-inside {a bench margin 2% above the plain deck's agrees} -body {
+    slice2_check::agree 612.0 600.0
+} -result {}
+
+test check-agree-over {a bench margin just past 2% above the plain deck's fails} -body {
+    slice2_check::agree 612.1 600.0
+} -returnCodes error -match glob -result {the bench's settle margin (612.1 ps) is not within 12.0 ps*}
+
+test check-agree-under {a bench margin just past 2% below the plain deck's fails} -body {
+    slice2_check::agree 587.9 600.0
+} -returnCodes error -match glob -result {the bench's settle margin (587.9 ps) is not within 12.0 ps*}
+
+test check-agree-floor {small margins agree within 5 ps} -body {
+    slice2_check::agree 104.9 100.0
+} -result {}
+
+test check-agree-floor-over {small margins just past 5 ps apart fail} -body {
+    slice2_check::agree 94.9 100.0
+} -returnCodes error -match glob -result {*not within 5.0 ps*}
+
+test check-agree-garbled {a garbled margin fails} -body {
+    slice2_check::agree 600ps 600.0
+} -returnCodes error -result {settle margin: '600ps' is not a number}
+
+test check-netlist-missing {a missing block netlist fails} -body {
+    slice2_check::need [file join $root build no_such_block slice2.spice]
+} -returnCodes error -match glob -result {missing */no_such_block/slice2.spice}
+
+# extraction
+
+test extract-no-layout {extraction without the routed GDS fails} -setup {
+    set folder [file normalize [makeDirectory slice2_extract_empty]]
+} -body {
+    extract_in $folder
+} -cleanup {
+    removeDirectory slice2_extract_empty
+} -match glob -result {1 *missing */slice2_extract_empty/block.gds*}
+
+test extract-no-device {a layout with the block's ports and no device fails} -setup {
+    set folder [file normalize [makeDirectory slice2_extract_bare]]
+    set script [file join $folder bare.tcl]
+    set f [open $script w]
+    puts $f "load slice2"
+    set index 0
+    foreach port {A[0] A[1] B[0] B[1] CI CLK CO S[0] S[1] TC T[0] T[1] VGND VPWR} {
+        set x [expr {200 * $index}]
+        puts $f "box $x 0 [expr {$x + 100}] 100"
+        puts $f "paint metal1"
+        puts $f [list label $port c metal1]
+        puts $f "select area label"
+        puts $f "port make [incr index]"
+        puts $f "select clear"
+    }
+    puts $f "gds write [file join $folder block.gds]"
+    puts $f "quit -noprompt"
+    close $f
+    exec magic -dnull -noconsole -rcfile $::magicrc $script < /dev/null >& [file join $folder bare.log]
+    set f [open [file join $folder block.def] w]
+    puts $f "VERSION 5.8 ;\nDIVIDERCHAR \"/\" ;\nBUSBITCHARS \"\[\]\" ;\nDESIGN slice2 ;\nUNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 10000 10000 ) ;\nEND DESIGN"
+    close $f
+} -body {
+    extract_in $folder
+} -cleanup {
+    removeDirectory slice2_extract_bare
+} -match glob -result {1 *the extracted netlist holds no device*}
 
 cleanupTests
