@@ -214,10 +214,11 @@ proc slice2::settle {columns vdd samples} {
     return $least
 }
 
-# Longest time in one cycle that ph1 and ph2 are both above the share of
-# the supply, as {seconds cycle}.  Cycles run from the middle of one low
-# phase to the next, where the two phases cannot overlap.
-proc slice2::overlap {columns vdd period} {
+# Time in each cycle that ph1 and ph2 are both above the share of the
+# supply, as a dict by cycle from 1.  Cycle n runs from the middle of one
+# low phase to the next, around rising edge n, so the two phases cannot
+# overlap at its ends.
+proc slice2::overlaps {columns vdd period} {
     variable overlap_share
     set level [expr {$overlap_share * $vdd}]
     set times [dict get $columns time]
@@ -238,7 +239,7 @@ proc slice2::overlap {columns vdd period} {
             }
             set middle [expr {($t0 + $time) / 2.0}]
             if {$span > 0 && $middle >= $start} {
-                set cycle [expr {int(floor(($middle - $start) / $period))}]
+                set cycle [expr {int(floor(($middle - $start) / $period)) + 1}]
                 set before [expr {[dict exists $totals $cycle] ? [dict get $totals $cycle] : 0.0}]
                 dict set totals $cycle [expr {$before + $span}]
             }
@@ -246,10 +247,15 @@ proc slice2::overlap {columns vdd period} {
         set t0 $time
         set b0 $both
     }
+    return $totals
+}
+
+# longest overlap of one cycle, as {seconds cycle}, the first of equals
+proc slice2::overlap {columns vdd period} {
     set longest [list 0.0 {}]
-    dict for {cycle total} $totals {
+    dict for {cycle total} [overlaps $columns $vdd $period] {
         if {$total > [lindex $longest 0]} {
-            set longest [list $total [expr {$cycle + 1}]]
+            set longest [list $total $cycle]
         }
     }
     return $longest

@@ -277,6 +277,12 @@ test reader-overlap-falling {ph2 rising 40 ps before ph1 falls overlaps at the f
     format %.1f [dict get [figures $toggling -lag -40e-12] overlap_ps]
 } -result 52.0
 
+test overlap-cycles {each cycle's overlap under the number of its rising edge} -body {
+    set columns [dict create time {0.75 1.0 1.1 1.75 2.0 2.05 2.75} \
+        ph1 {0 1 1 0 1 1 0} ph2 {1 1 0 1 1 0 1}]
+    dict map {cycle total} [slice2::overlaps $columns 1.0 1.0] {format %.3f $total}
+} -result {1 0.280 2 0.240}
+
 test overlap-none {phases never both above 20% give no overlap} -body {
     set columns [dict create time {0.75 1.0 1.1 1.5 1.6} ph1 {0 0 1 1 0} ph2 {1 0.1 0.1 0.1 1}]
     slice2::overlap $columns 1.0 1.0
@@ -365,27 +371,27 @@ test post-vectors {the post script reads the committed vectors and fails a short
 # hand check's agreement
 
 test check-agree-inside {a bench margin 2% above the plain deck's agrees} -body {
-    slice2_check::agree 612.0 600.0
+    slice2_check::agree "settle margin" 612.0 600.0
 } -result {}
 
 test check-agree-over {a bench margin just past 2% above the plain deck's fails} -body {
-    slice2_check::agree 612.1 600.0
+    slice2_check::agree "settle margin" 612.1 600.0
 } -returnCodes error -match glob -result {the bench's settle margin (612.1 ps) is not within 12.0 ps*}
 
 test check-agree-under {a bench margin just past 2% below the plain deck's fails} -body {
-    slice2_check::agree 587.9 600.0
+    slice2_check::agree "settle margin" 587.9 600.0
 } -returnCodes error -match glob -result {the bench's settle margin (587.9 ps) is not within 12.0 ps*}
 
 test check-agree-floor {small margins agree within 5 ps} -body {
-    slice2_check::agree 104.9 100.0
+    slice2_check::agree overlap 104.9 100.0
 } -result {}
 
 test check-agree-floor-over {small margins just past 5 ps apart fail} -body {
-    slice2_check::agree 94.9 100.0
-} -returnCodes error -match glob -result {*not within 5.0 ps*}
+    slice2_check::agree overlap 94.9 100.0
+} -returnCodes error -match glob -result {the bench's overlap (94.9 ps) is not within 5.0 ps*}
 
 test check-agree-garbled {a garbled margin fails} -body {
-    slice2_check::agree 600ps 600.0
+    slice2_check::agree "settle margin" 600ps 600.0
 } -returnCodes error -result {settle margin: '600ps' is not a number}
 
 test check-netlist-missing {a missing block netlist fails} -body {

@@ -1,7 +1,8 @@
-# slice2_vectors at tt: the bench's settle margin of one pair against a
-# plain transient of the same netlist and stimulus, run to that pair with a
-# finer step, where ngspice's own measures find the CLK edge and the
-# output's last crossing of half the supply.  The pair is the one with the
+# slice2_vectors at tt: the bench's settle margin of one pair and its
+# phase overlap of one cycle against a plain transient of the same netlist
+# and stimulus, run to that pair with a finer step, where ngspice's own
+# measures find the CLK edge, the output's last crossing of half the supply
+# and the phases' crossings of 20% of it.  The pair is the one with the
 # least margin among the first few, since a plain run to the pair that sets
 # settle_margin_ps, late in the bench, takes minutes.
 
@@ -32,8 +33,9 @@ proc slice2_check::need {path} {
 }
 
 # the bench at tt through signoff, as {margin_s pair output vdd period
-# least_s}: the least margin among the first pairs, with the pair and
-# output, and the bench's own least over every pair
+# least_s overlaps}: the least margin among the first pairs, with the pair
+# and output, the bench's own least over every pair, and the overlap of
+# each cycle by number
 proc slice2_check::bench {} {
     variable corner
     variable folder
@@ -54,12 +56,15 @@ proc slice2_check::bench {} {
     set samples [slice2::sample_times $columns $vdd $period [llength $vectors]]
     lassign [slice2::settle $columns $vdd [lrange $samples 0 [expr {$first_pairs - 1}]]] margin pair output
     set least [lindex [slice2::settle $columns $vdd $samples] 0]
-    return [list $margin $pair $output $vdd $period $least]
+    set overlaps [slice2::overlaps $columns $vdd $period]
+    return [list $margin $pair $output $vdd $period $least $overlaps]
 }
 
 # The bench deck's circuit as a plain deck, run to the third rising CLK
 # edge after pair, with the models and the driver's netlist included by
-# hand; the margin from the measures, in seconds
+# hand.  As {margin edge last overlap}, in seconds: the margin from the
+# measures, and the overlap of ph1 and ph2 at the rising and falling edges
+# of the cycle before that edge.
 proc slice2_check::plain {pair output} {
     variable process
     variable celsius
@@ -80,6 +85,8 @@ proc slice2_check::plain {pair output} {
     set node [dict get $slice2_deck::outputs $output]
     set edge [expr {$pair + 2}]
     set half [expr {$vdd / 2.0}]
+    set low [expr {$slice2::overlap_share * $vdd}]
+    set cycle [expr {$edge - 1}]
     set text "* slice2 check, plain deck to pair $pair\n"
     append text [dip::models $process $celsius]
     append text ".param vdd = $vdd\n.param rated_mhz = $mhz\n"
@@ -90,48 +97,65 @@ proc slice2_check::plain {pair output} {
     append text "meas tran edge when v(clk)=$half rise=$edge\n"
     append text "let sample = edge - $slice2_deck::sample_ps\p\n"
     append text "meas tran last when v($node)=$half cross=LAST to=\$&sample\n"
-    append text "echo \"@edge \$&edge\"\necho \"@last \$&last\"\n.endc\n.end\n"
+    append text "meas tran one_up when v(xblock.ph1)=$low rise=$cycle\n"
+    append text "meas tran two_down when v(xblock.ph2)=$low fall=$cycle\n"
+    append text "meas tran one_down when v(xblock.ph1)=$low fall=$cycle\n"
+    append text "meas tran two_up when v(xblock.ph2)=$low rise=$cycle\n"
+    set names {edge last one_up two_down one_down two_up}
+    foreach name $names {
+        append text "echo \"@$name \$&$name\"\n"
+    }
+    append text ".endc\n.end\n"
 
     set result [dip::simulate $folder plain $text]
     slice2::errors $result
     set values {}
-    foreach name {edge last} {
+    foreach name $names {
         if {![regexp -line "^@$name (\\S+)$" $result -> value]} {
             error "the plain deck printed no $name: [string range $result end-400 end]"
         }
         lappend values [bench_log::number $value $name]
     }
-    lassign $values edge last
-    return [list [expr {$edge - $slice2_deck::sample_ps * 1e-12 - $last}] $edge $last]
+    lassign $values edge last one_up two_down one_down two_up
+    set overlap [expr {max(0.0, $two_down - $one_up) + max(0.0, $one_down - $two_up)}]
+    return [list [expr {$edge - $slice2_deck::sample_ps * 1e-12 - $last}] $edge $last $overlap]
 }
 
-# bench margin within the band of the plain deck's
-proc slice2_check::agree {bench plain} {
+# a bench figure within the band of the plain deck's, both in ps
+proc slice2_check::agree {what bench plain} {
     variable within_ps
     variable within_share
     foreach value [list $bench $plain] {
-        bench_log::number $value "settle margin"
+        bench_log::number $value $what
     }
     set band [expr {max($within_ps, $within_share * abs($plain))}]
     if {$plain <= 0 || abs($bench - $plain) > $band} {
-        error [format "the bench's settle margin (%.1f ps) is not within %.1f ps of the plain deck's (%.1f ps)" \
-            $bench $band $plain]
+        error [format "the bench's %s (%.1f ps) is not within %.1f ps of the plain deck's (%.1f ps)" \
+            $what $bench $band $plain]
     }
 }
 
 proc slice2_check::main {} {
     variable vdd
     variable mhz
-    lassign [bench] margin pair output supply period least
+    lassign [bench] margin pair output supply period least overlaps
     if {abs($supply - $vdd) > 1e-6 || abs($period - 1e-6 / $mhz) > 1e-15} {
         error "the bench ran at $supply V and $period s, the plain deck at $vdd V and [expr {1e-6 / $mhz}] s"
     }
-    lassign [plain $pair $output] plain edge last
+    lassign [plain $pair $output] plain edge last plain_overlap
+    set cycle [expr {$pair + 1}]
+    if {![dict exists $overlaps $cycle]} {
+        error "the bench has no overlap in cycle $cycle"
+    }
+    set overlap [dict get $overlaps $cycle]
     puts [format "slice2 check: bench settle margin %.1f ps on %s of pair %d, the least of the first %d (settle_margin_ps %.1f)" \
         [expr {$margin * 1e12}] $output $pair $slice2_check::first_pairs [expr {$least * 1e12}]]
     puts [format "slice2 check: plain deck, CLK edge %d at %.1f ps, last crossing of %s at %.1f ps, margin %.1f ps" \
         [expr {$pair + 2}] [expr {$edge * 1e12}] $output [expr {$last * 1e12}] [expr {$plain * 1e12}]]
-    agree [expr {$margin * 1e12}] [expr {$plain * 1e12}]
+    puts [format "slice2 check: ph1 and ph2 above 20%% together in cycle %d, %.1f ps in the bench and %.1f ps in the plain deck" \
+        $cycle [expr {$overlap * 1e12}] [expr {$plain_overlap * 1e12}]]
+    agree "settle margin" [expr {$margin * 1e12}] [expr {$plain * 1e12}]
+    agree "overlap" [expr {$overlap * 1e12}] [expr {$plain_overlap * 1e12}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

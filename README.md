@@ -10,9 +10,10 @@ Every cell is drawn by a Magic Tcl script on one template of 5.44 um rows (`ocpl
 | --- | --- |
 | `bash .ci/run` | installs what the machine lacks, then runs `make check` |
 | `make` | draws every cell, extracts and characterises it, writes LEF, Liberty and Verilog into build/, and routes the block |
-| `make check` | tcltest and pytest cases, `make`, the characterisation, dip, pair hold, margin and share checks, the block's function and timing runs, `signoff run signoff/ocpla.toml`, the review decks and the stage bench, then the pending list |
+| `make check` | tcltest and pytest cases, `make`, the characterisation, dip, pair hold, margin and share checks, the block's function and timing runs, `signoff run signoff/ocpla.toml`, the slice2 settle check, the review decks and the stage bench, then the pending list |
 | `make lef-update lib-update` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ |
 | `make sizing`, `make or-sizing` | the sizing sweeps of the ANT stage and of ant_or4_2 (printed, not gated, not in `make check`) |
+| `make -j2 block-fmax` | the highest clock at which the extracted routed block gets every pair right, at both corners side by side (not in `make check`) |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pending list (signoff/pending) is empty the run ends SIGNOFF OPEN, which means that everything that fails is listed there with its reason.
 
@@ -291,9 +292,9 @@ block/flow.tcl runs OpenROAD. It sizes the core for 50% from the cell area on `o
 | ss_100C_1v60 | outputs | 1.064 | 1.064, S[0] | 0.913 |
 | ss_100C_1v60 | static | 0.521 | 0.521, T[1] | 1.062 |
 
-The figures are from build/block/flow.txt and build/block/sta.txt of `make block` and `make block-sta` of 2026-12-21 on commit a7ec6b7. Before fa_2, ha_2 and conb_1 the block was 1313.8 um2 at 58.3% (23 cells, 93 fills, 455.8 um of wire). The static path is timed as a full cycle between falling-edge registers, since its operands are launched from the falling edge. Taken to the rising edge, as the sums are, it would have 0.2 ns and fail by 0.251 ns at tt. The utilisation was worked out again from the netlist and the LEFs: 26 cells (740.7 um2) and 23 taps (115.1 um2) over the 1488.9 um2 core give 57.48%. At tt the static path's arrival (the falling edge at 1.000 ns, 0.400 ns of input delay, 0.151 ns through ha_2 and 0.300 ns through fa_2) against the next falling edge less 0.400 ns gives the 0.749 ns in the table. The routed block has no transistor-level run yet (the slice2_vectors bench of signoff/pending), so its highest clock is not known. Each kind of figure was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
+The figures are from build/block/flow.txt and build/block/sta.txt of `make block` and `make block-sta` of 2026-12-21 on commit a7ec6b7. Before fa_2, ha_2 and conb_1 the block was 1313.8 um2 at 58.3% (23 cells, 93 fills, 455.8 um of wire). The static path is timed as a full cycle between falling-edge registers, since its operands are launched from the falling edge. Taken to the rising edge, as the sums are, it would have 0.2 ns and fail by 0.251 ns at tt. The utilisation was worked out again from the netlist and the LEFs: 26 cells (740.7 um2) and 23 taps (115.1 um2) over the 1488.9 um2 core give 57.48%. At tt the static path's arrival (the falling edge at 1.000 ns, 0.400 ns of input delay, 0.151 ns through ha_2 and 0.300 ns through fa_2) against the next falling edge less 0.400 ns gives the 0.749 ns in the table. The block's transistor-level run and its highest clock are under Transistor level below. Each kind of figure was compared once with a separate calculation on the clean-clone CI run of commit 7cffb5b (2026-12-19), whose block had the narrower cells (core 1066.0 um2, 58.9%, 432.0 um of wire, ph1 margin 0.771 ns at gp1/B_N at tt); those calculations were not repeated here. A script outside the repository read that run's routed DEF: its component areas over the core give 628.1 um2 and 58.92%, and the lengths of its routed segments add up to 433.9 um, against OpenROAD's 432.0 um, which leaves pin extensions out. At gp1/B_N (tt) the rising CLK edge at 2.000 ns, the ph1 clock delay of 0.159 ns and the setup of B_N rising (-0.061 ns at a 53 ps CLK slew and -0.080 ns at 122 ps in lib/, so -0.064 ns at about 61 ps) give 2.223 ns, and B[1] at 1.400 ns through invert_b1 (0.052 ns) arrives at 1.452 ns, a margin of 0.771 ns. Known limits:
 
-- ph2 is one inverter behind ph1, so both phases are high for the inverter's delay after every rising edge of CLK. In that window a ph1 output that changes (a rise as soon as its node A falls) passes through a static inv_4 into ph2 inputs that still evaluate. The macro's non-overlapping generator (design review R8) is not built, and the block is not simulated at the transistor level.
+- ph2 is one inverter behind ph1, so both phases are high for the inverter's delay after every rising edge of CLK. In that window a ph1 output that changes (a rise as soon as its node A falls) passes through a static inv_4 into ph2 inputs that still evaluate. The macro's non-overlapping generator (design review R8) is not built. In the extracted block both phases are above 20% of the supply together for 120.3 ps a cycle at tt and 174.7 ps at ss, and no sum is wrong at the rated clocks (see below).
 - OpenSTA takes a falling operand as data for a latch that closes on the next rising edge, so it does not flag an operand that falls while CLK is high (design review C1). The 0.4 ns input delay from the falling edge is an assumption about the driver, not a result.
 - The SPEF is extracted once, with the nominal rules, and serves both corners.
 
@@ -307,9 +308,9 @@ The figures are from build/block/flow.txt and build/block/sta.txt of `make block
 | verilog/CELL.v | behavioural models, with specify blocks written by char/specify.tcl |
 | char/ | characteriser and specify writer |
 | lib/ | Liberty at both corners, copied from build/lib by `make lib-update` and compared with the rebuilt ones |
-| benches/ | decks of the spec rows (the tap's, the dip, rail-pair hold, margin and share benches) with their generators and readers, the log reader they share (bench_log.tcl), the clkbuf_8 and fa_2 sweeps, the ANT stage sizing deck with its reader (sizing.tcl), the ant_or4_2 width sweep with its reader (or_sizing.tcl), and the ant_stage comparison |
-| block/ | slice2 netlist, its testbench, the OpenROAD, Magic and OpenSTA scripts and their make fragments |
-| model/ | reference adder model and the slice2 result check |
+| benches/ | decks of the spec rows (the tap's, the dip, rail-pair hold, margin and share benches) with their generators and readers, the log reader they share (bench_log.tcl), the clkbuf_8 and fa_2 sweeps, the ANT stage sizing deck with its reader (sizing.tcl), the ant_or4_2 width sweep with its reader (or_sizing.tcl), the ant_stage comparison, and the slice2 bench's writer and reader (slice2_deck.tcl, slice2_vectors.tcl) |
+| block/ | slice2 netlist, its testbench, the OpenROAD, Magic and OpenSTA scripts, the Magic extraction of the routed block, the fmax bisection and their make fragments |
+| model/ | reference adder model, the slice2 result check and the writer of the slice2 bench's pairs |
 | lef/ | LEF of the site and of each cell, copied from build/lef by `make lef-update` and compared with the rebuilt ones |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/ | tcltest cases, pytest cases of model/, inputs we wrote (tests/cases) and planted fault patches (tests/faults) |
