@@ -51,7 +51,7 @@ This table lists the design's review findings and how each one is covered. R1 to
      - A held-high output whose N-block does not pass falls 35 to 51 ps after CLK rises at tt. One inverting leg drives about 61 stages (about 280 fF), and even with 60 ps slews the two phases overlap by about 85 ps, which leaves the boundary from stage 3 to stage 4 about 35 to 60 ps short.
      - high
      - Two cross-coupled nor2_2 make non-overlapping phases, each driving its own clkbuf_8 tree sized for at most 60 ps of slew. The dead time exceeds skew plus slew at every stage and is taken out of each half-cycle, which leaves about 380 ps at 1 GHz. Not built yet.
-     - Planned. The cla8_overlap row (20% crossings, at least 0 ps), printed by cla8_vectors (pending row ``plan:bench:cla8_vectors``), and a planted fault that removes the dead time and must fail that row (pending row ``plan:fault:cla8_no_dead_time``). The routed block of block/ still makes ph2 with one inv_4 on ph1, so its phases overlap by that inverter's delay. Its Icarus run and OpenSTA report do not model the overlap, and it is not simulated at the transistor level.
+     - Planned. The cla8_overlap row (20% crossings, at least 0 ps), printed by cla8_vectors (pending row ``plan:bench:cla8_vectors``), and a planted fault that removes the dead time and must fail that row (pending row ``plan:fault:cla8_no_dead_time``). The routed block of block/ still makes ph2 with one inv_4 on ph1, so its phases overlap by that inverter's delay. Its Icarus run and OpenSTA report do not model the overlap. The extracted block's transistor-level bench (row slice2_vectors) prints it as overlap_ps: 120.3 ps at tt and 174.7 ps at ss, with no wrong sum at the rated clocks (`make signoff` of 2026-12-21 on the slice2 files of commit 75226c4).
    * - R9. The peer is driven faster than it settles
      - The unregistered kit adder settles in about 1.2 ns at tt and 2.5 ns at ss, but the first plan changed vectors every 1.0 ns and 2.0 ns, so its delay could not be measured and its energy mixed neighbouring vectors. Its 340 um2 without registers was also set against a macro that contains its pipeline.
      - medium

@@ -283,6 +283,18 @@ test overlap-cycles {each cycle's overlap under the number of its rising edge} -
     dict map {cycle total} [slice2::overlaps $columns 1.0 1.0] {format %.3f $total}
 } -result {1 0.280 2 0.240}
 
+test overlap-level-above {ph2 dipping to just above 20% still overlaps ph1 throughout} -body {
+    set columns [dict create time {0.75 1.0 1.5 1.6} ph1 {1 1 1 1} ph2 {1 0.201 0.201 1}]
+    lassign [slice2::overlap $columns 1.0 1.0] longest cycle
+    list [format %.3f $longest] $cycle
+} -result {0.850 1}
+
+test overlap-level-below {ph2 dipping to just below 20% ends the overlap near its dip} -body {
+    set columns [dict create time {0.75 1.0 1.5 1.6} ph1 {1 1 1 1} ph2 {1 0.199 0.199 1}]
+    lassign [slice2::overlap $columns 1.0 1.0] longest cycle
+    list [format %.3f $longest] $cycle
+} -result {0.350 1}
+
 test overlap-none {phases never both above 20% give no overlap} -body {
     set columns [dict create time {0.75 1.0 1.1 1.5 1.6} ph1 {0 0 1 1 0} ph2 {1 0.1 0.1 0.1 1}]
     slice2::overlap $columns 1.0 1.0

@@ -298,6 +298,36 @@ The figures are from build/block/flow.txt and build/block/sta.txt of `make block
 - OpenSTA takes a falling operand as data for a latch that closes on the next rising edge, so it does not flag an operand that falls while CLK is high (design review C1). The 0.4 ns input delay from the falling edge is an assumption about the driver, not a result.
 - The SPEF is extracted once, with the nominal rules, and serves both corners.
 
+### Transistor level
+
+block/extract.tcl has Magic flatten build/block/block.gds and extract it with capacitance only into build/block/slice2.spice, a netlist of devices and wiring capacitors with no cell subcircuits. It uses the commands with which `signoff extract` gives the same capacitances on inv_4 alone (`extract all`, then `ext2spice lvs` with no capacitance threshold). Before flattening it reads the routed DEF with `-annotate -labels`, which labels each net with its DEF name and adds no geometry, so inner nets such as ph1 and ph2 keep their names. It stops on a missing layout, on ports in another order than the deck's, and on a netlist with no device. `make block` runs it after the stream-out, in about 1.4 s.
+
+The bench drives the block one operand pair a cycle. tests/cases/slice2_vectors.txt holds 64 pairs, all 32 values of A, B and CI in counting order and then the same 32 in an order drawn once with seed 1, each with the S and CO of model/adder.py. model/slice2_vectors.py writes it, and pytest compares the committed file with the script's output and every sum in it with the model. benches/slice2_deck.tcl writes benches/slice2_vectors.sp from the file:
+
+- The clock runs at the corner's rated_mhz. Each pair moves in the middle of the low phase, with the characterisation's 50 ps data slew.
+- Every output (S, CO, T and TC) carries 5 fF.
+- CLK comes from a 53 ps source through an ocpla__clkbuf_8, as a clock tree's last buffer would drive the pin. signoff refuses a deck that instantiates none of the library's cells, and this driver is the one cell that the deck instantiates.
+- The deck writes the CLK pin, S, CO, ph1 and ph2 to a waveform file, which the post script benches/slice2_vectors.tcl reads.
+
+| Figure | Meaning |
+| --- | --- |
+| wrong | pairs whose S or CO differs from the file, sampled 50 ps before the third rising edge at the CLK pin after the pair moved; an output exactly at half the supply counts as wrong |
+| settle_margin_ps | least time from an output's last crossing of half the supply to its sample |
+| overlap_ps | longest time in one cycle (from the middle of one low phase to the next) that ph1 and ph2 are both above 20% of the supply |
+
+The locked row slice2_vectors holds wrong to 0 at both corners. `make -j2 block-fmax` bisects rated_mhz through `signoff sim` of the same bench, first running the bracket's ends, which must pass and fail, then six steps.
+
+| Corner | Clock | wrong | settle_margin_ps | overlap_ps | Highest clock with no wrong pair |
+| --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | 1000 MHz | 0 of 64 | 614.5 (S0, pair 61) | 120.3 | 1593.8 MHz (1625.0 MHz: 1 wrong) |
+| ss_100C_1v60 | 500 MHz | 0 of 64 | 1429.5 (S0, pair 61) | 174.7 | 1132.8 MHz (1156.2 MHz: 1 wrong) |
+
+The first three figures are from `make signoff` of 2026-12-21 on the slice2 files of commit 75226c4, and the highest clocks from `make -j2 block-fmax` on the same files (brackets 1000 to 3000 MHz at tt and 500 to 2000 MHz at ss, 8.3 and 10.8 minutes). Beside them, `make block-function` checks the logic in Icarus at a 4 ns period and evaluates no transistor. At 2 GHz the extracted block gets 36 of the 64 pairs wrong at tt, and at 1.25 GHz 29 at ss. The overlap comes at the rising edge, while ph2 falls one inv_4 behind ph1. Over the full cycles it runs from 115.2 to 120.3 ps at tt and from 170.0 to 174.7 ps at ss, a spread of about half the bench's 10 ps step. It corrupts no sum at the rated clocks.
+
+The planted fault slice2_carry_swap_transistors takes the patch of slice2_carry_swap (carry1's G and P swapped) through place and route, extraction and this bench, and must fail the row. In `make signoff` of the same run it gave 24 wrong pairs at both corners. By hand, C1 = P0 | G0 CI is wrong exactly when CI is low and A0 or B0 is high, which is 3 of the 8 values of A0, B0 and CI, so 12 of the 32 pairs in each half, and each such pair has a wrong S1.
+
+`make slice2-check` (in `make check`) runs the bench at tt through `signoff sim`, takes the pair with the least settle margin among the first eight, and runs the same netlist and stimulus up to that pair as a plain ngspice deck, with the kit's whole library and a 2 ps step. There ngspice's own measures find the third CLK edge, the output's last crossing of half the supply and the crossings of 20% of the supply by ph1 and ph2. Both figures must agree within 5 ps or 2%. On commit dbb334d the bench gave 615.7 ps on S0 of pair 4 and the plain deck 616.4 ps, and the overlap of cycle 5 was 119.7 ps in the bench and 119.2 ps in the plain deck. An earlier form of the check ran the plain deck to pair 61, which sets settle_margin_ps: 615.2 ps against the bench's 614.5 ps, in 8 minutes.
+
 ## Layout
 
 | Path | Holds |
