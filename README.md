@@ -300,7 +300,7 @@ The figures are from build/block/flow.txt and build/block/sta.txt of `make block
 
 ### Transistor level
 
-block/extract.tcl has Magic flatten build/block/block.gds and extract it with capacitance only into build/block/slice2.spice, a netlist of devices and wiring capacitors with no cell subcircuits. It uses `extract all`, then `ext2spice lvs` with no capacitance threshold. A probe outside the repository ran the same commands on inv_4 alone and got the capacitances of `signoff extract`, to the last digit. The same probe showed that `extract no all` before `extract do capacitance` and `extract do coupling` inflates coupling a hundredfold (35.9 fF between A and Y of inv_4 against 0.19 fF), so the script leaves Magic's extract options at their defaults. Before flattening it reads the routed DEF with `-annotate -labels`, which labels each net with its DEF name and adds no geometry, so inner nets such as ph1 and ph2 keep their names. It stops on a missing layout, on ports in another order than the deck's, and on a netlist with no device. `make block` runs it after the stream-out, in about 1.4 s.
+block/extract.tcl has Magic flatten build/block/block.gds and extract it with capacitance only into build/block/slice2.spice, a netlist of devices and wiring capacitors with no cell subcircuits. It uses `extract all`, then `ext2spice lvs` with no capacitance threshold. A probe outside the repository ran the same commands on inv_4 alone and got all 15 capacitances of `signoff extract` to the last digit. The same probe showed that `extract no all` before `extract do capacitance` and `extract do coupling` inflates coupling a hundredfold (35.9 fF between A and Y of inv_4 against 0.19 fF), so the script leaves Magic's extract options at their defaults. Before flattening it reads the routed DEF with `-annotate -labels`, which labels each net with its DEF name and adds no geometry, so inner nets such as ph1 and ph2 keep their names. It stops on a missing layout, on ports in another order than the deck's, and on a netlist with no device. `make block` runs it after the stream-out, in about 1.4 s.
 
 The bench drives the block one operand pair a cycle. tests/cases/slice2_vectors.txt holds 64 pairs, all 32 values of A, B and CI in counting order and then the same 32 in an order drawn once with seed 1, each with the S and CO of model/adder.py. model/slice2_vectors.py writes it, and pytest compares the committed file with the script's output and every sum in it with the model. benches/slice2_deck.tcl writes benches/slice2_vectors.sp from the file:
 
@@ -315,7 +315,7 @@ The bench drives the block one operand pair a cycle. tests/cases/slice2_vectors.
 | settle_margin_ps | least time from an output's last crossing of half the supply to its sample |
 | overlap_ps | longest time in one cycle (from the middle of one low phase to the next) that ph1 and ph2 are both above 20% of the supply |
 
-The locked row slice2_vectors holds wrong to 0 at both corners. `make -j2 block-fmax` bisects rated_mhz through `signoff sim` of the same bench, first running the bracket's ends, which must pass and fail, then six steps.
+The locked row slice2_vectors holds wrong to 0 at both corners. signoff notes that the deck holds 285 kit devices that are in no layout it extracts itself. They are the block's, from block/extract.tcl, and signoff's routed check runs DRC and LVS on the same GDS. `make -j2 block-fmax` bisects rated_mhz through `signoff sim` of the same bench, first running the bracket's ends, which must pass and fail, then six steps.
 
 | Corner | Clock | wrong | settle_margin_ps | overlap_ps | Highest clock with no wrong pair |
 | --- | --- | --- | --- | --- | --- |
