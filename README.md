@@ -324,7 +324,7 @@ The locked row slice2_vectors holds wrong to 0 at both corners. signoff notes th
 
 The first three figures are from `make signoff` of 2026-12-21 on the slice2 files of commit 75226c4, and the highest clocks from `make -j2 block-fmax` on the same files (brackets 1000 to 3000 MHz at tt and 500 to 2000 MHz at ss, 8.3 and 10.8 minutes). Beside them, `make block-function` checks the logic in Icarus at a 4 ns period and evaluates no transistor. At 2 GHz the extracted block gets 36 of the 64 pairs wrong at tt, and at 1.25 GHz 29 at ss. The overlap comes at the rising edge, while ph2 falls one inv_4 behind ph1. Over the full cycles it runs from 115.2 to 120.3 ps at tt and from 170.0 to 174.7 ps at ss, a spread of about half the bench's 10 ps step. It corrupts no sum at the rated clocks.
 
-The planted fault slice2_carry_swap_transistors takes the patch of slice2_carry_swap (carry1's G and P swapped) through place and route, extraction and this bench, and must fail the row. In `make signoff` of the same run it gave 24 wrong pairs at both corners. By hand, C1 = P0 | G0 CI is wrong exactly when CI is low and A0 or B0 is high, which is 3 of the 8 values of A0, B0 and CI, so 12 of the 32 pairs in each half, and each such pair has a wrong S1.
+The planted fault slice2_carry_swap_transistors takes the patch of slice2_carry_swap (carry1's G and P swapped) through place and route, extraction and this bench, and must fail the row. In `make signoff` of the same run it gave 24 wrong pairs at both corners. From the logic, C1 = P0 | G0 CI is wrong exactly when CI is low and A0 or B0 is high, which is 3 of the 8 values of A0, B0 and CI, so 12 of the 32 pairs in each half, and each such pair has a wrong S1.
 
 `make slice2-check` (in `make check`) runs the bench at tt through `signoff sim`, takes the pair with the least settle margin among the first eight, and runs the same netlist and stimulus up to that pair as a plain ngspice deck, with the kit's whole library and a 2 ps step. There ngspice's own measures find the third CLK edge, the output's last crossing of half the supply and the crossings of 20% of the supply by ph1 and ph2. Both figures must agree within 5 ps or 2%. On commit dbb334d the bench gave 615.7 ps on S0 of pair 4 and the plain deck 616.4 ps, and the overlap of cycle 5 was 119.7 ps in the bench and 119.2 ps in the plain deck. An earlier form of the check ran the plain deck to pair 61, which sets settle_margin_ps: 615.2 ps against the bench's 614.5 ps, in 8 minutes.
 
@@ -348,6 +348,6 @@ The planted fault slice2_carry_swap_transistors takes the patch of slice2_carry_
 
 ## Build and test
 
-The project needs the `signoff` command of the chip machine, with Magic 8.3, Netgen, KLayout, ngspice, OpenROAD (openroad and sta) and Icarus Verilog on PATH, OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) for its sky130hd rcx rules, Python 3.11 with numpy and pytest, and the sky130A kit under PDK_ROOT (default /opt/pdk). `bash .ci/run` installs what is missing and runs `make check`, which prints the wall and CPU time of each stage. On a clean clone of commit f8f8a43 with an empty HOME on two cores (`taskset -c 0,1`, 2026-12-21), make check took 1297 s, of which characterisation took 725 s and signoff 353 s.
+The project needs the `signoff` command of the chip machine, with Magic 8.3, Netgen, KLayout, ngspice, OpenROAD (openroad and sta) and Icarus Verilog on PATH, OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) for its sky130hd rcx rules, Python 3.11 with numpy and pytest, and the sky130A kit under PDK_ROOT (default /opt/pdk). `bash .ci/run` installs what is missing and runs `make check`, which prints the wall and CPU time of each stage. On a clean clone of commit dbb334d with an empty HOME on two cores (`taskset -c 0,1`, 2026-12-21), make check took 2415 s, of which characterisation took 1087 s, signoff 857 s (spec rows 624 s with slice2_vectors at both corners, planted faults 231 s), the block flow 66 s and the slice2 check 128 s. On f8f8a43, before the slice2 bench, make check took 1297 s, with characterisation at 725 s on the same characteriser and cells.
 
 `make stage` runs benches/ant_stage.sp at tt and ss (make check runs it too). `make sizing` runs benches/ant_switch_sizing.sp at the four corners that benches/sizing.tcl reads and prints its tables. It is not part of make check, and its fast corners took 60 minutes each on one core with ant_or4_2 in it (2026-12-21). `make or-sizing` runs benches/ant_or4_2_sizing.sp at tt, ss and ss at -40 C. `make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing.
