@@ -2,6 +2,16 @@
 
 namespace eval bench_log {}
 
+# ngspice's own complaints, which a post script sees before signoff does
+proc bench_log::errors {text} {
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^error\y|failed!$|simulation\(s\) aborted|timestep too small} $line]} {
+            error "ngspice: $line"
+        }
+    }
+}
+
 proc bench_log::number {value what} {
     if {![string is double -strict $value]} {
         error "$what: '$value' is not a number"

@@ -7,16 +7,6 @@ namespace eval share {
     variable kinds {start_x top_x low_a}
 }
 
-# ngspice's own complaints, which a post script sees before signoff does
-proc share::errors {text} {
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp -nocase {^error\y|failed!$|simulation\(s\) aborted|timestep too small} $line]} {
-            error "ngspice: $line"
-        }
-    }
-}
-
 # every order of the inputs, as the deck names them
 proc share::orders {} {
     set inputs [dict get $dip_deck::cells $share_deck::cell inputs]
@@ -28,7 +18,7 @@ proc share::orders {} {
 # prints a measure as "top_x_bdac = 6.11e-02 at= 1.57e-09".
 proc share::parse {text} {
     variable kinds
-    errors $text
+    bench_log::errors $text
     set vdd {}
     set cycles [dict create]
     foreach line [split $text \n] {

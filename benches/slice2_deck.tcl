@@ -16,6 +16,7 @@ namespace eval slice2_deck {
     variable ports {a0 a1 b0 b1 ci clk co s0 s1 tc t0 t1 0 vpwr}
 }
 
+source [file join $slice2_deck::root benches bench_log.tcl]
 source [file join $slice2_deck::root char cells.tcl]
 source [file join $slice2_deck::root char ant.tcl]
 
@@ -55,12 +56,7 @@ proc slice2_deck::read_vectors {{path {}}} {
     if {$path eq {}} {
         set path [file join $root $vectors_file]
     }
-    if {![file exists $path]} {
-        error "missing $path"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
+    set text [bench_log::read_log $path]
     if {[catch {parse_vectors $text} vectors]} {
         error "$path: $vectors"
     }

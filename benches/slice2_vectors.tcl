@@ -10,19 +10,9 @@ namespace eval slice2 {
     variable shown 8
 }
 
-# ngspice's own complaints, which a post script sees before signoff does
-proc slice2::errors {text} {
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp -nocase {^error\y|failed!$|simulation\(s\) aborted|timestep too small} $line]} {
-            error "ngspice: $line"
-        }
-    }
-}
-
 # vdd, period and pair count of run.log, as a dict
 proc slice2::parse_log {text} {
-    errors $text
+    bench_log::errors $text
     set result [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]

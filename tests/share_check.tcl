@@ -102,7 +102,7 @@ proc share_check::run {name netlist body} {
     append text [dip::models tt 25]
     append text ".include \"$netlist\"\nvpwr vpwr 0 $vdd\n$body"
     set output [dip::simulate $folder $name $text]
-    share::errors $output
+    bench_log::errors $output
     set result [dict create]
     foreach line [split $output \n] {
         if {[regexp {^@(\w+) (\S+)$} $line -> key value]} {

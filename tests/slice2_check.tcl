@@ -108,7 +108,7 @@ proc slice2_check::plain {pair output} {
     append text ".endc\n.end\n"
 
     set result [dip::simulate $folder plain $text]
-    slice2::errors $result
+    bench_log::errors $result
     set values {}
     foreach name $names {
         if {![regexp -line "^@$name (\\S+)$" $result -> value]} {
