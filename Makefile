@@ -21,7 +21,7 @@ LIB := $(CORNERS:%=build/lib/ocpla__%.lib)
 VERILOG := $(CHAR_CELLS:%=build/verilog/%.v)
 CHAR := $(wildcard char/*.tcl)
 
-.PHONY: all gds lef extract lib verilog lef-update lib-update test char-check fall-check dip-check pair-hold-check margin-check review signoff pending check clean
+.PHONY: all gds lef extract lib verilog lef-update lib-update test char-check fall-check follow-check dip-check pair-hold-check margin-check review signoff pending check clean
 .DELETE_ON_ERROR:
 
 all: gds lef lib verilog block
@@ -72,6 +72,10 @@ char-check: lib
 fall-check: build/extracted/ocpla__ant_ao21_2.spice
 	$(TCLSH) tests/fall_check.tcl
 
+# ANT models against the extracted cells, an input falling while CLK is high
+follow-check: $(foreach cell,ant_ao21_2 ant_or4_2 ant_xor2_2 ant_gp_2,build/extracted/ocpla__$(cell).spice)
+	$(TCLSH) tests/follow_check.tcl
+
 # the dip bench against a plain deck of one held-high case
 dip-check: build/extracted/ocpla__ant_ao21_2.spice
 	$(TCLSH) tests/dip_check.tcl
@@ -112,6 +116,7 @@ timed = @bash -c 'TIMEFORMAT="== $(1): wall %Rs, cpu %Us user + %Ss sys"; time $
 check:
 	$(call timed,unit tests,$(MAKE) --no-print-directory test)
 	$(call timed,build,$(MAKE) --no-print-directory gds lef extract)
+	$(call timed,follow check,$(MAKE) --no-print-directory follow-check)
 	$(call timed,characterisation,$(MAKE) --no-print-directory lib verilog char-check fall-check)
 	$(call timed,block flow,$(MAKE) --no-print-directory block block-function block-sta)
 	$(call timed,signoff,$(MAKE) --no-print-directory signoff)
