@@ -117,6 +117,11 @@ This table lists the design's review findings and how each one is covered. R1 to
      - medium
      - None yet. The dip rows bound the held-high case only, and no row bounds this one. A rise on a held-low output is a false edge for anything that reads it while its stage evaluates, which rule 2 keeps out of the next ANT stage's evaluate but not out of a static reader.
      - Printed by ant_or4_2_share (its quiet cycle) on every signoff run. The other ANT cells were not measured. Caveat row ``plan:caveat:held_low_rise`` of the pending list.
+   * - F3. ANT models follow a falling input while CLK is high
+     - G of ant_ao21_2 falls mid-evaluate. The cell keeps X high, the model dropped it.
+     - low
+     - Outputs take the function as CLK rises, then only rise.
+     - ``make follow-check``, four cells.
    * - R16. The delay pair tracks the N-block poorly at the fast corner
      - A nine-input row with one input passing and a minimum delay pair at 0.5 fF: the held-high output falls to 83% of the supply at ss, 75% at tt and 52% at ff_100C_1v95, where CLKD reaches mid-supply 31 ps after CLK while node A is still at 1.2 V.
      - high

@@ -10,7 +10,7 @@ Every cell is drawn by a Magic Tcl script on one template of 5.44 um rows (`ocpl
 | --- | --- |
 | `bash .ci/run` | installs what the machine lacks, then runs `make check` |
 | `make` | draws every cell, extracts and characterises it, writes LEF, Liberty and Verilog into build/, and routes the block |
-| `make check` | tcltest and pytest cases, `make`, the characterisation, dip, pair hold, margin and share checks, the block's function and timing runs, `signoff run signoff/ocpla.toml`, the slice2 settle check, the review decks and the stage bench, then the pending list |
+| `make check` | tcltest and pytest cases, `make`, the follow check, the characterisation, dip, pair hold, margin and share checks, the block's function and timing runs, `signoff run signoff/ocpla.toml`, the slice2 settle check, the review decks and the stage bench, then the pending list |
 | `make lef-update lib-update` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ |
 | `make sizing`, `make or-sizing` | the sizing sweeps of the ANT stage and of ant_or4_2 (printed, not gated, not in `make check`) |
 | `make -j2 block-fmax` | the highest clock at which the extracted routed block gets every pair right, at both corners side by side (not in `make check`) |
@@ -33,7 +33,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pen
 | ocpla__ant_xor2_2 | X = A ^ B, evaluated while CLK is high | A, A_N, B, B_N, CLK, X, VPWR, VGND, VPB, VNB | 8.74 x 5.44 | 47.55 |
 | ocpla__ant_or4_2 | X = A \| B \| C \| D, evaluated while CLK is high | A, B, C, D, CLK, X, VPWR, VGND, VPB, VNB | 5.06 x 5.44 | 27.53 |
 
-Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-20 on commit 60f79ae, for ant_or4_2 of 2026-12-21 on commit 6a69aec, and for fa_2, ha_2 and conb_1 of 2026-12-21 on commit 408b7d2). clkbuf_8 is one input finger (0.55 um N, 2.1 um P) driving four output fingers (0.6 um N, 2.1 um P each), sized with benches/clkbuf_8_sizing.sp so that rise and fall match into 50 fF (schematic, tt: 124.9 / 125.8 ps, slews 58.2 / 57.2 ps). The fills carry only rails, wells, implants and the cell boundary (LEF class CORE SPACER); fill_1's nwell reaches 0.19 um past both sides, as the kit's does, to keep its 0.84 um width. The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two), and ant_or4_2 is drawn by the procedure that will draw the macro's PLA rows. Each output follows its N-block while CLK is high and holds while CLK is low, so it is a latch open on CLK high. The stage pulls its output down through N4 on CLK and N5 on CLKD, a copy of CLK delayed by two inverters inside the cell (one pair in ant_gp_2, shared by both stages), so that a held-high output is not pulled down before a passing N-block has turned N2 off. With 0.5 fF on the output and a 10 ps CLK edge, a held-high output dips by at most 7.2% of the supply at tt and 7.9% at ss (see below). ant_ao21_2 and ant_or4_2 take single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches and the macro) is listed in signoff/pending.
+Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-20 on commit 60f79ae, for ant_or4_2 of 2026-12-21 on commit 6a69aec, and for fa_2, ha_2 and conb_1 of 2026-12-21 on commit 408b7d2). clkbuf_8 is one input finger (0.55 um N, 2.1 um P) driving four output fingers (0.6 um N, 2.1 um P each), sized with benches/clkbuf_8_sizing.sp so that rise and fall match into 50 fF (schematic, tt: 124.9 / 125.8 ps, slews 58.2 / 57.2 ps). The fills carry only rails, wells, implants and the cell boundary (LEF class CORE SPACER); fill_1's nwell reaches 0.19 um past both sides, as the kit's does, to keep its 0.84 um width. The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two), and ant_or4_2 is drawn by the procedure that will draw the macro's PLA rows. Each output takes its N-block's function as CLK rises and holds while CLK is low. While CLK is high it rises when the function rises, but an input that falls then leaves it as it is until the next rising edge, because node A cannot recharge before CLK falls. The Verilog models do the same, and `make follow-check` compares them with the extracted cells at tt in the four cases of tests/cases/model_follow.txt. The planted fault ant_models_follow_fall makes the models follow a falling input, and the check must fail on it. The stage pulls its output down through N4 on CLK and N5 on CLKD, a copy of CLK delayed by two inverters inside the cell (one pair in ant_gp_2, shared by both stages), so that a held-high output is not pulled down before a passing N-block has turned N2 off. With 0.5 fF on the output and a 10 ps CLK edge, a held-high output dips by at most 7.2% of the supply at tt and 7.9% at ss (see below). ant_ao21_2 and ant_or4_2 take single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches and the macro) is listed in signoff/pending.
 
 ## Characterisation
 
