@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char cells.tcl]
 source [file join $root char run.tcl]
-source [file join $root benches bench_log.tcl]
+source [file join $root benches dip.tcl]
 
 namespace eval follow {
     variable corner tt_025C_1v80
@@ -285,13 +285,7 @@ proc follow::run_case {case folder} {
 
     set netlist_path [file normalize build/extracted/$cell.spice]
     set deck [deck $case $netlist_path [bench_log::read_log $netlist_path] $outputs]
-    set path [file join $folder $name.sp]
-    set f [open $path w]
-    puts -nonewline $f $deck
-    close $f
-    if {[catch {exec ngspice -b $path 2>@1} log]} {
-        error "$name: ngspice failed: [string range $log end-400 end]"
-    }
+    set log [dip::simulate $folder $name $deck]
     set expect {}
     foreach output $outputs {
         foreach {read time} $reads {
