@@ -98,6 +98,12 @@ test fit-unknown-move {a move of no input fails} -body {
 test fit-outputs {a read without the model's output fails} -body {
     follow::fit [dict replace $ao21 late {Y 1}] {G P C} X
 } -returnCodes error -result {case ao21_g_falls reads Y, the model's outputs are X}
+test fit-unjudged {a case that judges no read fails} -body {
+    follow::fit [dict replace $ao21 early {X -} late {X -}] {G P C} X
+} -returnCodes error -result {case ao21_g_falls judges no read}
+test fit-one-judged {one judged read is enough} {
+    follow::fit [dict replace $ao21 early {X -}] {G P C} X
+} {}
 
 # levels, within 10% of a rail
 test level-high {just above 90% is high} {follow::level 1.8 1.621} 1

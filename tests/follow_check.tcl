@@ -93,7 +93,8 @@ proc follow::ports {text cell} {
     return [list $inputs $outputs]
 }
 
-# a case names every data input and output once, and each move changes its pin
+# a case names every data input and output once, each move changes its pin,
+# and at least one read is judged
 proc follow::fit {case inputs outputs} {
     set name [dict get $case name]
     if {[lsort [dict keys [dict get $case inputs]]] ne [lsort $inputs]} {
@@ -111,6 +112,9 @@ proc follow::fit {case inputs outputs} {
         if {[lsort [dict keys [dict get $case $read]]] ne [lsort $outputs]} {
             error "case $name reads [dict keys [dict get $case $read]], the model's outputs are $outputs"
         }
+    }
+    if {"-" eq [lsort -unique [concat [dict values [dict get $case early]] [dict values [dict get $case late]]]]} {
+        error "case $name judges no read"
     }
 }
 
