@@ -162,9 +162,9 @@ test compare-not-judged {an output still moving is not judged} {
 } {{not judged} ok}
 
 # deck
-set netlist ".subckt ocpla__ant_ao21_2 C CLK G P VGND VNB VPB VPWR X\n.ends\n"
+set netlist [makeFile ".subckt ocpla__ant_ao21_2 C CLK G P VGND VNB VPB VPWR X\n.ends" follow_netlist.spice]
 test deck-sources {clock, the moved pin's ramp, the held pins and the load} {
-    set deck [follow::deck $ao21 /x.spice $netlist X]
+    set deck [follow::deck $ao21 $netlist X]
     lmap line {
         "xdut c clk g p vgnd vnb vpb vpwr x ocpla__ant_ao21_2"
         "cx x 0 10f"
@@ -175,12 +175,23 @@ test deck-sources {clock, the moved pin's ramp, the held pins and the load} {
         "meas tran x_late find v(x) at=1.9n"
     } {expr {[string first $line\n $deck] >= 0}}
 } {1 1 1 1 1 1 1}
-test deck-no-subckt {a netlist without the cell fails} -body {
-    follow::deck $ao21 /x.spice ".subckt other A\n.ends\n" X
-} -returnCodes error -result {no .subckt ocpla__ant_ao21_2}
-test deck-no-port {an output the netlist lacks fails} -body {
-    follow::deck $ao21 /x.spice ".subckt ocpla__ant_ao21_2 C CLK G P VGND VNB VPB VPWR\n.ends\n" X
+test deck-no-subckt {a netlist without the cell fails} -setup {
+    set other [makeFile ".subckt other A\n.ends" follow_other.spice]
+} -body {
+    follow::deck $ao21 $other X
+} -cleanup {
+    removeFile follow_other.spice
+} -returnCodes error -match glob -result {no subcircuit ocpla__ant_ao21_2 in *follow_other.spice}
+test deck-no-port {an output the netlist lacks fails} -setup {
+    set short [makeFile ".subckt ocpla__ant_ao21_2 C CLK G P VGND VNB VPB VPWR\n.ends" follow_short.spice]
+} -body {
+    follow::deck $ao21 $short X
+} -cleanup {
+    removeFile follow_short.spice
 } -returnCodes error -result {no port X on ocpla__ant_ao21_2}
+test deck-missing {a missing netlist fails} -body {
+    follow::deck $ao21 [file join [temporaryDirectory] follow_none.spice] X
+} -returnCodes error -match glob -result {couldn't open *follow_none.spice*}
 
 # the testbench in Icarus, on a stand-in that prints its inputs' moves
 test bench-times {CLK and the move at the ramps' middles, the reads at 1.45 and 1.9 ns} -setup {
@@ -201,4 +212,5 @@ test bench-times {CLK and the move at the ramps' middles, the reads at 1.45 and 
     removeDirectory follow_bench
 } -result {{{CLK 1 1.025} {G 0 1.325} {CLK 0 1.525}} {early {X 1} late {X 0}}}
 
+removeFile follow_netlist.spice
 cleanupTests

@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root char cells.tcl]
 source [file join $root char run.tcl]
+source [file join $root char static.tcl]
 source [file join $root benches dip.tcl]
 
 namespace eval follow {
@@ -132,24 +133,22 @@ proc follow::level {vdd volts} {
     return ?
 }
 
-# instance on the nets named as the .subckt's ports, loads on the outputs
+# the characteriser's instance, with loads on the outputs
 proc follow::instance {netlist cell outputs} {
     variable load
-    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $netlist -> ports]} {
-        error "no .subckt $cell"
-    }
-    set text "xdut [string tolower [string trim $ports]] $cell\n"
+    set ports [char::ports $netlist $cell]
+    set text "[char::instance $netlist $cell]\n"
     foreach output $outputs {
-        if {[string toupper $output] ni [string toupper $ports]} {
+        set net [string tolower $output]
+        if {$net ni $ports} {
             error "no port $output on $cell"
         }
-        set net [string tolower $output]
         append text "c$net $net 0 $load\n"
     }
     return $text
 }
 
-proc follow::deck {case netlist_path netlist outputs} {
+proc follow::deck {case netlist outputs} {
     variable corner
     variable clock_rise
     variable clock_fall
@@ -158,7 +157,7 @@ proc follow::deck {case netlist_path netlist outputs} {
     variable reads
     variable stop
     set vdd [dict get [char::corner $corner] vdd]
-    set text [char::header "[dict get $case name]: inputs falling while CLK is high" $corner $netlist_path]
+    set text [char::header "[dict get $case name]: inputs falling while CLK is high" $corner $netlist]
     append text [instance $netlist [dict get $case cell] $outputs]
 
     set points [list 0 0 $clock_rise 0 [expr {$clock_rise + $edge}] $vdd \
@@ -287,8 +286,7 @@ proc follow::run_case {case folder} {
     lassign [ports [bench_log::read_log verilog/$cell.v] $cell] inputs outputs
     fit $case $inputs $outputs
 
-    set netlist_path [file normalize build/extracted/$cell.spice]
-    set deck [deck $case $netlist_path [bench_log::read_log $netlist_path] $outputs]
+    set deck [deck $case [file normalize build/extracted/$cell.spice] $outputs]
     set log [dip::simulate $folder $name $deck]
     set expect {}
     foreach output $outputs {
@@ -300,12 +298,13 @@ proc follow::run_case {case folder} {
         error "$name: $volts"
     }
     set vdd [dict get [char::corner $corner] vdd]
+    set cell_volts {}
     set cell_levels {}
     foreach output $outputs {
         foreach {read time} $reads {
-            dict set cell_levels $read $output \
-                [level $vdd [dict get $volts [string tolower $output]_$read]]
-            dict set cell_volts $read $output [dict get $volts [string tolower $output]_$read]
+            set value [dict get $volts [string tolower $output]_$read]
+            dict set cell_volts $read $output $value
+            dict set cell_levels $read $output [level $vdd $value]
         }
     }
 
