@@ -5,6 +5,9 @@
 // the sum of operands set up before one rising edge of CLK holds from the
 // next high phase until the edge after it.  ANT stages of one phase never
 // drive each other; the inverters between phases are static.
+//
+// The operands must hold until ph1 has fallen, one clkbuf_8 delay after CLK
+// falls, since gp0 and gp1 evaluate until then.
 `timescale 1ns / 1ps
 
 module slice2 (

@@ -33,7 +33,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. Until the pen
 | ocpla__ant_xor2_2 | X = A ^ B, evaluated while CLK is high | A, A_N, B, B_N, CLK, X, VPWR, VGND, VPB, VNB | 8.74 x 5.44 | 47.55 |
 | ocpla__ant_or4_2 | X = A \| B \| C \| D, evaluated while CLK is high | A, B, C, D, CLK, X, VPWR, VGND, VPB, VNB | 5.06 x 5.44 | 27.53 |
 
-Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-20 on commit 60f79ae, for ant_or4_2 of 2026-12-21 on commit 6a69aec, and for fa_2, ha_2 and conb_1 of 2026-12-21 on commit 408b7d2). clkbuf_8 is one input finger (0.55 um N, 2.1 um P) driving four output fingers (0.6 um N, 2.1 um P each), sized with benches/clkbuf_8_sizing.sp so that rise and fall match into 50 fF (schematic, tt: 124.9 / 125.8 ps, slews 58.2 / 57.2 ps). The fills carry only rails, wells, implants and the cell boundary (LEF class CORE SPACER); fill_1's nwell reaches 0.19 um past both sides, as the kit's does, to keep its 0.84 um width. The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two), and ant_or4_2 is drawn by the procedure that will draw the macro's PLA rows. Each output takes its N-block's function as CLK rises and holds while CLK is low. While CLK is high it rises when the function rises, but an input that falls then leaves it as it is until the next rising edge, because node A cannot recharge before CLK falls. The Verilog models do the same, and `make follow-check` compares them with the extracted cells at tt in the four cases of tests/cases/model_follow.txt. The planted fault ant_models_follow_fall makes the models follow a falling input, and the check must fail on it. The stage pulls its output down through N4 on CLK and N5 on CLKD, a copy of CLK delayed by two inverters inside the cell (one pair in ant_gp_2, shared by both stages), so that a held-high output is not pulled down before a passing N-block has turned N2 off. With 0.5 fF on the output and a 10 ps CLK edge, a held-high output dips by at most 7.2% of the supply at tt and 7.9% at ss (see below). ant_ao21_2 and ant_or4_2 take single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches and the macro) is listed in signoff/pending.
+Areas are the lvs figures of `signoff run signoff/ocpla.toml` (run of 2026-12-20 on commit 60f79ae, for ant_or4_2 of 2026-12-21 on commit 6a69aec, and for fa_2, ha_2 and conb_1 of 2026-12-21 on commit 408b7d2). clkbuf_8 is one input finger (0.55 um N, 2.1 um P) driving four output fingers (0.6 um N, 2.1 um P each), sized with benches/clkbuf_8_sizing.sp so that rise and fall match into 50 fF (schematic, tt: 124.9 / 125.8 ps, slews 58.2 / 57.2 ps). The fills carry only rails, wells, implants and the cell boundary (LEF class CORE SPACER); fill_1's nwell reaches 0.19 um past both sides, as the kit's does, to keep its 0.84 um width. The tap has no logic, so signoff runs benches/tap.sp in place of the logic check: it prints the current between the rails (at most 1 pA) and the capacitance the tap adds to them (at least 0.1 fF; 0.61 fF). The ANT cells are built from one stage, drawn by the same procedure in every cell (ant_gp_2 has two), and ant_or4_2 is drawn by the procedure that will draw the macro's PLA rows. Each output takes its N-block's function as CLK rises and holds while CLK is low. While CLK is high it rises when the function rises, but an input that falls then leaves it as it is until the next rising edge, because node A cannot recharge before CLK falls. The Verilog models do the same, and `make follow-check` compares them with the extracted cells at tt in the four cases of tests/cases/model_follow.txt. The planted fault ant_models_follow_fall makes the models follow a falling input, and the check must fail on it. The stage pulls its output down through N4 on CLK and N5 on CLKD, a copy of CLK delayed by two inverters inside the cell (one pair in ant_gp_2, shared by both stages), so that a held-high output is not pulled down before a passing N-block has turned N2 off. With 0.5 fF on the output and a CLK edge of 10 ps from 20% to 80%, a held-high output dips by at most 7.2% of the supply at tt and 7.9% at ss (see below). ant_ao21_2 and ant_or4_2 take single-rail inputs: one may rise while CLK is high and X follows it, but a falling input must settle before CLK rises. ant_gp_2 and ant_xor2_2 take both rails of each input (A and A_N, B and B_N), which must be complementary and change only while CLK is low. The rest of the plan (more cells, benches and the macro) is listed in signoff/pending.
 
 ## Characterisation
 
@@ -48,7 +48,9 @@ Delay and power tables are 7 by 7 over input slew (20% to 80%, a straight ramp) 
 
 Setup and hold are searched at three CLK slews, with the data at the same slew and 0.5 fF on the outputs (the lightest load, where an output follows its data soonest). A move with a falling pin, which is every move of a rail pair, is timed about the rising CLK edge (setup_rising, hold_rising). A rising single-rail input is followed while CLK is high and is timed about the falling edge (setup_falling, hold_falling). Each search runs in one session and bisects 8 times after checking its upper bound. The shortest high CLK pulse is searched the same way.
 
-An output's internal energy is that of the evaluate phase in which it switches, less the CV2 of its load. The precharge that follows is in the CLK pin's own energy, which every cycle spends.
+An output's internal energy is that of the evaluate phase in which it switches, less the CV2 of its load. The precharge that follows is in the CLK pin's own energy, which is that of a cycle in which an N-block passes. A cycle in which none passes spends much less.
+
+A data pin's capacitance is its charge over the whole low phase in which it moves. The fall figure therefore includes charge that the precharge couples into the pin before it falls, and it overstates the load of a falling edge. The pin's `capacitance` is the mean of rise and fall.
 
 Each session prints its wall time as it ends, and the run closes with the ten longest. The CLK-to-output table sessions of the ANT cells are the longest (49 s for ant_gp_2 at tt with four workers, in the run of 2026-12-20 for commit 21bc825).
 
@@ -60,7 +62,7 @@ Known limits of the Liberty, each listed in signoff/pending or doc/design_review
 - An ANT output falls only once CLKD has risen and then through three devices in series (N4, N5 and N2), so its fall from CLK is still slower than its rise (173.1 against 164.0 ps for ant_ao21_2 at tt, 53 ps and 12.2 fF), and far slower than the paper's stage (45.5 ps in `make stage`). N4, N5 and N2 are 1.35 um wide.
 - The low CLK pulse (precharge) is not characterised.
 
-Figures at tt from lib/ocpla__tt_025C_1v80.lib (ant_gp_2, ant_ao21_2 and ant_xor2_2 from the characterisation run of 2026-12-20 for commit 21bc825, ant_or4_2 from the run of 2026-12-21 on its 11-site layout; inv_4 and clkbuf_8 from earlier runs, whose tables the later runs left unchanged), at 53 ps input slew, beside the kit's tt Liberty at the same slew. clkbuf_8 and the kit's clkbuf_8 share one load grid, so their rows are table points. Energy is the internal energy of a rising plus a falling output. The ANT cells also spend their clock energy in every cycle (ant_gp_2 91 fJ, ant_ao21_2 86 fJ, ant_xor2_2 86 fJ, ant_or4_2 79 fJ). The kit's a21o_2, xor2_2 and or4_2 tables are interpolated to 12.2 fF along their own load grids. The kit's or4_2 is a NOR4 and an inverter, so its X falls only once the NOR4's output has risen through four pfets in series.
+Figures at tt from lib/ocpla__tt_025C_1v80.lib (ant_gp_2, ant_ao21_2 and ant_xor2_2 from the characterisation run of 2026-12-20 for commit 21bc825, ant_or4_2 from the run of 2026-12-21 on its 11-site layout; inv_4 and clkbuf_8 from earlier runs, whose tables the later runs left unchanged), at 53 ps input slew, beside the kit's tt Liberty at the same slew. clkbuf_8 and the kit's clkbuf_8 share one load grid, so their rows are table points. Energy is the internal energy of a rising plus a falling output. The ANT cells also spend clock energy in each cycle in which an N-block passes (ant_gp_2 91 fJ with one stage passing, ant_ao21_2 86 fJ, ant_xor2_2 86 fJ, ant_or4_2 79 fJ). A cycle in which none passes spends much less, and ant_gp_2 with both stages passing spends more. lib/ gives the CLK pin the passing figure whatever the state. The kit's a21o_2, xor2_2 and or4_2 tables are interpolated to 12.2 fF along their own load grids. The kit's or4_2 is a NOR4 and an inverter, so its X falls only once the NOR4's output has risen through four pfets in series.
 
 | Cell | Area (um2) | Load | Delay rise / fall (ps) | Input capacitance (fF) | Energy (fJ) |
 | --- | --- | --- | --- | --- | --- |
@@ -83,7 +85,7 @@ Figures at tt from lib/ocpla__tt_025C_1v80.lib (ant_gp_2, ant_ao21_2 and ant_xor
 | ocpla__ant_or4_2, A to X (CLK high) | | 12.2 fF | 154.8 / none | | 35.1 (rise only) |
 | sky130_fd_sc_hd__or4_2, A to X | 8.76 | 12.2 fF | 142.1 / 719.7 | A 1.43, B 1.72, C 1.51, D 1.35 | 31.3 |
 
-The ANT cells' delays run from CLK, with their inputs set up while CLK was low, and the kit cells' from the input named.
+The ANT cells' delays run from CLK, with their inputs set up while CLK was low, and the kit cells' from the input named. An ANT data pin's capacitance is the mean of rise and fall, and its fall figure includes the charge that the precharge couples into the pin (see Characterisation). G of ant_ao21_2, for example, has 1.07 fF rise and 2.03 fF fall in lib/.
 
 ## Static cells
 
@@ -268,7 +270,7 @@ block/slice2.v is a 2-bit adder slice, {CO, S} = A + B + CI, that places and rou
 | ph2, CLK low | sum0 (ant_xor2_2), carry1, hold_g1 (ant_ao21_2), hold_p1 (ant_or4_2) | S0 = P0 ^ CI, C1 = G0 \| P0 CI, G1 and P1 held |
 | ph1 of the next cycle | sum1 (ant_xor2_2), carry_out, hold_s0 (ant_ao21_2) | S1 = P1 ^ C1, CO = G1 \| P1 C1, S0 held |
 
-One conb_1 ties the spare inputs of the cells that hold a signal for one phase, standing in for the ANT buffer ant_or1_2, which is not drawn yet: hold_ci is an ant_ao21_2 with G on LO and P on HI, so X = CI, hold_g1 and hold_s0 have P and C on LO, and hold_p1 is an ant_or4_2 with B, C and D on LO. Operands set up before a rising edge of CLK give their sum from the next high phase until the rising edge after it, where a register would sample it.
+One conb_1 ties the spare inputs of the cells that hold a signal for one phase, standing in for the ANT buffer ant_or1_2, which is not drawn yet: hold_ci is an ant_ao21_2 with G on LO and P on HI, so X = CI, hold_g1 and hold_s0 have P and C on LO, and hold_p1 is an ant_or4_2 with B, C and D on LO. Operands set up before a rising edge of CLK give their sum from the next high phase until the rising edge after it, where a register would sample it. The operands must not move before ph1 has fallen, one clkbuf_8 delay after the falling edge of CLK, since gp0 and gp1 evaluate until then. Operands that move at the falling edge itself give wrong sums.
 
 block/flow.tcl runs OpenROAD. It sizes the core for 50% from the cell area on `ocpla_site`, lays tracks on the template's grid, and places ocpla__tap every 28 um in each row (offset by 14 um in alternate rows) and at both row ends. Power is met1 followpins 0.96 um wide, joined by met4 straps that are the VPWR and VGND pins. Then come global and detailed placement and fill_4 and fill_1 in every gap. The flow then stops unless every row is covered end to end with no overlap (report::row_gaps in block/report.tcl), and the planted fault block_no_fill, which leaves the fill out, must stop it. Global and TritonRoute detailed routing follow, on met1 to met4 with two threads and seed 1. Magic's LEF writer leaves cut layers out, so the drawing package adds every mcon it draws to the cell's LEF obstructions. Without them the first route of this block with fa_2 put the router's own mcons within 0.19 um of two of fa_2's, on COUT and SUM (signoff's routed check: Magic mcon.2 at four places, KLayout ct.1_b and ct.2). Parasitics come from the rcx rules of OpenROAD-flow-scripts' sky130hd platform. block/stream.tcl has Magic write build/block/block.gds from the routed DEF with our cells' own GDS, and signoff's routed check reads it with build/block/block.odb.
 
