@@ -122,11 +122,11 @@ This table lists the design's review findings and how each one is covered. R1 to
      - low
      - Outputs take the function as CLK rises, then only rise.
      - ``make follow-check``, four cells.
-   * - F4. lib/ gives the CLK pin a passing cycle's energy
-     - A cell whose N-block never passes spends much less. ant_gp_2 at A = B = 0 spends more.
+   * - F4. lib/ gives CLK a passing cycle's energy
+     - Plain decks outside the repository, tt, 1 GHz: ant_ao21_2 idle 24 fJ against 82 fJ passing, ant_gp_2 156 fJ with both stages passing.
      - low
      - Stated in the README.
-     - Not measured here.
+     - None.
    * - R16. The delay pair tracks the N-block poorly at the fast corner
      - A nine-input row with one input passing and a minimum delay pair at 0.5 fF: the held-high output falls to 83% of the supply at ss, 75% at tt and 52% at ff_100C_1v95, where CLKD reaches mid-supply 31 ps after CLK while node A is still at 1.2 V.
      - high
