@@ -350,6 +350,6 @@ The planted fault slice2_carry_swap_transistors takes the patch of slice2_carry_
 
 ## Build and test
 
-The project needs the `signoff` command of the chip machine, with Magic 8.3, Netgen, KLayout, ngspice, OpenROAD (openroad and sta) and Icarus Verilog on PATH, OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) for its sky130hd rcx rules, Python 3.11 with numpy and pytest, and the sky130A kit under PDK_ROOT (default /opt/pdk). `bash .ci/run` installs what is missing and runs `make check`, which prints the wall and CPU time of each stage. On a clean clone of commit 65ba8aa with an empty HOME on two cores (`taskset -c 0,1`, 2026-12-21), make check took 1515 s, of which characterisation took 701 s, signoff 538 s (spec rows 379 s with slice2_vectors at both corners, planted faults 158 s), the block flow 35 s, the slice2 check 59 s and the follow check 1.2 s. Runs of d0915a6, 48a8594, f5dd12c and dbb334d the same way took 1215 s, 2350 s, 2114 s and 2415 s, with characterisation at 521 s, 1050 s, 1014 s and 1087 s. The characteriser and the cells are the same in all five, and the cause of the spread was not found. On f8f8a43, before the slice2 bench, make check took 1297 s, with characterisation at 725 s on the same characteriser and cells.
+The project needs the `signoff` command of the chip machine, with Magic 8.3, Netgen, KLayout, ngspice, OpenROAD (openroad and sta) and Icarus Verilog on PATH, OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow) for its sky130hd rcx rules, Python 3.11 with numpy and pytest, and the sky130A kit under PDK_ROOT (default /opt/pdk). `bash .ci/run` installs what is missing and runs `make check`, which prints the wall and CPU time of each stage. On a clean clone of commit 5100bb6 with an empty HOME on two cores (`taskset -c 0,1`, 2026-12-21), make check took 1450 s, of which characterisation took 655 s, signoff 534 s (spec rows 391 s with slice2_vectors at both corners, planted faults 142 s), the block flow 31 s, the slice2 check 58 s and the follow check 1.2 s. Runs of 65ba8aa, d0915a6, 48a8594, f5dd12c and dbb334d the same way took 1515 s, 1215 s, 2350 s, 2114 s and 2415 s, with characterisation at 701 s, 521 s, 1050 s, 1014 s and 1087 s. The characteriser and the cells are the same in all six, and the cause of the spread was not found. On f8f8a43, before the slice2 bench, make check took 1297 s, with characterisation at 725 s on the same characteriser and cells.
 
 `make stage` runs benches/ant_stage.sp at tt and ss (make check runs it too). `make sizing` runs benches/ant_switch_sizing.sp at the four corners that benches/sizing.tcl reads and prints its tables. It is not part of make check, and its fast corners took 60 minutes each on one core with ant_or4_2 in it (2026-12-21). `make or-sizing` runs benches/ant_or4_2_sizing.sp at tt, ss and ss at -40 C. `make` alone draws every cell into build/gds and build/lef, extracts each with `signoff extract`, characterises them into build/lib, writes build/verilog and routes the block into build/block. `make review` runs the second-review decks of doc/design_review.rst on the extracted ant_gp_2 and prints what they show, which gates nothing.
